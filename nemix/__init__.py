@@ -1,0 +1,1 @@
+"""Measurements of the nemix receive front end from ngspice output."""

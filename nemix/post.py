@@ -1,0 +1,122 @@
+"""Post-processing of the nemix benches: reads a run's vectors and prints 'name = value' figures."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError, column
+
+
+def chain(folder, args):
+    data = measure.read_wrdata(folder / "chain.txt")
+    time = column(data, "time")
+    if_period = 1 / args.if_hz
+    stop = time[-1]
+    start = stop - args.periods * if_period
+    if start < args.settle:
+        raise MeasureError(f"the run ends at {stop:.4g} s, too early for a {args.settle:.3g} s settle and {args.periods} IF periods")
+    differential = column(data, "v(if_p)") - column(data, "v(if_n)")
+    emf = abs(measure.tone(time, column(data, "v(rf_emf)"), args.rf_hz, start, stop))
+    output = abs(measure.tone(time, differential, args.if_hz, start, stop))
+    power = -measure.mean_over(time, column(data, "i(vvdd)") * column(data, "v(vdd)"), start, stop)
+    common = measure.mean_over(time, (column(data, "v(if_p)") + column(data, "v(if_n)")) / 2, start, stop)
+    return {"rf_available_dbm": measure.available_dbm(emf), "if_amplitude_mv": output * 1e3,
+            "conv_gain_db": measure.conversion_gain_db(output, emf), "supply_mw": power * 1e3, "if_common_mode_v": common}
+
+
+def lna(folder, args):
+    ac = measure.read_wrdata(folder / "lna_ac.txt")
+    noise = measure.read_wrdata(folder / "lna_noise.txt")
+    s11 = measure.s11_from_port(column(ac, "v(rf_in)"))
+    s11_db = measure.band(column(ac, "frequency"), 20 * np.log10(np.abs(s11)), args.low, args.high)
+    nf_db = measure.band(column(noise, "frequency"), measure.noise_figure_db(column(noise, "inoise_spectrum")), args.low, args.high)
+    return {"s11_db": float(np.max(s11_db)), "nf_db": float(np.max(nf_db))}
+
+
+def stability(folder, args):
+    data = measure.read_wrdata(folder / "sp.txt")
+    mu = measure.edwards_sinsky_mu(*(column(data, name) for name in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")))
+    mu = measure.band(column(data, "frequency"), mu, args.low, args.high)
+    return {"mu_min": float(np.min(mu))}
+
+
+def balun(folder, args):
+    data = measure.read_wrdata(folder / "balun_ac.txt")
+    frequency = column(data, "frequency")
+    index = int(np.argmin(np.abs(frequency - args.hz)))
+    if abs(frequency[index] - args.hz) > 1e-6 * args.hz:
+        raise MeasureError(f"the AC run has no point at {args.hz:.4g} Hz")
+    imbalance, phase = measure.balun_error(column(data, "v(balun_p)")[index], column(data, "v(balun_n)")[index])
+    return {"gain_imbalance_db": imbalance, "phase_error_deg": phase}
+
+
+def offset(folder, args):
+    data = measure.read_wrdata(folder / "offset.txt")
+    time = column(data, "time")
+    stop = time[-1]
+    start = stop - args.periods / args.lo_hz
+    if start < args.settle:
+        raise MeasureError(f"the run ends at {stop:.4g} s, too early for a {args.settle:.3g} s settle and {args.periods} LO periods")
+    differential = column(data, "v(if_p)") - column(data, "v(if_n)")
+    return {"if_offset_mv": measure.mean_over(time, differential, start, stop) * 1e3}
+
+
+def compression(folder, args):
+    data = measure.read_wrdata(folder / "compression.txt")
+    time = column(data, "time")
+    if_period = 1 / args.if_hz
+    steps = measure.plateaus(time, column(data, "v(rf_level)"), args.hold)
+    if len(steps) < 2:
+        raise MeasureError(f"the run holds {len(steps)} RF levels for {args.hold:.3g} s or more; it needs two or more")
+    differential = column(data, "v(if_p)") - column(data, "v(if_n)")
+    levels, gains = [], []
+    for begin, end, _ in steps:
+        start = end - if_period
+        if start < begin:
+            raise MeasureError(f"the level held from {begin:.4g} s is shorter than an IF period")
+        emf = abs(measure.tone(time, column(data, "v(rf_emf)"), args.rf_hz, start, end))
+        levels.append(measure.available_dbm(emf))
+        gains.append(measure.conversion_gain_db(abs(measure.tone(time, differential, args.if_hz, start, end)), emf))
+    return {"ip1db_dbm": measure.compression_point(levels, gains), "small_signal_gain_db": gains[0]}
+
+
+BENCHES = {"chain": chain, "lna": lna, "stability": stability, "balun": balun, "offset": offset, "compression": compression}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", type=Path, default=None, help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--rf-hz", type=float, default=2.46e9)
+    parser.add_argument("--lo-hz", type=float, default=2.45e9)
+    parser.add_argument("--if-hz", type=float, default=10e6)
+    parser.add_argument("--hz", type=float, default=2.45e9, help="spot frequency of an AC figure")
+    parser.add_argument("--low", type=float, default=2.4e9, help="band start, Hz")
+    parser.add_argument("--high", type=float, default=2.5e9, help="band stop, Hz")
+    parser.add_argument("--periods", type=int, default=1, help="whole periods in the measurement window")
+    parser.add_argument("--settle", type=float, default=5e-9, help="least time before the window, s")
+    parser.add_argument("--hold", type=float, default=100e-9, help="least time an RF level is held, s")
+    args = parser.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+    try:
+        figures = BENCHES[args.bench](Path(folder), args)
+    except MeasureError as error:
+        print(f"Error: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"Error: {args.bench}: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

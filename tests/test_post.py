@@ -1,0 +1,111 @@
+import math
+
+import numpy as np
+import pytest
+
+from nemix import post
+
+
+def write(path, names, rows):
+    lines = [" " + " ".join(names)] + [" " + " ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(capsys):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+
+
+def chain_run(folder, gain_db, milliamps=10.0, vdd=1.2):
+    time = np.linspace(0, 130e-9, 130001)
+    emf = 2e-3 * np.sin(2 * math.pi * 2.46e9 * time)
+    amplitude = 1e-3 * 10 ** (gain_db / 20)
+    if_p = 0.7 + amplitude / 2 * np.sin(2 * math.pi * 10e6 * time)
+    if_n = 0.7 - amplitude / 2 * np.sin(2 * math.pi * 10e6 * time)
+    current = -milliamps * 1e-3 * np.ones_like(time)
+    write(folder / "chain.txt", ["time", "v(rf_emf)", "v(if_p)", "v(if_n)", "i(vvdd)", "v(vdd)"],
+          np.column_stack([time, emf, if_p, if_n, current, vdd * np.ones_like(time)]))
+
+
+def test_chain_figures(tmp_path, capsys):
+    chain_run(tmp_path, 22.0)
+    assert post.main(["chain", "--dir", str(tmp_path), "--settle", "20e-9"]) == 0
+    found = figures(capsys)
+    assert found["conv_gain_db"] == pytest.approx(22.0, abs=0.01)
+    assert found["rf_available_dbm"] == pytest.approx(-50.0, abs=0.01)
+    assert found["supply_mw"] == pytest.approx(12.0, rel=1e-6)
+    assert found["if_common_mode_v"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_chain_sign_of_supply(tmp_path, capsys):
+    chain_run(tmp_path, 22.0, milliamps=-10.0)
+    assert post.main(["chain", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["supply_mw"] < 0
+
+
+def test_chain_run_too_short_fails(tmp_path, capsys):
+    chain_run(tmp_path, 22.0)
+    assert post.main(["chain", "--dir", str(tmp_path), "--settle", "40e-9"]) == 1
+
+
+def test_missing_run_fails(tmp_path):
+    for bench in post.BENCHES:
+        assert post.main([bench, "--dir", str(tmp_path)]) == 1
+
+
+def lna_run(folder, s11_db, nf_rows):
+    frequency = np.linspace(2.3e9, 2.6e9, 7)
+    reflection = 10 ** (np.asarray(s11_db) / 20)
+    port = (1 + reflection) / 2
+    write(folder / "lna_ac.txt", ["frequency", "v(rf_in)", "v(rf_in)"], np.column_stack([frequency, port, 0 * port]))
+    write(folder / "lna_noise.txt", ["frequency", "inoise_spectrum"], np.column_stack([frequency, nf_rows]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lna_takes_the_worst_in_band_in_either_order(tmp_path, capsys, order):
+    s11 = np.array([-3, -9, -10, -15, -14, -20, -3])[::order]
+    density = np.sqrt(4 * 1.380649e-23 * 290 * 50 * (10 ** (np.array([9, 2.0, 3.0, 2.5, 2.2, 2.1, 9]) / 10) - 1))[::order]
+    lna_run(tmp_path, s11, density)
+    assert post.main(["lna", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["s11_db"] == pytest.approx(-10, abs=1e-6)
+    assert found["nf_db"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_balun_spot_figures(tmp_path, capsys):
+    frequency = np.array([2.4e9, 2.45e9, 2.5e9])
+    positive = np.array([1, 1, 1], complex)
+    negative = np.array([-1, 10 ** (-0.5 / 20) * np.exp(1j * math.radians(183)), -1])
+    write(tmp_path / "balun_ac.txt", ["frequency", "v(balun_p)", "v(balun_p)", "v(balun_n)", "v(balun_n)"],
+          np.column_stack([frequency, positive.real, positive.imag, negative.real, negative.imag]))
+    assert post.main(["balun", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["gain_imbalance_db"] == pytest.approx(0.5, abs=1e-6)
+    assert found["phase_error_deg"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_offset_is_signed(tmp_path, capsys):
+    time = np.linspace(0, 20e-9, 20001)
+    ripple = 0.05 * np.sin(2 * math.pi * 2.45e9 * time)
+    write(tmp_path / "offset.txt", ["time", "v(if_p)", "v(if_n)"], np.column_stack([time, 0.7 + ripple, 0.704 + ripple]))
+    assert post.main(["offset", "--dir", str(tmp_path), "--periods", "20"]) == 0
+    assert figures(capsys)["if_offset_mv"] == pytest.approx(-4.0, abs=1e-3)
+
+
+def test_compression_from_a_stepped_run(tmp_path, capsys):
+    levels = [-50, -40, -37, -34, -31, -28]
+    time, emf, level, if_p = [], [], [], []
+    saturation = 10 ** (-30 / 10)
+    for index, dbm in enumerate(levels):
+        span = np.linspace(index * 110e-9, (index + 1) * 110e-9, 44001)[:-1]
+        amplitude = 2 * math.sqrt(2 * 50 * 10 ** (dbm / 10) * 1e-3)
+        gain = 10 ** ((20 - 10 * math.log10(1 + 10 ** (dbm / 10) / saturation)) / 20)
+        time.append(span)
+        emf.append(amplitude * np.sin(2 * math.pi * 2.46e9 * span))
+        level.append(np.full_like(span, amplitude))
+        if_p.append(gain * amplitude / 2 * np.cos(2 * math.pi * 10e6 * span))
+    time, emf, level, if_p = map(np.concatenate, (time, emf, level, if_p))
+    write(tmp_path / "compression.txt", ["time", "v(rf_level)", "v(rf_emf)", "v(if_p)", "v(if_n)"],
+          np.column_stack([time, level, emf, if_p, 0 * if_p]))
+    assert post.main(["compression", "--dir", str(tmp_path)]) == 0
+    known = 10 * math.log10((10 ** 0.1 - 1) * saturation)
+    assert figures(capsys)["ip1db_dbm"] == pytest.approx(known, abs=0.3)
