@@ -18,7 +18,7 @@ def chain(folder, args):
     if_period = 1 / args.if_hz
     stop = time[-1]
     start = stop - args.periods * if_period
-    if start < args.settle:
+    if start < args.settle * (1 - 1e-6):
         raise MeasureError(f"the run ends at {stop:.4g} s, too early for a {args.settle:.3g} s settle and {args.periods} IF periods")
     differential = column(data, "v(if_p)") - column(data, "v(if_n)")
     emf = abs(measure.tone(time, column(data, "v(rf_emf)"), args.rf_hz, start, stop))
@@ -51,7 +51,7 @@ def balun(folder, args):
     index = int(np.argmin(np.abs(frequency - args.hz)))
     if abs(frequency[index] - args.hz) > 1e-6 * args.hz:
         raise MeasureError(f"the AC run has no point at {args.hz:.4g} Hz")
-    imbalance, phase = measure.balun_error(column(data, "v(balun_p)")[index], column(data, "v(balun_n)")[index])
+    imbalance, phase = measure.balun_error(column(data, "balun_p")[index], column(data, "balun_n")[index])
     return {"gain_imbalance_db": imbalance, "phase_error_deg": phase}
 
 
@@ -60,7 +60,7 @@ def offset(folder, args):
     time = column(data, "time")
     stop = time[-1]
     start = stop - args.periods / args.lo_hz
-    if start < args.settle:
+    if start < args.settle * (1 - 1e-6):
         raise MeasureError(f"the run ends at {stop:.4g} s, too early for a {args.settle:.3g} s settle and {args.periods} LO periods")
     differential = column(data, "v(if_p)") - column(data, "v(if_n)")
     return {"if_offset_mv": measure.mean_over(time, differential, start, stop) * 1e3}

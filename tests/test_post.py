@@ -75,7 +75,7 @@ def test_balun_spot_figures(tmp_path, capsys):
     frequency = np.array([2.4e9, 2.45e9, 2.5e9])
     positive = np.array([1, 1, 1], complex)
     negative = np.array([-1, 10 ** (-0.5 / 20) * np.exp(1j * math.radians(183)), -1])
-    write(tmp_path / "balun_ac.txt", ["frequency", "v(balun_p)", "v(balun_p)", "v(balun_n)", "v(balun_n)"],
+    write(tmp_path / "balun_ac.txt", ["frequency", "balun_p", "balun_p", "balun_n", "balun_n"],
           np.column_stack([frequency, positive.real, positive.imag, negative.real, negative.imag]))
     assert post.main(["balun", "--dir", str(tmp_path)]) == 0
     found = figures(capsys)

@@ -1,0 +1,26 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup gmid chain test signoff clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+
+gmid: build/gmid/nmos_tt.csv
+
+build/gmid/nmos_tt.csv: tools/gmid.py
+	$(PYTHON) tools/gmid.py tables --out build/gmid
+
+# Whole chain transient at the typical corner
+chain: setup
+	$(SIGNOFF) sim signoff/nemix.toml chain --corner tt
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+clean:
+	rm -rf build

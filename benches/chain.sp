@@ -1,0 +1,38 @@
+nemix chain, RF 2.46 GHz at -50 dBm, LO 2.45 GHz at 0 dBm
+.include netlist.sp
+
+.param vdd=1.2
+.param rf_dbm=-50 lo_dbm=0
+.func emf(dbm) {2*sqrt(2*50*1e-3*pow(10, dbm/10))}
+
+* SUPPLY AND REFERENCE
+vvdd vdd 0 {vdd}
+iiref vdd iref dc 100u
+
+* SOURCES
+vrf rf_emf 0 dc 0 sin(0 {emf(rf_dbm)} 2.46e9)
+rrf rf_emf rf_in 50
+vlo lo_emf 0 dc 0 sin(0 {emf(lo_dbm)} 2.45e9)
+rlo lo_emf lo_in 50
+
+xdut vdd 0 iref rf_in lo_in if_p if_n nemix
+
+* IF LOAD
+rloadp if_p 0 10k
+cloadp if_p 0 0.5p
+rloadn if_n 0 10k
+cloadn if_n 0 0.5p
+
+* The window is the last 100 ns, one whole IF period. The 20 ns before it settle the LO
+* coupling and the IF poles.
+.tran 10p 120n 0 10p
+.save v(rf_emf) v(if_p) v(if_n) i(vvdd) v(vdd)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata chain.txt v(rf_emf) v(if_p) v(if_n) i(vvdd) v(vdd)
+.endc
+.end

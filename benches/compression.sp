@@ -1,0 +1,62 @@
+nemix input compression, RF level stepped from -50 dBm
+.include netlist.sp
+
+.param vdd=1.2
+.param lo_dbm=0
+.func emf(dbm) {2*sqrt(2*50*1e-3*pow(10, dbm/10))}
+
+vvdd vdd 0 {vdd}
+iiref vdd iref dc 100u
+
+* RF LEVEL STEPS
+* Each level is held 110 ns: a 10 ns settle, then one whole IF period that the measurement reads.
+vlevel rf_level 0 pwl(0.00n {emf(-50)}
++ 110.00n {emf(-50)}
++ 110.01n {emf(-38)}
++ 220.01n {emf(-38)}
++ 220.02n {emf(-34)}
++ 330.02n {emf(-34)}
++ 330.03n {emf(-31)}
++ 440.03n {emf(-31)}
++ 440.04n {emf(-28)}
++ 550.04n {emf(-28)}
++ 550.05n {emf(-26)}
++ 660.05n {emf(-26)}
++ 660.06n {emf(-24)}
++ 770.06n {emf(-24)}
++ 770.07n {emf(-22)}
++ 880.07n {emf(-22)}
++ 880.08n {emf(-20)}
++ 990.08n {emf(-20)}
++ 990.09n {emf(-18)}
++ 1100.09n {emf(-18)}
++ 1100.10n {emf(-16)}
++ 1210.10n {emf(-16)}
++ 1210.11n {emf(-14)}
++ 1320.11n {emf(-14)}
++ 1320.12n {emf(-12)}
++ 1430.12n {emf(-12)}
++ 1430.13n {emf(-10)})
+brf rf_emf 0 v = v(rf_level)*sin(2*3.14159265358979*2.46e9*time)
+rrf rf_emf rf_in 50
+vlo lo_emf 0 dc 0 sin(0 {emf(lo_dbm)} 2.45e9)
+rlo lo_emf lo_in 50
+
+xdut vdd 0 iref rf_in lo_in if_p if_n nemix
+
+rloadp if_p 0 10k
+cloadp if_p 0 0.5p
+rloadn if_n 0 10k
+cloadn if_n 0 0.5p
+
+.tran 10p 1540.13n 0 10p
+.save v(rf_level) v(rf_emf) v(if_p) v(if_n)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata compression.txt v(rf_level) v(rf_emf) v(if_p) v(if_n)
+.endc
+.end
