@@ -4,11 +4,11 @@ xbalun vdd vss rf balun_p balun_n ib_rfb rf_balun
 xmixer vdd vss mix_rf_p mix_rf_n mix_lo_p mix_lo_n if_p if_n ib_mix ib_bleed ib_gate mixer
 
 * RF COUPLING
-xcrp balun_p mix_rf_p cap_cmim w=18u l=18u     $ 0.5 pF
-xcrn balun_n mix_rf_n cap_cmim w=18u l=18u     $ same as xcrp
+xcrp balun_p mix_rf_p cap_cmim w=25u l=25u     $ 0.97 pF, the mixer gate takes about 85 fF
+xcrn balun_n mix_rf_n cap_cmim w=25u l=25u     $ matches xcrp
 
 * LO COUPLING
-xclp lo_p mix_lo_p cap_cmim w=18u l=18u        $ 0.5 pF
-xcln lo_n mix_lo_n cap_cmim w=18u l=18u        $ same as xclp
+xclp lo_p mix_lo_p cap_cmim w=25u l=25u        $ 0.97 pF, keeps the LO loss under 1 dB
+xcln lo_n mix_lo_n cap_cmim w=25u l=25u        $ matches xclp
 
 .ends nemix_core

@@ -1,0 +1,35 @@
+.subckt lna vdd vss in out ibias
+
+* INPUT MATCH
+xpad in vss cparasitic c=80f $ estimated bond pad and ESD load
+xcdc in coupled cap_cmim w=51.6u l=51.6u $ 4 pF, large so that its corner spread barely moves the match
+xlg coupled gate coil l=6.9n $ tunes the input loop to 2.45 GHz with Cgs, Cex and Cdc
+xcex gate source cap_cmim w=10u l=10u $ 150 fF keeps NF within 0.05 dB of its best and brings Lg down to 7 nH
+xls source vss coil l=0.6n $ sets the real part of the input impedance
+xwire_coupled coupled vss cparasitic c=3f $ estimated wire load
+xwire_gate gate vss cparasitic c=5f $ estimated wire load
+xwire_source source vss cparasitic c=5f $ estimated wire load
+
+* CASCODE
+xm1 cascode gate source vss sg13_lv_nmos w=336u l=0.13u ng=42 $ gm/ID 12 at 4 mA (table 327 um), 8 um fingers
+xm2 out vdd cascode vss sg13_lv_nmos w=100.8u l=0.13u ng=42 $ gm/ID 8 at 4 mA (table 97 um), little capacitance on out
+xwire_cascode cascode vss cparasitic c=5f $ estimated wire load
+
+* DRAIN TANK
+* The tank resistor is rsil because its positive temperature coefficient offsets the fall of gm
+* when hot. At -40 C with res_bcs it is about 30 % low and the gain drops by about 3 dB.
+xld vdd out coil l=23n $ resonates with the M2 drain and the balun load at 2.45 GHz
+xr_tank vdd out vss rsil w=4u l=30u $ 54 ohm for 13 dB
+xwire_out out vss cparasitic c=5f $ estimated wire load
+
+* BIAS REPLICA
+* The shift PMOS holds the replica cascode drain one VSG above the replica M1 drain, so both replica
+* devices stay saturated from 1.08 to 1.32 V. Tying the M1 replica gate to the top of the stack instead
+* puts the M2 replica in triode at 1.32 V and lets M1 run about 9 % high.
+xm1_replica replica_middle bias vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ one M1 finger
+xm2_replica ibias vdd replica_middle vss sg13_lv_nmos w=2.4u l=0.13u ng=1 $ one M2 finger, copies the M1 drain voltage
+xm_shift bias replica_middle ibias vdd sg13_lv_pmos w=11u l=0.5u ng=2 $ gm/ID 24 at 2 uA (table 10.9 um)
+xr_shift bias vss vss rhigh w=0.5u l=88u $ 285 kohm, about 2 uA through the shift PMOS
+xc_bypass bias vss cap_cmim w=51.6u l=51.6u $ 4 pF, dominant pole of the bias loop
+xr_feed bias gate vss rppd w=1u l=38u $ 9.8 kohm, still above 5 kohm at res_bcs
+.ends lna
