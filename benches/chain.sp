@@ -32,6 +32,29 @@ cloadn if_n 0 0.5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* OPERATING POINT
+op
+let lna_ma = @n.xdut.xlna.xm1.nsg13_lv_nmos[ids]*1e3
+echo "lna_current_ma = $&lna_ma"
+let worst = 10000
+foreach device xlna.xm1 xlna.xm2 xlna.xm1_replica xlna.xm2_replica xcore.xbalun.xmt xcore.xbalun.xm1 xcore.xbalun.xm2 xcore.xmixer.xmt xcore.xmixer.xm1 xcore.xmixer.xm2 xcore.xmixer.xmtr xcore.xmixer.xs1 xcore.xmixer.xs2 xcore.xmixer.xs3 xcore.xmixer.xs4 xlob.xmt xlob.xm1 xlob.xm2 xbias.xmref_cascode xbias.xmref_mirror xbias.xmbleed_cascode xbias.xmbleed_mirror xbias.xmgate_cascode xbias.xmgate_mirror xbias.xmfeed_cascode xbias.xmfeed_mirror
+  let margin = (abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss]))*1e3
+  echo "VDS - VDSAT of $device: $&margin mV"
+  if margin < worst
+    let worst = margin
+  end
+end
+foreach device xlna.xm_shift xcore.xmixer.xmbp xcore.xmixer.xmbn xbias.xmpref_cascode xbias.xmpref_mirror xbias.xmlna_cascode xbias.xmlna_mirror xbias.xmrfb_cascode xbias.xmrfb_mirror xbias.xmlob_cascode xbias.xmlob_mirror xbias.xmmix_cascode xbias.xmmix_mirror
+  let margin = (abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss]))*1e3
+  echo "VDS - VDSAT of $device: $&margin mV"
+  if margin < worst
+    let worst = margin
+  end
+end
+echo "headroom_mv = $&worst"
+
+* TRANSIENT
 run
 wrdata chain.txt v(rf_emf) v(if_p) v(if_n) i(vvdd) v(vdd)
 .endc

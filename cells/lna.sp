@@ -32,4 +32,12 @@ xm_shift bias replica_middle ibias vdd sg13_lv_pmos w=11u l=0.5u ng=2 $ gm/ID 24
 xr_shift bias vss vss rhigh w=0.5u l=88u $ 285 kohm, about 2 uA through the shift PMOS
 xc_bypass bias vss cap_cmim w=51.6u l=51.6u $ 4 pF, dominant pole of the bias loop
 xr_feed bias gate vss rppd w=1u l=38u $ 9.8 kohm, still above 5 kohm at res_bcs
+
+* START-UP
+* The replica loop has a second state with the replica off and ibias at vdd. The stack then sees
+* most of vdd and lifts the bias node. In operation it has 0.35 to 0.45 V across it, and three
+* narrow devices in series keep its leakage well under the 2 uA of the level shift.
+xm_start1 vdd ibias start_upper vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ narrowest, shortest for the highest threshold
+xm_start2 start_upper ibias start_lower vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xm_start1
+xm_start3 start_lower ibias bias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xm_start1
 .ends lna

@@ -13,8 +13,8 @@ xm2 drain_n rf_n tail vss sg13_lv_nmos w=50u l=0.13u ng=10    $ matches xm1
 * The diode sits under a one-finger copy of the RF pair whose gate is on the RF gate level,
 * so its VDS follows the tail's VDS and the 20:1 ratio holds from ss_cold to ff_cold.
 xmtr ib_tail ib_gate tail_copy vss sg13_lv_nmos w=5u l=0.13u ng=1    $ one RF pair finger at 100 uA
-xmtd tail_copy ib_tail vss vss sg13_lv_nmos w=15u l=0.25u ng=3      $ three tail fingers at 100 uA
-xmt tail ib_tail vss vss sg13_lv_nmos w=300u l=0.25u ng=60          $ gm/ID 13.5 at 2 mA, VDSAT 0.15 V
+xmtd tail_copy ib_tail vss vss sg13_lv_nmos w=18u l=0.25u ng=3      $ three tail fingers at 100 uA
+xmt tail ib_tail vss vss sg13_lv_nmos w=360u l=0.25u ng=60          $ gm/ID 14.5 at 2 mA, VDSAT 0.14 V
 xcwt tail vss cparasitic c=5f                  $ estimated wire load
 
 * CURRENT BLEED

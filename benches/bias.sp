@@ -1,0 +1,33 @@
+nemix bias bank output resistance
+.include netlist.sp
+
+.param vdd=1.2
+
+vvdd vdd 0 {vdd}
+iiref vdd iref dc 100u
+
+* Each output is held at about its load node's level and driven with a 1 V AC test signal;
+* the AC current that flows is 1 / Rout.
+vlna ib_lna 0 dc 0.75 ac 1
+vrfb ib_rfb 0 dc 0.65 ac 1
+vlob ib_lob 0 dc 0.6 ac 1
+vmix ib_mix 0 dc 0.52 ac 1
+vbleed ib_bleed 0 dc {vdd-0.75} ac 1
+vgate ib_gate 0 dc {vdd-0.2} ac 1
+
+xbias vdd 0 iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate bias
+
+.control
+set num_threads=1
+op
+foreach output vlna vrfb vlob vmix vbleed vgate
+  let current = abs(i({$output}))*1e6
+  echo "output current of $output: $&current uA"
+end
+ac lin 1 1e3 1e3
+foreach output vlna vrfb vlob vmix vbleed vgate
+  let resistance = 1/abs(i({$output}))/1e3
+  echo "rout_kohm = $&resistance"
+end
+.endc
+.end
