@@ -33,6 +33,48 @@ LNA
   (the M2 drain and the balun input). The coil is now 23 nH.
 - **Stability two-port DC-coupled at port 2.** The port pulled the LNA drain to 0 V. The bench
   couples port 2 through a large capacitor.
+- **No start-up from a supply ramp.** The replica loop has a second state with the replica off,
+  its top node at vdd and the level-shift PMOS starved. The chain's operating point fell into it
+  at ss_cold after an unrelated change in the mixer, and a supply ramp left the LNA at 30 nA at tt
+  and ss_cold. A stack of three narrow NMOS devices from vdd to the bias node, gated by the
+  replica top node, now lifts the bias node in that state and leaks at most 0.8 uA in operation.
+  A single device leaked up to 1.5 uA at ff, 1.32 V, 85 C. Gated from the replica middle node it
+  was off in operation but too weak to start the loop at ss_cold. The startup bench covers it at
+  every corner.
 - **Stale noise plot.** After a second AC analysis, ``setplot noise1`` read the wrong plot and
   every corner showed the same noise figure. Each bench now writes its vectors right after the
   analysis that made them.
+
+RF balun and mixer
+------------------
+
+- **Balun imbalance of 1.2 to 1.4 dB.** The tail swing coupled through the tail's gate-drain
+  overlap into the 1.6 kohm mirror gate. A 1.9 pF capacitor now holds that gate, and the tail L
+  went from 0.5 to 1 um for output resistance.
+- **Mixer tail 25 % low at ss_cold.** A plain diode mirror sat at another VDS than the tail. The
+  diode now sits under a one-finger copy of the RF pair whose gate is on the RF gate level.
+- **Mixer gate load four times the estimate.** The gm/ID tables' Cgg leaves out the overlap and
+  fringe capacitance, about 0.5 to 0.7 fF per um here, so the mixer gate was 85 fF rather than
+  20 fF. The coupling capacitors went up to 0.97 pF and node loads are now measured by AC.
+- **First mixer gain of 3.5 to 5 dB.** The RF pair and switches were in triode at tt and the
+  0.6 V LO switched softly. The bleed ratio went to 0.5, the switches to 28 um, the load to
+  610 ohm, and the RF gate drop was retuned.
+- **Switches in triode at ff_cold.** The tail runs 10 % high there. The load resistor was lowered.
+- **Mixer tail 0.24 mV short of its 50 mV margin at ss_cold.** The tail and its diode were
+  widened by 20 %, which lowers VDSAT and gives 51 mV.
+
+LO balun and bias bank
+----------------------
+
+- **LO outputs 3 dB apart.** The tail's Cgd moved the tail gate. A 4 pF capacitor now holds it.
+- **Too much tail-node capacitance.** A 231 um tail at L = 0.35 um loaded the tail node. The tail
+  is now 93.6 um at L = 0.5 um and gm/ID 6.
+- **Bias mirrors in triode at ss_hot.** An rppd level shift keeps its drop while VDSAT rises with
+  temperature and res_bcs lowers the resistor. The shift is now rsil, whose temperature
+  coefficient follows VDSAT.
+- **Reference cascode without headroom.** L = 1 um NMOS mirrors have a low threshold. L = 0.5 um
+  gives a higher threshold at the same VDSAT.
+- **Outputs 4 % low.** Only the reference cascode had been widened, which moved its VDS. It must
+  match the output cascodes.
+- **19 mV on the LNA bias node.** 160 um PMOS cascodes left too little at the LNA replica's
+  0.78 V. They are now 640 um.

@@ -1,0 +1,137 @@
+# nemix
+
+nemix is a 2.45 GHz direct-conversion receive front end for the reader radio of a microwave RFID
+chip. It takes the tag's backscatter from a 50 ohm antenna port to a differential baseband IF, on
+IHP SG13G2 sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -40 to 85 C). Its mixer bleeds part of the RF
+pair current through PMOS sources, so the switch quad and the loads carry only half of the tail
+current. That is what leaves the stack its headroom at 1.08 V.
+
+```
+             Lg, Ls, Ld (coil models, Q = 12)
+rf_in --[ lna ]----[ rf_balun ]==Cc==[ mixer ]==> if_p, if_n   (10 kohm || 0.5 pF each)
+                   '--------- nemix_core ---------'
+                                        ^^ Cc
+lo_in --[ lo_balun ]===================''
+iref  --[ bias ]--> 100 uA references to lna, rf_balun, lo_balun and mixer
+```
+
+Every block is a hand-written SPICE subcircuit in `cells/`, sized from gm/ID tables of the kit's
+devices. Every connection between blocks is AC-coupled through MIM capacitors, and each block
+sets its own DC levels.
+
+## Results
+
+From `signoff run signoff/nemix.toml` on 2026-12-23, on the schematic netlist of every block
+(nemix_core is not drawn yet), with estimated wire loads. Corners as in the specification: tt
+(1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C).
+
+| figure | limit | tt | worst | at | source |
+|---|---|---|---|---|---|
+| conversion gain, RF 2.46 GHz, IF 10 MHz | at least 15 dB | 22.3 dB | 19.2 dB | ss_hot | schematic |
+| S11, 2.4 to 2.5 GHz | at most -8 dB | -21.9 dB | -21.4 dB | ss_cold | schematic |
+| LNA noise figure, 2.4 to 2.5 GHz, .noise | at most 4 dB | 1.94 dB | 2.34 dB | ss_hot | schematic |
+| RF balun gain imbalance, 2.45 GHz | at most 1 dB | 0.46 dB | 0.61 dB | ss_hot | schematic |
+| RF balun phase error, 2.45 GHz | at most 6 deg | 0.99 deg | 1.64 deg | ff_cold | schematic |
+| IF DC offset sigma, 20 samples | at most 10 mV | 4.3 mV | 4.6 mV | ss_hot | schematic |
+| input 1 dB compression | at least -30 dBm | -24.8 dBm | -27.1 dBm | ff_cold | schematic |
+| supply power, LO running | at most 25 mW | 14.7 mW | | tt only | schematic |
+| LNA stability, least mu over 0.1 to 10 GHz | at least 1 | 2.22 | 2.15 | ff_cold | schematic |
+| model against transistors, conversion gain | at most 1 dB | not built | | | model |
+| DSB noise figure at 100 kHz (stretch) | at most 12 dB | not built | | | model |
+| IIP2 (stretch) | at least +30 dBm | not built | | | model |
+
+The project adds rows of its own in `signoff/nemix.toml`, from the same run:
+
+| figure | limit | tt | worst | at |
+|---|---|---|---|---|
+| least VDS - VDSAT of every tail, pair, switch, cascode, bleed and bias device | at least 50 mV at ss_cold | | 51.4 mV | ss_cold |
+| LNA current, chain operating point | 3.6 to 4.4 mA | 4.07 mA | 4.09 mA | ff_cold |
+| LNA current 2.9 us after a supply ramp from 0 V | 3.6 to 4.4 mA | 4.07 mA | 4.00 mA | ss_cold |
+| bias mirror output resistance, each output | at least 100 kohm | 182 kohm | 130 kohm | ss_hot |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`:
+what it fails is on `signoff/pending`, which CI prints. The model rows and everything that needs
+the drawn core are there.
+
+## Getting started
+
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, the
+IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Each of these two commands installs the Python
+packages it needs first:
+
+```
+make chain     # the whole chain at typical, through signoff
+make test      # the measurement tests
+```
+
+`make signoff` runs `signoff run` on every configuration in `signoff/`, and `make gmid` writes the
+gm/ID tables to `build/gmid/`. `python3 tools/gmid.py size nmos --l 0.13 --gmid 12 --id 4e-3`
+prints a device's width and operating point from them. `bash .ci/run` is what CI runs.
+
+| folder | contents |
+|---|---|
+| `cells/` | one block a file, and the chain top `nemix.sp` |
+| `benches/` | ngspice decks, one a bench; `netlist.sp` includes the cells |
+| `nemix/` | the measurements that turn each bench's vectors into figures |
+| `tools/` | gm/ID tables |
+| `signoff/` | the configuration, the copied lock and the pending list |
+| `tests/` | tests of the measurements, cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review table and failure notes |
+
+## Design notes
+
+**Bleed ratio.** The mixer bleeds b = 0.5 of its 2 mA tail, so each switch pair and load carries
+0.5 mA. The ratio is bounded from both sides. The headroom at ss_cold needs the IF common mode at
+least 0.15 V plus the IF peak above the switch sources. With 610 ohm loads, 0.706 V against
+0.415 V at ss_cold, that needs the load current at or below 0.56 mA a side, so b is at least 0.44.
+The quad must keep 1.3 times the peak RF current of one side at -30 dBm, about 0.38 mA at ss_cold,
+so b is at most 0.51. At b = 0.4 the typical gain was 1.3 dB lower. These bounds come from the
+core's block runs at ss_cold and ff_cold, without the residual carrier.
+
+**Bias.** Every reference is a wide-swing cascode mirror of the 100 uA bench reference. The
+cascode gates take iref itself and the mirror gates sit one rsil level shift below it, so no
+branch feeds another and nothing needs a start-up circuit. The mixer's RF gate level is a poly
+resistor from vdd whose drop is set by a cascoded NMOS sink.
+
+**LNA bias loop.** The LNA's replica sits under a copy of the cascode device and a PMOS level
+shift, so it sees the main device's VDS from 1.08 to 1.32 V. That loop has a second, off state.
+A stack of three narrow NMOS devices lifts the bias node out of it, and the startup bench shows
+the LNA reaching its current from a supply ramp at every corner.
+
+**Known weak points of this first cut.**
+- The mixer gives about 6.6 dB from its gates to the IF at tt in the core's block runs, not the
+  10 dB of the plan. The chain still has 4.2 dB of margin at ss_hot.
+- The RF pair drain node is about 108 fF on the schematic (block runs), above the 60 fF that keeps its pole
+  above 4 f_LO. The pole is near 10.4 GHz.
+- Only ss_cold is held to 50 mV of VDS - VDSAT. Elsewhere the chain's printout shows thin
+  margins. The RF pair keeps 10 to 32 mV, and the switches sit 14 mV into triode at ff_cold with
+  the LO stopped. The bias mirrors keep 20 to 48 mV when hot, and the reference cascode sits 6 to
+  19 mV into triode at tt and ss_hot, which lifts every bias output by 1 to 3 %. The tail-copy
+  device above the mixer's mirror diode is in triode at tt and ff_cold and then sets the diode's
+  level as a resistor.
+- At ss_cold ngspice finds the operating point only by its transient fallback, which signoff
+  notes. The LNA current printed at that corner shows the right state.
+
+## CPU cost
+
+One ngspice thread a run, measured by `signoff sim signoff/nemix.toml BENCH --corner tt` on this
+machine. The chain costs about 0.14 CPU-s per simulated ns.
+
+| bench | simulated | CPU-s a run at tt | runs in CI | CPU-min in CI |
+|---|---|---|---|---|
+| chain | 120 ns | 17 | 4, and 1 for the planted fault | 1.4 |
+| compression | 1540 ns | 143 | 4 | 9.5 |
+| offset | 20 ns | 2.7 | 80 | 3.6 |
+| lna, lna_stability, balun | AC | 2 | 12 | 0.4 |
+| bias, startup | AC, 3 us | 2 | 8 | 0.3 |
+
+A whole `signoff run signoff/nemix.toml` took about 4 minutes on 8 cores.
+
+## References
+
+- T.-S. Lim, J.-H. Ko, H.-B. Jung, H.-S. Kim, "Design of a LNA-Mixer with on-chip balun for
+  2.45 GHz RFID Applications" (in Korean), Trans. KIEE, 2007: the PCSNIM LNA (section 3), the
+  current-bleeding Gilbert mixer (section 4) and the active balun (section 5).
+- H.-J. Choi, J.-K. Choi, T.-S. Kim, D.-H. Park, H.-S. Kim, "A Design of Low Frequency Noise
+  Figure Improvement of RF Circuit for Direct Conversion Receiver" (in Korean), 2009: flicker
+  noise in the switching stage.
