@@ -100,7 +100,7 @@ the LNA reaching its current from a supply ramp at every corner.
 
 **Known weak points of this first cut.**
 - The mixer gives about 6.6 dB from its gates to the IF at tt in the core's block runs, not the
-  10 dB of the plan. The chain still has 4.2 dB of margin at ss_hot.
+  10 dB budgeted for it. The chain still has 4.2 dB of margin at ss_hot.
 - The RF pair drain node is about 108 fF on the schematic (block runs), above the 60 fF that keeps its pole
   above 4 f_LO. The pole is near 10.4 GHz.
 - Only ss_cold is held to 50 mV of VDS - VDSAT. Elsewhere the chain's printout shows thin
