@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
-gmid: build/gmid/nmos_tt.csv
+gmid: setup build/gmid/nmos_tt.csv
 
 build/gmid/nmos_tt.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py tables --out build/gmid

@@ -22,7 +22,9 @@ covers a case yet, the table says so and the case is on the pending list.
      - blocking
      - Balun gates biased from vdd through poly resistors over a single tail device. Every bias
        output is checked against its own load node.
-     - balun and chain benches at ss_cold; the operating-point lines of the chain bench
+     - balun and chain benches at ss_cold; the row stack_headroom (least VDS - VDSAT of every
+       tail, pair, switch, cascode, bleed and bias device at ss_cold), with every device's
+       margin in the chain bench's log at each corner
    * - R2
      - At ff_cold with b = 0.6 the RF current of one side exceeds what is left to the quad, which
        runs dry on each trough and compresses early.
@@ -52,8 +54,8 @@ covers a case yet, the table says so and the case is on the pending list.
      - Long bleed devices load the RF pair drains and cost gain at ss_hot.
      - minor
      - Shortest L that gives gm/ID of 6 or less, drain node under 60 fF.
-     - chain at ss_hot; the drain capacitance in the mixer notes (extracted value not yet
-       available: the core is not drawn)
+     - chain at ss_hot. Not met yet: the schematic estimate is about 108 fF, with its pole near
+       10.4 GHz, and the extracted value waits for the layout (pending)
    * - R7
      - A configuration of kind models runs no DRC, LVS or extraction, so a drawn core would pass
        with layout errors.
@@ -70,7 +72,8 @@ covers a case yet, the table says so and the case is on the pending list.
      - A diode replica at the wrong VDS biases M1 20 to 40 % low at ss_cold.
      - minor
      - The replica sits under a copy of the cascode device.
-     - the LNA current line of the chain bench at every corner
+     - the rows lna_current (3.6 to 4.4 mA at every corner) and lna_startup, since the replica
+       loop this fix needs has a second, off state
    * - R10
      - The planned crossings never set the MIM corner against the MOS corner.
      - minor
@@ -88,4 +91,5 @@ covers a case yet, the table says so and the case is on the pending list.
      - blocks a required block
      - Wide-swing cascode mirrors for every output. The mixer RF gate level comes from a poly
        resistor from vdd whose drop is set by a cascoded NMOS sink.
-     - the bias lines of the chain bench at ss_cold (VDS - VDSAT of mirror and cascode devices)
+     - the row bias_output_resistance (at least 100 kohm on every output at every corner) and
+       the row stack_headroom

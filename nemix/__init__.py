@@ -1,1 +1,0 @@
-"""Measurements of the nemix receive front end from ngspice output."""

@@ -1,5 +1,3 @@
-"""Figures of the nemix benches, computed from ngspice vectors."""
-
 import math
 from pathlib import Path
 

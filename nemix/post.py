@@ -1,5 +1,3 @@
-"""Post-processing of the nemix benches: reads a run's vectors and prints 'name = value' figures."""
-
 import argparse
 import math
 import os
@@ -66,7 +64,8 @@ def offset(folder, args):
     return {"if_offset_mv": measure.mean_over(time, differential, start, stop) * 1e3}
 
 
-def compression(folder, args):
+def compression_curve(folder, args):
+    """(available RF levels in dBm, conversion gains in dB) of a stepped compression run."""
     data = measure.read_wrdata(folder / "compression.txt")
     time = column(data, "time")
     if_period = 1 / args.if_hz
@@ -82,6 +81,11 @@ def compression(folder, args):
         emf = abs(measure.tone(time, column(data, "v(rf_emf)"), args.rf_hz, start, end))
         levels.append(measure.available_dbm(emf))
         gains.append(measure.conversion_gain_db(abs(measure.tone(time, differential, args.if_hz, start, end)), emf))
+    return levels, gains
+
+
+def compression(folder, args):
+    levels, gains = compression_curve(folder, args)
     return {"ip1db_dbm": measure.compression_point(levels, gains), "small_signal_gain_db": gains[0]}
 
 
@@ -89,7 +93,7 @@ BENCHES = {"chain": chain, "lna": lna, "stability": stability, "balun": balun, "
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Print the figures of one nemix bench run as name = value lines.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", type=Path, default=None, help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--rf-hz", type=float, default=2.46e9)

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the kit's 1.2 V MOS devices from ngspice sweeps, and sizing look-ups on them."""
-
 import argparse
 import csv
 import math
@@ -109,7 +107,7 @@ def size(table, length, gm_id, current):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="gm/ID tables of the kit's 1.2 V MOS devices, and sizing look-ups on them.")
     commands = parser.add_subparsers(dest="command", required=True)
     make = commands.add_parser("tables", help="sweep both devices into CSV tables")
     make.add_argument("--out", type=Path, default=Path("build/gmid"))

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from nemix import measure, post  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+def run_folder(runs, bench, corner):
+    folder = runs / bench / corner
+    if not folder.is_dir():
+        raise SystemExit(f"no run of {bench} at {corner} in {runs}; run signoff first")
+    return folder
+
+
+def lna_plot(runs, out):
+    figure, (match, noise) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in CORNERS:
+        folder = run_folder(runs, "lna", corner)
+        ac = measure.read_wrdata(folder / "lna_ac.txt")
+        spectrum = measure.read_wrdata(folder / "lna_noise.txt")
+        reflection = measure.s11_from_port(ac["v(rf_in)"])
+        match.plot(ac["frequency"] / 1e9, 20 * np.log10(np.abs(reflection)), label=corner)
+        noise.plot(spectrum["frequency"] / 1e9, measure.noise_figure_db(spectrum["inoise_spectrum"]), label=corner)
+    match.axhline(-8, color="grey", linestyle="--")
+    noise.axhline(4, color="grey", linestyle="--")
+    match.set(xlabel="frequency (GHz)", ylabel="S11 (dB)")
+    noise.set(xlabel="frequency (GHz)", ylabel="noise figure (dB)")
+    match.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "lna.png", dpi=90)
+
+
+def compression_plot(runs, out):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    arguments = argparse.Namespace(if_hz=10e6, rf_hz=2.46e9, hold=100e-9)
+    for corner in CORNERS:
+        levels, gains = post.compression_curve(run_folder(runs, "compression", corner), arguments)
+        axes.plot(levels, gains, marker="o", markersize=3, label=corner)
+    axes.axvline(-30, color="grey", linestyle="--")
+    axes.set(xlabel="available RF power (dBm)", ylabel="conversion gain (dB)")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "compression.png", dpi=90)
+
+
+def if_plot(runs, out):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    data = measure.read_wrdata(run_folder(runs, "chain", "tt") / "chain.txt")
+    window = data["time"] >= data["time"][-1] - 100e-9
+    axes.plot(data["time"][window] * 1e9, (data["v(if_p)"] - data["v(if_n)"])[window] * 1e3)
+    axes.set(xlabel="time (ns)", ylabel="if_p - if_n (mV)")
+    figure.tight_layout()
+    figure.savefig(out / "if_tt.png", dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet plots from the run folders of a signoff run.")
+    parser.add_argument("--runs", type=Path, default=Path("build/signoff/nemix/spec"))
+    parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    args = parser.parse_args(argv)
+    args.out.mkdir(parents=True, exist_ok=True)
+    lna_plot(args.runs, args.out)
+    compression_plot(args.runs, args.out)
+    if_plot(args.runs, args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

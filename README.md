@@ -76,17 +76,12 @@ prints a device's width and operating point from them. `bash .ci/run` is what CI
 | `tools/` | gm/ID tables |
 | `signoff/` | the configuration, the copied lock and the pending list |
 | `tests/` | tests of the measurements, cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table and failure notes |
+| `doc/` | datasheet with its plots (made by `tools/plots.py`), design review table, failure notes |
 
 ## Design notes
 
-**Bleed ratio.** The mixer bleeds b = 0.5 of its 2 mA tail, so each switch pair and load carries
-0.5 mA. The ratio is bounded from both sides. The headroom at ss_cold needs the IF common mode at
-least 0.15 V plus the IF peak above the switch sources. With 610 ohm loads, 0.706 V against
-0.415 V at ss_cold, that needs the load current at or below 0.56 mA a side, so b is at least 0.44.
-The quad must keep 1.3 times the peak RF current of one side at -30 dBm, about 0.38 mA at ss_cold,
-so b is at most 0.51. At b = 0.4 the typical gain was 1.3 dB lower. These bounds come from the
-core's block runs at ss_cold and ff_cold, without the residual carrier.
+**Bleed ratio.** The mixer bleeds half of its 2 mA tail. The datasheet, section Bleed ratio,
+gives the two bounds that place the ratio between 0.44 and 0.51.
 
 **Bias.** Every reference is a wide-swing cascode mirror of the 100 uA bench reference. The
 cascode gates take iref itself and the mirror gates sit one rsil level shift below it, so no
