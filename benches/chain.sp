@@ -17,11 +17,7 @@ rlo lo_emf lo_in 50
 
 xdut vdd 0 iref rf_in lo_in if_p if_n nemix
 
-* IF LOAD
-rloadp if_p 0 10k
-cloadp if_p 0 0.5p
-rloadn if_n 0 10k
-cloadn if_n 0 0.5p
+.include if_load.sp
 
 * The window is the last 100 ns, one whole IF period. The 20 ns before it settle the LO
 * coupling and the IF poles.

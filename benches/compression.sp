@@ -44,10 +44,7 @@ rlo lo_emf lo_in 50
 
 xdut vdd 0 iref rf_in lo_in if_p if_n nemix
 
-rloadp if_p 0 10k
-cloadp if_p 0 0.5p
-rloadn if_n 0 10k
-cloadn if_n 0 0.5p
+.include if_load.sp
 
 .tran 10p 1540.13n 0 10p
 .save v(rf_level) v(rf_emf) v(if_p) v(if_n)

@@ -11,10 +11,7 @@ rlo lo_in 0 50
 
 xdut vdd 0 iref rf_in lo_in if_p if_n nemix
 
-rloadp if_p 0 10k
-cloadp if_p 0 0.5p
-rloadn if_n 0 10k
-cloadn if_n 0 0.5p
+.include if_load.sp
 
 .tran 1n 3u 0 2n uic
 .save @n.xdut.xlna.xm1.nsg13_lv_nmos[ids] v(if_p) v(if_n) i(vvdd)

@@ -22,6 +22,12 @@ def run_folder(runs, bench, corner):
     return folder
 
 
+def save(figure, axes, path):
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def lna_plot(runs, out):
     figure, (match, noise) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
@@ -35,9 +41,7 @@ def lna_plot(runs, out):
     noise.axhline(4, color="grey", linestyle="--")
     match.set(xlabel="frequency (GHz)", ylabel="S11 (dB)")
     noise.set(xlabel="frequency (GHz)", ylabel="noise figure (dB)")
-    match.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "lna.png", dpi=90)
+    save(figure, match, out / "lna.png")
 
 
 def compression_plot(runs, out):
@@ -48,9 +52,7 @@ def compression_plot(runs, out):
         axes.plot(levels, gains, marker="o", markersize=3, label=corner)
     axes.axvline(-30, color="grey", linestyle="--")
     axes.set(xlabel="available RF power (dBm)", ylabel="conversion gain (dB)")
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "compression.png", dpi=90)
+    save(figure, axes, out / "compression.png")
 
 
 def if_plot(runs, out):

@@ -15,7 +15,7 @@ lo_in --[ lo_balun ]===================''
 iref  --[ bias ]--> 100 uA references to lna, rf_balun, lo_balun and mixer
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/`, sized from gm/ID tables of the kit's
+Every block is a SPICE subcircuit of its own in `cells/`, sized from gm/ID tables of the kit's
 devices. Every connection between blocks is AC-coupled through MIM capacitors, and each block
 sets its own DC levels.
 
