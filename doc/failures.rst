@@ -41,6 +41,11 @@ LNA
   A single device leaked up to 1.5 uA at ff, 1.32 V, 85 C. Gated from the replica middle node it
   was off in operation but too weak to start the loop at ss_cold. The startup bench covers it at
   every corner.
+- **Operating point at ss_cold only by the transient fallback (open).** With the start-up stack in
+  place, gmin and source stepping both fail at ss_cold and ngspice falls back to a transient
+  operating point, which lands in the right state (3.998 mA). Without the stack the operating
+  point converges directly, and two stacked devices fail as three do. Larger iteration limits and
+  more gmin and source steps did not help. This is not fixed yet.
 - **Stale noise plot.** After a second AC analysis, ``setplot noise1`` read the wrong plot and
   every corner showed the same noise figure. Each bench now writes its vectors right after the
   analysis that made them.
