@@ -17,7 +17,9 @@ iref  --[ bias ]--> 100 uA references to lna, rf_balun, lo_balun and mixer
 
 Every block is a SPICE subcircuit of its own in `cells/`, sized from gm/ID tables of the kit's
 devices. Every connection between blocks is AC-coupled through MIM capacitors, and each block
-sets its own DC levels.
+sets its own DC levels. No MOS instance gives as, ad, ps or pd: the kit's model then computes the
+junction areas and perimeters from w and ng for its own finger layout, so every device gives its
+real finger count.
 
 ## Results
 
