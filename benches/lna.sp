@@ -3,14 +3,16 @@ nemix LNA match and noise, loaded by the core
 
 .param vdd=1.2
 
+* SUPPLY AND REFERENCE
 vvdd vdd 0 {vdd}
 iiref vdd iref dc 100u
 
-* The source resistor is noiseless: the measurement adds its noise at 290 K, whatever the
+* SOURCES
+* The source resistor is noiseless, and the measurement adds its noise at 290 K whatever the
 * corner's temperature.
 vrf rf_emf 0 dc 0 ac 1
 rrf rf_emf rf_in 50 noisy=0
-rlo lo_in 0 50
+rlo lo_in 0 50                            $ LO port terminated, no drive
 
 xdut vdd 0 iref rf_in lo_in if_p if_n nemix
 

@@ -9,6 +9,12 @@ Measurement and benches
 - **The gm/ID sweep wrote one point per length.** ngspice keeps a device's operating-point
   values only for the last point of a DC sweep unless they are saved by name. The sweep now
   saves every ``@n.xm...[..]`` vector before the ``dc`` line.
+- **Every length's sweep went to one file name.** ngspice did not expand a loop variable inside
+  the ``wrdata`` file name, so the lengths overwrote each other. The sweep script now writes one
+  block a length, each with its own numbered file.
+- **The start-up measure stopped ngspice.** A ``.meas`` with ``par('@n...[ids]')`` is refused by
+  the parser ("Undefined parameter [n]"). The bench now copies the device current into a vector
+  in the control block and measures that.
 - **The noise source resistor ran at 317 K.** ngspice 45 took ``temp=16.85`` on a resistor as an
   offset from 27 C, so the "290 K" source of the noise bench was really at 317 K and the 3 dB pad
   read 3.67 dB. The source resistor is now noiseless and the measurement adds the 290 K source
@@ -83,3 +89,12 @@ LO balun and bias bank
   match the output cascodes.
 - **19 mV on the LNA bias node.** 160 um PMOS cascodes left too little at the LNA replica's
   0.78 V. They are now 640 um.
+
+Dev benches
+-----------
+
+- **Printed text in place of a value.** ``echo {expr}`` prints the expression. The dev benches use
+  ``let`` and ``$&name`` instead.
+- **A parameter named ln.** It clashed with ngspice's built-in ``ln()`` and was renamed.
+- **A name clash in a Fourier helper.** One scratch run of the core's dev bench read the wrong
+  variable. It was renamed.

@@ -44,12 +44,12 @@ From `signoff run signoff/nemix.toml` on 2026-12-23, on the schematic netlist of
 
 The project adds rows of its own in `signoff/nemix.toml`, from the same run:
 
-| figure | limit | tt | worst | at |
-|---|---|---|---|---|
-| least VDS - VDSAT of every tail, pair, switch, cascode, bleed and bias device | at least 50 mV at ss_cold | | 51.4 mV | ss_cold |
-| LNA current, chain operating point | 3.6 to 4.4 mA | 4.07 mA | 4.09 mA | ff_cold |
-| LNA current 2.9 us after a supply ramp from 0 V | 3.6 to 4.4 mA | 4.07 mA | 4.00 mA | ss_cold |
-| bias mirror output resistance, each output | at least 100 kohm | 182 kohm | 130 kohm | ss_hot |
+| figure | limit | tt | worst | at | source |
+|---|---|---|---|---|---|
+| least VDS - VDSAT of every tail, pair, switch, cascode, bleed and bias device | at least 50 mV at ss_cold | | 51.4 mV | ss_cold | schematic |
+| LNA current, chain operating point | 3.6 to 4.4 mA | 4.07 mA | 4.09 mA | ff_cold | schematic |
+| LNA current 2.9 us after a supply ramp from 0 V | 3.6 to 4.4 mA | 4.07 mA | 4.00 mA | ss_cold | schematic |
+| bias mirror output resistance, each output | at least 100 kohm | 182 kohm | 130 kohm | ss_hot | schematic |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`:
 what it fails is on `signoff/pending`, which CI prints. The model rows and everything that needs
