@@ -13,8 +13,6 @@ xmref_mirror ref_mid nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10 $ gm/
 * SUNK OUTPUTS
 xmbleed_cascode ib_bleed iref bleed_mid vss sg13_lv_nmos w=100u l=0.5u ng=10 $ low VDSAT for the 0.3 V bleed node
 xmbleed_mirror bleed_mid nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10 $ copy of the reference
-xmgate_cascode ib_gate iref gate_mid vss sg13_lv_nmos w=100u l=0.5u ng=10 $ same cascode as the bleed output
-xmgate_mirror gate_mid nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10 $ copy of the reference
 
 * PMOS REFERENCE
 xmfeed_cascode pcascode_gate iref feed_mid vss sg13_lv_nmos w=100u l=0.5u ng=10 $ sunk output feeding the PMOS side
@@ -32,5 +30,7 @@ xmlob_cascode ib_lob pcascode_gate lob_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 
 xmlob_mirror lob_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ copy of the reference
 xmmix_cascode ib_mix pcascode_gate mix_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ as the lna output
 xmmix_mirror mix_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ copy of the reference
+
+xmgate_source ib_gate pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ no cascode, the mixer gate level sits 0.86 V up at ss_cold
 
 .ends bias

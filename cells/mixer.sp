@@ -1,20 +1,24 @@
 .subckt mixer vdd vss rf_p rf_n lo_p lo_n if_p if_n ib_tail ib_bleed ib_gate
 
 * RF GATE LEVEL
-xrgl vdd ib_gate vss rppd w=1u l=6.7u          $ 1.8 kohm, 0.18 V below vdd at 100 uA
+* A narrow copy of an RF pair finger at the pair's own current sets the gate level. Its VGS exceeds
+* the pair's by about the tail's VDSAT plus 60 mV at every corner, so the tail keeps its margin
+* and the level no longer hangs from vdd.
+xmgate ib_gate ib_gate vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ a fifth of a pair finger at 100 uA
 xrgp ib_gate rf_p vss rhigh w=0.5u l=7u        $ 23 kohm isolation
 xrgn ib_gate rf_n vss rhigh w=0.5u l=7u        $ matches xrgp
 
 * RF PAIR
-xm1 drain_p rf_p tail vss sg13_lv_nmos w=50u l=0.13u ng=10    $ gm/ID 10.3 at 1 mA, VDSAT 0.18 V
-xm2 drain_n rf_n tail vss sg13_lv_nmos w=50u l=0.13u ng=10    $ matches xm1
+xm1 drain_p rf_p tail vss sg13_lv_nmos w=60u l=0.13u ng=10    $ gm/ID 11 at 1 mA, VDSAT 0.17 V
+xm2 drain_n rf_n tail vss sg13_lv_nmos w=60u l=0.13u ng=10    $ matches xm1
 
 * TAIL MIRROR
-* The diode sits under a one-finger copy of the RF pair whose gate is on the RF gate level,
-* so its VDS follows the tail's VDS and the 20:1 ratio holds from ss_cold to ff_cold.
-xmtr ib_tail ib_gate tail_copy vss sg13_lv_nmos w=5u l=0.13u ng=1    $ one RF pair finger at 100 uA
-xmtd tail_copy ib_tail vss vss sg13_lv_nmos w=18u l=0.25u ng=3      $ three tail fingers at 100 uA
-xmt tail ib_tail vss vss sg13_lv_nmos w=360u l=0.25u ng=60          $ gm/ID 14.5 at 2 mA, VDSAT 0.14 V
+* The diode sits under a one-finger copy of the RF pair on the same gate level, so its VDS equals
+* the tail's. The tail keeps L = 0.13 um because the copy needs the diode's VGS above the tail
+* node by its own VDSAT, and the threshold falls with longer L.
+xmtr ib_tail ib_gate tail_copy vss sg13_lv_nmos w=6u l=0.13u ng=1    $ one RF pair finger at 100 uA
+xmtd tail_copy ib_tail vss vss sg13_lv_nmos w=24u l=0.13u ng=3      $ three tail fingers at 100 uA
+xmt tail ib_tail vss vss sg13_lv_nmos w=480u l=0.13u ng=60          $ gm/ID 15 at 2 mA
 xcwt tail vss cparasitic c=5f                  $ estimated wire load
 
 * CURRENT BLEED
@@ -25,17 +29,22 @@ xcwdp drain_p vss cparasitic c=5f              $ estimated wire load
 xcwdn drain_n vss cparasitic c=5f              $ estimated wire load
 
 * SWITCH QUAD
-xrlop vdd lo_p vss rhigh w=0.5u l=7u           $ 23 kohm gate bias at vdd
-xrlon vdd lo_n vss rhigh w=0.5u l=7u           $ matches xrlop
-xs1 if_p lo_p drain_p vss sg13_lv_nmos w=28u l=0.13u ng=8     $ gm/ID 13 at 0.25 mA for a 0.6 V pp LO
-xs2 if_n lo_n drain_p vss sg13_lv_nmos w=28u l=0.13u ng=8     $ matches xs1
-xs3 if_n lo_p drain_n vss sg13_lv_nmos w=28u l=0.13u ng=8     $ matches xs1
-xs4 if_p lo_n drain_n vss sg13_lv_nmos w=28u l=0.13u ng=8     $ matches xs1
+* The LO gate level divides the span from the RF gate level to vdd. At 1.08 V it sits just under
+* vdd, and at 1.32 V it drops about 0.2 V, so the extra supply goes to the switches, which lose
+* their VDS on every LO crest, rather than to the RF pair.
+xrlt vdd lo_bias vss rhigh w=0.5u l=5.8u       $ 19 kohm, upper part of the divider
+xrlb lo_bias ib_gate vss rhigh w=0.5u l=24.6u  $ 81 kohm, lower part
+xrlop lo_bias lo_p vss rhigh w=0.5u l=7u       $ 23 kohm gate feed
+xrlon lo_bias lo_n vss rhigh w=0.5u l=7u       $ matches xrlop
+xs1 if_p lo_p drain_p vss sg13_lv_nmos w=32u l=0.13u ng=8     $ gm/ID 14 at 0.25 mA, low VDSAT on the LO crest
+xs2 if_n lo_n drain_p vss sg13_lv_nmos w=32u l=0.13u ng=8     $ matches xs1
+xs3 if_n lo_p drain_n vss sg13_lv_nmos w=32u l=0.13u ng=8     $ matches xs1
+xs4 if_p lo_n drain_n vss sg13_lv_nmos w=32u l=0.13u ng=8     $ matches xs1
 xcwlp lo_p vss cparasitic c=5f                 $ estimated wire load
 xcwln lo_n vss cparasitic c=5f                 $ estimated wire load
 
 * LOADS
-xrlp vdd if_p vss rppd w=2u l=4.4u             $ 610 ohm, 0.3 V drop at 0.5 mA
-xrln vdd if_n vss rppd w=2u l=4.4u             $ matches xrlp
+xrlp vdd if_p vss rppd w=2u l=3.15u            $ 450 ohm, 0.23 V drop at 0.5 mA
+xrln vdd if_n vss rppd w=2u l=3.15u             $ matches xrlp
 
 .ends mixer

@@ -23,8 +23,15 @@ def chain(folder, args):
     output = abs(measure.tone(time, differential, args.if_hz, start, stop))
     power = -measure.mean_over(time, column(data, "i(vvdd)") * column(data, "v(vdd)"), start, stop)
     common = measure.mean_over(time, (column(data, "v(if_p)") + column(data, "v(if_n)")) / 2, start, stop)
+    gates = column(data, "v(xdut.xcore.mix_rf_p)") - column(data, "v(xdut.xcore.mix_rf_n)")
+    gate_rf = abs(measure.tone(time, gates, args.rf_hz, start, stop))
+    lo = column(data, "v(xdut.xcore.mix_lo_p)") - column(data, "v(xdut.xcore.mix_lo_n)")
+    lo_amplitude = abs(measure.tone(time, lo, args.lo_hz, start, stop))
+    if gate_rf <= 0:
+        raise MeasureError("no RF tone at the mixer gates")
     return {"rf_available_dbm": measure.available_dbm(emf), "if_amplitude_mv": output * 1e3,
-            "conv_gain_db": measure.conversion_gain_db(output, emf), "supply_mw": power * 1e3, "if_common_mode_v": common}
+            "conv_gain_db": measure.conversion_gain_db(output, emf), "supply_mw": power * 1e3, "if_common_mode_v": common,
+            "lo_amplitude_mv": lo_amplitude * 1e3, "mixer_gain_db": 20 * math.log10(output / gate_rf)}
 
 
 def lna(folder, args):

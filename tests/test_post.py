@@ -22,8 +22,12 @@ def chain_run(folder, gain_db, milliamps=10.0, vdd=1.2):
     if_p = 0.7 + amplitude / 2 * np.sin(2 * math.pi * 10e6 * time)
     if_n = 0.7 - amplitude / 2 * np.sin(2 * math.pi * 10e6 * time)
     current = -milliamps * 1e-3 * np.ones_like(time)
-    write(folder / "chain.txt", ["time", "v(rf_emf)", "v(if_p)", "v(if_n)", "i(vvdd)", "v(vdd)"],
-          np.column_stack([time, emf, if_p, if_n, current, vdd * np.ones_like(time)]))
+    gate = 5e-3 * np.sin(2 * math.pi * 2.46e9 * time)
+    lo = 0.15 * np.sin(2 * math.pi * 2.45e9 * time)
+    names = ["time", "v(rf_emf)", "v(if_p)", "v(if_n)", "i(vvdd)", "v(vdd)",
+             "v(xdut.xcore.mix_rf_p)", "v(xdut.xcore.mix_rf_n)", "v(xdut.xcore.mix_lo_p)", "v(xdut.xcore.mix_lo_n)"]
+    write(folder / "chain.txt", names, np.column_stack([time, emf, if_p, if_n, current, vdd * np.ones_like(time),
+                                                        0.8 + gate, 0.8 - gate, 1.0 + lo, 1.0 - lo]))
 
 
 def test_chain_figures(tmp_path, capsys):
@@ -34,6 +38,8 @@ def test_chain_figures(tmp_path, capsys):
     assert found["rf_available_dbm"] == pytest.approx(-50.0, abs=0.01)
     assert found["supply_mw"] == pytest.approx(12.0, rel=1e-6)
     assert found["if_common_mode_v"] == pytest.approx(0.7, abs=1e-6)
+    assert found["lo_amplitude_mv"] == pytest.approx(300.0, rel=1e-3)
+    assert found["mixer_gain_db"] == pytest.approx(22.0 - 20 * math.log10(10), abs=0.01)
 
 
 def test_chain_sign_of_supply(tmp_path, capsys):
