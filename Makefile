@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup gmid chain test signoff clean
+.PHONY: setup gmid chain test rules signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -18,6 +18,10 @@ chain: setup
 
 test: setup
 	$(PYTHON) -m pytest -q tests
+
+# Latch-up and wide-line spacing on the drawn core
+rules: setup
+	$(PYTHON) tools/rules.py build/gds/nemix_core.gds
 
 signoff:
 	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
