@@ -51,14 +51,14 @@ let ratio = bleed_ma/tail_ma
 echo "mixer_tail_ma = $&tail_ma"
 echo "bleed_ratio = $&ratio"
 let worst = 10000
-foreach device xlna.xm1 xlna.xm2 xlna.xm1_replica xlna.xm2_replica xcore.xbalun.xmt xcore.xbalun.xm1 xcore.xbalun.xm2 xcore.xmixer.xmtr xcore.xmixer.xmtd xlob.xmt xlob.xm1 xlob.xm2 xbias.xmref_cascode xbias.xmref_mirror xbias.xmbleed_cascode xbias.xmbleed_mirror xbias.xmfeed_cascode xbias.xmfeed_mirror
+foreach device xlna.xm1 xlna.xm2 xlna.xm1_replica xlna.xm2_replica xcore.xbalun.xmt xcore.xbalun.xm1 xcore.xbalun.xm2 xcore.xmixer.xmgate xcore.xmixer.xmtr xcore.xmixer.xmtd xlob.xmt xlob.xm1 xlob.xm2 xbias.xmref_cascode xbias.xmref_mirror xbias.xmref_follower xbias.xmncascode_bias xbias.xmbleed_cascode1 xbias.xmbleed_mirror1 xbias.xmbleed_cascode2 xbias.xmbleed_mirror2 xbias.xmbleed_cascode3 xbias.xmbleed_mirror3 xbias.xmbleed_cascode4 xbias.xmbleed_mirror4 xbias.xmfeed_cascode xbias.xmfeed_mirror
   let margin = (abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss]))*1e3
   echo "VDS - VDSAT of $device: $&margin mV"
   if margin < worst
     let worst = margin
   end
 end
-foreach device xlna.xm_shift xcore.xmixer.xmbd xbias.xmpref_cascode xbias.xmpref_mirror xbias.xmlna_cascode xbias.xmlna_mirror xbias.xmrfb_cascode xbias.xmrfb_mirror xbias.xmlob_cascode xbias.xmlob_mirror xbias.xmmix_cascode xbias.xmmix_mirror xbias.xmgate_source
+foreach device xlna.xm_shift xcore.xmixer.xmbd xbias.xmpref_cascode xbias.xmpref_mirror xbias.xmncascode_feed xbias.xmlna_cascode xbias.xmlna_mirror xbias.xmrfb_cascode xbias.xmrfb_mirror xbias.xmlob_cascode xbias.xmlob_mirror xbias.xmmix_cascode1 xbias.xmmix_mirror1 xbias.xmmix_cascode2 xbias.xmmix_mirror2 xbias.xmmix_cascode3 xbias.xmmix_mirror3 xbias.xmmix_cascode4 xbias.xmmix_mirror4 xbias.xmgate_source
   let margin = (abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss]))*1e3
   echo "VDS - VDSAT of $device: $&margin mV"
   if margin < worst

@@ -1,22 +1,39 @@
 .subckt bias vdd vss iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate
 
 * NMOS REFERENCE
-* The cascode gates take iref itself and the mirror gates sit one level shift lower, so no
-* other branch feeds this one. The shift is silicided poly because its positive temperature
-* coefficient follows the rise of VDSAT with temperature; rppd would leave ss_hot in triode.
-xrnshift iref nmirror_gate vss rsil w=0.5u l=136u $ 1.85 kohm, mirror VDS at VDSAT + 55 mV at ss_cold
-* The reference cascode sits at the edge of saturation at tt and when hot, which lifts every
-* output by 1 to 5 %.
-xmref_cascode nmirror_gate iref ref_mid vss sg13_lv_nmos w=100u l=0.5u ng=10 $ matches the output cascodes
-xmref_mirror ref_mid nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10 $ gm/ID 21 at 100 uA, VDSAT 0.1 V at ss_cold
+* A source follower from the reference node drives the mirror gates, so the reference cascode
+* keeps its VDS whatever the threshold. A diode-connected reference would need the mirror VGS to
+* span two VDSATs plus margins, which the low threshold at ff_hot does not give.
+xmref_cascode iref ncascode_gate ref_mid vss sg13_lv_nmos w=100u l=0.5u ng=10 $ matches the output cascodes
+xmref_mirror ref_mid nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10 $ gm/ID 21 at 100 uA
+xmref_follower vdd iref nmirror_gate vss sg13_lv_nmos w=1u l=0.13u ng=1 $ high VGS keeps the reference cascode saturated
+xrref_follower nmirror_gate vss vss rhigh w=0.5u l=2.2u $ 7.3 kohm, about 40 uA
+xcref iref vss cap_cmim w=100u l=100u $ dominant pole of the reference loop
+
+* NMOS CASCODE LEVEL
+* A narrow diode sits one VDSAT plus a margin above the cascode VGS and follows VDSAT over the
+* corners. It is fed from vdd by a resistor, so no other branch of the bank feeds it.
+xmncascode_bias ncascode_gate ncascode_gate vss vss sg13_lv_nmos w=7u l=0.5u ng=1
+xmncascode_feed ncascode_gate pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ plain copy, it only sets a level
+* The NMOS cascodes take their level from the PMOS side and the PMOS side its current from the
+* NMOS side, so the bank has a state with no current. This resistor lifts the cascode level out
+* of it and adds a few percent to the level diode's current.
+xrncascode_start vdd ncascode_gate vss rhigh w=0.5u l=150u
 
 * SUNK OUTPUTS
-xmbleed_cascode ib_bleed iref bleed_mid vss sg13_lv_nmos w=100u l=0.5u ng=10 $ low VDSAT for the 0.3 V bleed node
-xmbleed_mirror bleed_mid nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10 $ copy of the reference
+* Four copies for the mixer's bleed diode, whose area sets the spread of the bleed ratio
+xmbleed_cascode1 ib_bleed ncascode_gate bleed_mid1 vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_mirror1 bleed_mid1 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_cascode2 ib_bleed ncascode_gate bleed_mid2 vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_mirror2 bleed_mid2 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_cascode3 ib_bleed ncascode_gate bleed_mid3 vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_mirror3 bleed_mid3 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_cascode4 ib_bleed ncascode_gate bleed_mid4 vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_mirror4 bleed_mid4 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmfeed_cascode pcascode_gate ncascode_gate feed_mid vss sg13_lv_nmos w=100u l=0.5u ng=10 $ sunk output feeding the PMOS side
+xmfeed_mirror feed_mid nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10 $ copy of the reference
 
 * PMOS REFERENCE
-xmfeed_cascode pcascode_gate iref feed_mid vss sg13_lv_nmos w=100u l=0.5u ng=10 $ sunk output feeding the PMOS side
-xmfeed_mirror feed_mid nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10 $ copy of the reference
 xrpshift pmirror_gate pcascode_gate vss rsil w=0.5u l=136u $ 1.85 kohm, mirror VSD at VDSAT + 55 mV at ss_cold
 xmpref_cascode pmirror_gate pcascode_gate pref_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ matches the output cascodes
 xmpref_mirror pref_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ gm/ID 25 at 100 uA, VDSAT 0.09 V at ss_cold
@@ -28,8 +45,15 @@ xmrfb_cascode ib_rfb pcascode_gate rfb_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 
 xmrfb_mirror rfb_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ copy of the reference
 xmlob_cascode ib_lob pcascode_gate lob_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ as the lna output
 xmlob_mirror lob_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ copy of the reference
-xmmix_cascode ib_mix pcascode_gate mix_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ as the lna output
-xmmix_mirror mix_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ copy of the reference
+* Four copies for the mixer's tail diode, whose area sets the spread of the bleed ratio
+xmmix_cascode1 ib_mix pcascode_gate mix_mid1 vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmmix_mirror1 mix_mid1 pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmmix_cascode2 ib_mix pcascode_gate mix_mid2 vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmmix_mirror2 mix_mid2 pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmmix_cascode3 ib_mix pcascode_gate mix_mid3 vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmmix_mirror3 mix_mid3 pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmmix_cascode4 ib_mix pcascode_gate mix_mid4 vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmmix_mirror4 mix_mid4 pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
 
 xmgate_source ib_gate pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ no cascode, the mixer gate level sits 0.86 V up at ss_cold
 

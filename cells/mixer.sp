@@ -16,15 +16,15 @@ xm2 drain_n rf_n tail vss sg13_lv_nmos w=60u l=0.13u ng=10    $ matches xm1
 * The diode sits under a one-finger copy of the RF pair on the same gate level, so its VDS equals
 * the tail's. The tail keeps L = 0.13 um because the copy needs the diode's VGS above the tail
 * node by its own VDSAT, and the threshold falls with longer L.
-xmtr ib_tail ib_gate tail_copy vss sg13_lv_nmos w=6u l=0.13u ng=1    $ one RF pair finger at 100 uA
-xmtd tail_copy ib_tail vss vss sg13_lv_nmos w=24u l=0.13u ng=3      $ three tail fingers at 100 uA
+xmtr ib_tail ib_gate tail_copy vss sg13_lv_nmos w=24u l=0.13u ng=4   $ four RF pair fingers at 400 uA
+xmtd tail_copy ib_tail vss vss sg13_lv_nmos w=96u l=0.13u ng=12     $ twelve tail fingers at 400 uA
 xmt tail ib_tail vss vss sg13_lv_nmos w=480u l=0.13u ng=60          $ gm/ID 15 at 2 mA
 xcwt tail vss cparasitic c=5f                  $ estimated wire load
 
 * CURRENT BLEED
-xmbd ib_bleed ib_bleed vdd vdd sg13_lv_pmos w=7.2u l=0.35u ng=2    $ two bleed fingers at 100 uA
-xmbp drain_p ib_bleed vdd vdd sg13_lv_pmos w=36u l=0.35u ng=10     $ gm/ID 5.5 at 0.5 mA, b = 0.5
-xmbn drain_n ib_bleed vdd vdd sg13_lv_pmos w=36u l=0.35u ng=10     $ matches xmbp
+xmbd ib_bleed ib_bleed vdd vdd sg13_lv_pmos w=51.2u l=0.35u ng=8   $ eight bleed fingers at 400 uA
+xmbp drain_p ib_bleed vdd vdd sg13_lv_pmos w=64u l=0.35u ng=10     $ gm/ID 8 at 0.5 mA, b = 0.5
+xmbn drain_n ib_bleed vdd vdd sg13_lv_pmos w=64u l=0.35u ng=10     $ matches xmbp
 xcwdp drain_p vss cparasitic c=5f              $ estimated wire load
 xcwdn drain_n vss cparasitic c=5f              $ estimated wire load
 
