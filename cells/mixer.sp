@@ -17,8 +17,8 @@ xm2 drain_n rf_n tail vss sg13_lv_nmos w=60u l=0.13u ng=10    $ matches xm1
 * the tail's. The tail keeps L = 0.13 um because the copy needs the diode's VGS above the tail
 * node by its own VDSAT, and the threshold falls with longer L.
 xmtr ib_tail ib_gate tail_copy vss sg13_lv_nmos w=24u l=0.13u ng=4   $ four RF pair fingers at 400 uA
-xmtd tail_copy ib_tail vss vss sg13_lv_nmos w=96u l=0.13u ng=12     $ twelve tail fingers at 400 uA
-xmt tail ib_tail vss vss sg13_lv_nmos w=480u l=0.13u ng=60          $ gm/ID 15 at 2 mA
+xmtd tail_copy ib_tail vss vss sg13_lv_nmos w=120u l=0.25u ng=12    $ twelve tail fingers at 400 uA
+xmt tail ib_tail vss vss sg13_lv_nmos w=600u l=0.25u ng=60          $ gm/ID 17 at 2 mA, 10 um fingers
 xcwt tail vss cparasitic c=5f                  $ estimated wire load
 
 * CURRENT BLEED
