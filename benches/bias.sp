@@ -11,9 +11,9 @@ iiref vdd iref dc 100u
 vlna ib_lna 0 dc 0.75 ac 1
 vrfb ib_rfb 0 dc 0.65 ac 1
 vlob ib_lob 0 dc 0.6 ac 1
-vmix ib_mix 0 dc 0.52 ac 1
-vbleed ib_bleed 0 dc {vdd-0.75} ac 1
-vgate ib_gate 0 dc {vdd-0.2} ac 1
+vmix ib_mix 0 dc 0.45 ac 1
+vbleed ib_bleed 0 dc {vdd-0.65} ac 1
+vgate ib_gate 0 dc 0.8 ac 1
 
 xbias vdd 0 iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate bias
 
@@ -25,9 +25,21 @@ foreach output vlna vrfb vlob vmix vbleed vgate
   echo "output current of $output: $&current uA"
 end
 ac lin 1 1e3 1e3
-foreach output vlna vrfb vlob vmix vbleed vgate
+foreach output vlna vrfb vlob
   let resistance = 1/abs(i({$output}))/1e3
   echo "rout_kohm = $&resistance"
 end
+
+* The mixer's tail and bleed outputs are four copies in parallel, so each copy has four
+* times the resistance seen at the port.
+foreach output vmix vbleed
+  let resistance = 4/abs(i({$output}))/1e3
+  echo "rout_kohm = $&resistance"
+end
+
+* The gate-level feed has no cascode, because the mixer's gate level leaves it no room at 1.08 V.
+* It drives a diode of about 1 kohm, so it is printed apart from the row.
+let resistance = 1/abs(i(vgate))/1e3
+echo "gate_feed_rout_kohm = $&resistance"
 .endc
 .end
