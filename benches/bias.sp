@@ -4,7 +4,8 @@ nemix bias bank output resistance
 .param vdd=1.2
 
 vvdd vdd 0 {vdd}
-iiref vdd iref dc 100u
+* A 10 % step on the reference shows the settling of the follower loop in the NMOS reference.
+iiref vdd iref dc 100u pwl(0 100u 0.5u 100u 0.501u 110u)
 
 * Each output is held at about its load node's level and driven with a 1 V AC test signal;
 * the AC current that flows is 1 / Rout.
@@ -41,5 +42,14 @@ end
 * It drives a diode of about 1 kohm, so it is printed apart from the row.
 let resistance = 1/abs(i(vgate))/1e3
 echo "gate_feed_rout_kohm = $&resistance"
+
+* REFERENCE STEP
+tran 1n 2u
+let gate = v(xbias.nmirror_gate)
+meas tran gate_before avg gate from=0.4u to=0.5u
+meas tran gate_after avg gate from=1.8u to=2u
+meas tran gate_peak max gate from=0.5u to=2u
+let overshoot = 100*(gate_peak - gate_after)/(gate_after - gate_before)
+echo "reference_overshoot_pct = $&overshoot"
 .endc
 .end
