@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup gmid chain test signoff clean
+.PHONY: setup gmid chain test signoff clean layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -11,6 +12,11 @@ gmid: setup build/gmid/nmos_tt.csv
 
 build/gmid/nmos_tt.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py tables --out build/gmid
+
+# Kit PCells come from KLayout's Python, one at a time; the core is then drawn with gdstk
+layout: setup
+	$(PYTHON_EXE) layout/pcells.py
+	$(PYTHON) layout/core.py
 
 # Whole chain transient at the typical corner
 chain: setup

@@ -15,14 +15,11 @@ xm2 drain_n rf_n tail vss sg13_lv_nmos w=50u l=0.13u ng=10    $ matches xm1
 xmtr ib_tail ib_gate tail_copy vss sg13_lv_nmos w=5u l=0.13u ng=1    $ one RF pair finger at 100 uA
 xmtd tail_copy ib_tail vss vss sg13_lv_nmos w=18u l=0.25u ng=3      $ three tail fingers at 100 uA
 xmt tail ib_tail vss vss sg13_lv_nmos w=360u l=0.25u ng=60          $ gm/ID 14.5 at 2 mA, VDSAT 0.14 V
-xcwt tail vss cparasitic c=5f                  $ estimated wire load
 
 * CURRENT BLEED
 xmbd ib_bleed ib_bleed vdd vdd sg13_lv_pmos w=7.2u l=0.35u ng=2    $ two bleed fingers at 100 uA
 xmbp drain_p ib_bleed vdd vdd sg13_lv_pmos w=36u l=0.35u ng=10     $ gm/ID 5.5 at 0.5 mA, b = 0.5
 xmbn drain_n ib_bleed vdd vdd sg13_lv_pmos w=36u l=0.35u ng=10     $ matches xmbp
-xcwdp drain_p vss cparasitic c=5f              $ estimated wire load
-xcwdn drain_n vss cparasitic c=5f              $ estimated wire load
 
 * SWITCH QUAD
 xrlop vdd lo_p vss rhigh w=0.5u l=7u           $ 23 kohm gate bias at vdd
@@ -31,8 +28,6 @@ xs1 if_p lo_p drain_p vss sg13_lv_nmos w=28u l=0.13u ng=8     $ gm/ID 13 at 0.25
 xs2 if_n lo_n drain_p vss sg13_lv_nmos w=28u l=0.13u ng=8     $ matches xs1
 xs3 if_n lo_p drain_n vss sg13_lv_nmos w=28u l=0.13u ng=8     $ matches xs1
 xs4 if_p lo_n drain_n vss sg13_lv_nmos w=28u l=0.13u ng=8     $ matches xs1
-xcwlp lo_p vss cparasitic c=5f                 $ estimated wire load
-xcwln lo_n vss cparasitic c=5f                 $ estimated wire load
 
 * LOADS
 xrlp vdd if_p vss rppd w=2u l=4.4u             $ 610 ohm, 0.3 V drop at 0.5 mA

@@ -15,13 +15,10 @@ xm2 outp gate_ref tail vss sg13_lv_nmos w=80u l=0.13u ng=16   $ matches xm1
 * LOADS
 xrlp vdd outp vss rppd w=4u l=2.2u             $ 160 ohm for about 2 dB into the mixer gates
 xrln vdd outn vss rppd w=4u l=2.2u             $ matches xrlp
-xcwp outp vss cparasitic c=5f                  $ estimated wire load
-xcwn outn vss cparasitic c=5f                  $ estimated wire load
 
 * TAIL MIRROR
 xmd ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1           $ one tail finger at 100 uA
 xmt tail ibias vss vss sg13_lv_nmos w=80u l=1u ng=20          $ gm/ID 5 at 2 mA, L = 1 um for Rt above 20/gm
-xcwt tail vss cparasitic c=5f                  $ estimated wire load
 * Hold the mirror gate at AC ground. Through the tail's gate-drain overlap the tail swing
 * otherwise moves the gate and halves Rt at 2.45 GHz.
 xcd ibias vss cap_cmim w=35u l=35u             $ 1.9 pF
