@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup gmid chain test signoff clean layout
+.PHONY: setup gmid chain test signoff clean layout layout-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -17,6 +17,9 @@ build/gmid/nmos_tt.csv: tools/gmid.py
 layout: setup
 	$(PYTHON_EXE) layout/pcells.py
 	$(PYTHON) layout/core.py
+
+layout-plot: layout
+	$(PYTHON) tools/plot_layout.py
 
 # Whole chain transient at the typical corner
 chain: setup

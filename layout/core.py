@@ -13,10 +13,11 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
 }
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 PIN_LAYERS = {"Metal1": (8, 2), "Metal4": (50, 2)}
 
 # RULES AND PITCHES
-UNIT_GAP = 0.6                  # between the units of a group
+UNIT_GAP = 0.75                 # between the units of a group, clears pSD.b
 GROUP_GAP = 3.0                 # between groups, holds a substrate-tie riser
 RESISTOR_GAP = 1.2
 RISER = {"Metal3": 0.28, "Metal5": 0.3, "TopMetal1": 2.0}
@@ -34,7 +35,7 @@ PAD = {("Metal1", "Metal3"): "via_m1_m3", ("Metal2", "Metal3"): "via_m2_m3",
 # Row B starts each of its groups no further left than these row A groups, so
 # that the tracks of the mixer and the balun stay short.
 ALIGN_B = {"gate_level": ("mixer_pair", -8.0), "balun_loads": ("balun_pair", 0.0)}
-CAPS_ALIGN = {"below": ("mixer_pair", -4.0), "above": ("mixer_pair", -6.0)}
+CAPS_ALIGN = {"below": ("mixer_pair", -9.0), "above": ("mixer_pair", -6.0)}
 CAP_GAP = 4.0
 TAB_CLEARANCE = RISER["TopMetal1"] + SPACE["TopMetal1"] + 1.2
 
@@ -61,6 +62,15 @@ def split(pair):
 
 def place(cell, name, x, y):
     cell.add(gdstk.Reference(pcell(name), (x, y)))
+
+    # A lone via pad is below the least metal area, so every layer of a stack above its
+    # bottom gets a short bar along the riser direction.
+    if name in floorplan.VIAS:
+        parameters = floorplan.VIAS[name]
+        stack = METALS[METALS.index(parameters["b_layer"]) + 1:METALS.index(parameters["t_layer"]) + 1]
+        for layer in stack:
+            if layer in ("Metal2", "Metal3", "Metal4"):
+                rect(cell, layer, x - 0.1, y - 0.38, x + 0.1, y + 0.38)
 
 
 class Unit:
@@ -118,7 +128,7 @@ def mos_unit(label, kind, parameters, nets, riser):
 
     # gate contact: the PCell leaves the fingers as bare poly
     right = max(gates[-1] + length / 2, gate_x + 0.2)
-    rect(unit.cell, "GatPoly", 0.34, finger + 0.12, right, finger + 0.51)
+    rect(unit.cell, "GatPoly", min(0.34, gates[0] - 0.16), finger + 0.12, max(right, gates[-1] + 0.16), finger + 0.51)
     for x in gates:
         rect(unit.cell, "Cont", x - 0.08, gate_y - 0.08, x + 0.08, gate_y + 0.08)
     rect(unit.cell, "Metal1", gates[0] - 0.13, gate_y - 0.13, max(gates[-1], gate_x) + 0.15, gate_y + 0.13)

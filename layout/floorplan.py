@@ -33,7 +33,7 @@ ROW_B = [
     ("balun_loads", ["dummy", "xbalun.xrlp", "xbalun.xrln", "xbalun.xrln", "xbalun.xrlp", "dummy"]),
     ("balun_gate_feed", ["xbalun.xrgi", "xbalun.xrgr"]),
 ]
-CAPS_BELOW = ["xbalun.xcc", "xbalun.xcg", "xbalun.xcd"]
+CAPS_BELOW = ["xbalun.xcd", "xbalun.xcg", "xbalun.xcc"]
 CAPS_ABOVE = ["xcrp", "xcrn", "xclp", "xcln"]
 
 NWELL_GROUPS = {"bleed"}
