@@ -63,11 +63,11 @@ def split(pair):
 def place(cell, name, x, y):
     cell.add(gdstk.Reference(pcell(name), (x, y)))
 
-    # A lone via pad is below the least metal area, so every layer of a stack above its
-    # bottom gets a short bar along the riser direction.
+    # A lone via pad is below the least metal area, so every inner layer of a stack gets
+    # a short bar along the riser direction.
     if name in floorplan.VIAS:
         parameters = floorplan.VIAS[name]
-        stack = METALS[METALS.index(parameters["b_layer"]) + 1:METALS.index(parameters["t_layer"]) + 1]
+        stack = METALS[METALS.index(parameters["b_layer"]) + 1:METALS.index(parameters["t_layer"])]
         for layer in stack:
             if layer in ("Metal2", "Metal3", "Metal4"):
                 rect(cell, layer, x - 0.1, y - 0.38, x + 0.1, y + 0.38)
@@ -113,14 +113,23 @@ def mos_unit(label, kind, parameters, nets, riser):
             place(unit.cell, "via_m1_m2", x, level[role])
         rect(unit.cell, "Metal2", columns[0] - 0.1, level[role] - 0.2, columns[-1] + 0.1, level[role] + 0.2)
 
-    # riser slots: source, drain, gate, free
+    # Risers run side by side through the channel, so on devices of three fingers or more
+    # they keep one and a half finger pitches apart (source, gate over a finger, drain) to
+    # cut the coupling between drain and source nets.
     slots = {"s": [], "d": [], "g": []}
-    for index, x in enumerate(strips):
-        role = ("s", "d", "g", None)[index % 4]
-        if role:
-            slots[role].append(x)
-    if not slots["g"]:
-        slots["g"].append(strips[-1] + pitch)
+    if ng >= 3:
+        for index in range(0, ng + 1, 6):
+            slots["s"].append(strips[index])
+            if index + 3 <= ng:
+                slots["d"].append(strips[index + 3])
+        slots["g"].append(strips[0] + 1.5 * pitch)
+    else:
+        for index, x in enumerate(strips):
+            role = ("s", "d", "g", None)[index % 4]
+            if role:
+                slots[role].append(x)
+        if not slots["g"]:
+            slots["g"].append(strips[-1] + pitch)
     for role in ("s", "d"):
         for x in slots[role]:
             unit.pad(nets[role], x, level[role], "Metal2")
@@ -150,6 +159,7 @@ def resistor_unit(label, kind, parameters, nets, riser):
     # far head: jog aside on Metal2 and rise past the body
     aside = w + 0.5
     place(unit.cell, "via_m1_m3", w / 2, far)
+    rect(unit.cell, "Metal3", w / 2 - 0.1, far - 0.38, w / 2 + 0.1, far + 0.38)
     rect(unit.cell, "Metal2", w / 2 - 0.1, far - 0.1, aside + 0.1, far + 0.1)
     unit.pad(nets["b"], aside, far, "Metal2")
 
