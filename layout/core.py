@@ -53,10 +53,10 @@ def pcell(name):
 
 
 def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), **split(LAYERS[layer])))
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), **layer_spec(LAYERS[layer])))
 
 
-def split(pair):
+def layer_spec(pair):
     return {"layer": pair[0], "datatype": pair[1]}
 
 
@@ -420,12 +420,12 @@ def main():
     for net in ports:
         if net == "vss":
             x0, y0, x1, y1 = vss_pin
-            top.add(gdstk.rectangle((x0, y0), (x1, y1), **split(PIN_LAYERS["Metal1"])))
+            top.add(gdstk.rectangle((x0, y0), (x1, y1), **layer_spec(PIN_LAYERS["Metal1"])))
             top.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), **text_layer("Metal1")))
             continue
         y, width = tracks[net]
         x0 = spans[net][0] - 0.4
-        top.add(gdstk.rectangle((x0, y - width / 2), (x0 + 1.0, y + width / 2), **split(PIN_LAYERS["Metal4"])))
+        top.add(gdstk.rectangle((x0, y - width / 2), (x0 + 1.0, y + width / 2), **layer_spec(PIN_LAYERS["Metal4"])))
         top.add(gdstk.Label(net, (x0 + 0.5, y), **text_layer("Metal4")))
 
     OUT.parent.mkdir(parents=True, exist_ok=True)

@@ -66,7 +66,8 @@ make chain     # the whole chain at typical, through signoff
 make test      # the measurement tests
 ```
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, and `make gmid` writes the
+`make layout` draws the core into `build/gds/nemix_core.gds`, which `make signoff` needs (see
+Layout below). `make signoff` runs `signoff run` on every configuration in `signoff/`, and `make gmid` writes the
 gm/ID tables to `build/gmid/`. `python3 tools/gmid.py size nmos --l 0.13 --gmid 12 --id 4e-3`
 prints a device's width and operating point from them. `bash .ci/run` is what CI runs.
 
@@ -75,7 +76,8 @@ prints a device's width and operating point from them. `bash .ci/run` is what CI
 | `cells/` | one block a file, and the chain top `nemix.sp` |
 | `benches/` | ngspice decks, one a bench; `netlist.sp` includes the cells |
 | `nemix/` | the measurements that turn each bench's vectors into figures |
-| `tools/` | gm/ID tables |
+| `layout/` | the core layout: kit PCells, floorplan groups read against the schematic, the gdstk script |
+| `tools/` | gm/ID tables, the layout plot |
 | `signoff/` | the configuration, the copied lock and the pending list |
 | `tests/` | tests of the measurements, cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet with its plots (made by `tools/plots.py`), design review table, failure notes |
@@ -108,6 +110,46 @@ the LNA reaching its current from a supply ramp at every corner.
   level as a resistor.
 - At ss_cold ngspice finds the operating point only by its transient fallback, which signoff
   notes. The LNA current printed at that corner shows the right state.
+
+## Layout
+
+nemix_core (the RF balun, the mixer and the four coupling MIMs) is drawn by `layout/core.py` from
+kit PCells that `layout/pcells.py` generates one at a time in KLayout's Python (`$PYTHON_EXE`, by
+default `/opt/eda/bin/python3`). Both read every size from `cells/core.sp`, `cells/rf_balun.sp` and
+`cells/mixer.sp` when they run, and place each device by its instance name in the groups of
+`layout/floorplan.py`. A name listed k times in a group is drawn as k equal parallel units, which
+LVS merges. A resized device needs no edit, and an added device needs its name in a group.
+
+The NMOS devices sit in one row under a routing channel, with the PMOS bleed devices and the
+resistors in a mirrored row above it, so every gate faces the channel. Each net has one Metal4
+track in the channel. Row A reaches it on Metal3 and row B on Metal5, and both plates of every MIM
+come in on TopMetal1. The balun MIMs sit below row A and the coupling MIMs above row B. A substrate
+tie runs along the outer edge of each row.
+
+| group | drawn as |
+|---|---|
+| mixer RF pair xm1/xm2 | two units each, ABBA, with a dummy at each end |
+| switch quad xs1 to xs4 | two units each, xs1 xs2 xs4 xs3 xs3 xs4 xs2 xs1, dummies at the ends; the four centroids coincide and each LO net drives one outer and one inner unit on each side |
+| mixer loads, balun loads | two parallel halves each, ABBA, dummy resistors at the ends |
+| bleed sources xmbp/xmbn | two units each, interleaved about the diode xmbd (P N D N P), dummies and an ntap1 at each end, one NWell |
+| balun pair | two units each, ABBA, next to its tail mirror |
+
+Dummies have every terminal on the group's rail and are dropped by LVS. `make layout-plot` draws
+`doc/plots/core_layout.png`.
+
+`signoff run signoff/core.toml` signs the core off alone: DRC with no error, an LVS match, a
+capacitance-only extraction, and the balun bench `benches/core_balun.sp` at the five corners.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| RF balun gain imbalance, core alone, extracted | at most 1 dB | 0.62 dB | 0.75 dB | 0.69 dB | 0.63 dB | 0.53 dB |
+
+The core measures 171.9 um by 128.2 um. Its extracted wiring capacitance is 543 fF in all, of which
+41 fF and 44 fF are on the mixer's RF drain nodes. The extracted netlist is flat: devices are
+renumbered finger by finger (X0, X1 and so on) and inner nets are flattened with an underscore
+(xmixer_drain_p). Net probes such as `v(xdut.xcore.xmixer.drain_p)` still reach it, but device
+probes such as `@n.xdut.xcore.xmixer.xs1.nsg13_lv_nmos[vds]` do not, so a bench that reads
+operating points of core devices must run with `--schematic`.
 
 ## CPU cost
 
