@@ -13,20 +13,18 @@ xm1 drain_p rf_p tail vss sg13_lv_nmos w=60u l=0.13u ng=10    $ gm/ID 11 at 1 mA
 xm2 drain_n rf_n tail vss sg13_lv_nmos w=60u l=0.13u ng=10    $ matches xm1
 
 * TAIL MIRROR
-* The diode sits under a one-finger copy of the RF pair on the same gate level, so its VDS equals
-* the tail's. The tail keeps L = 0.13 um because the copy needs the diode's VGS above the tail
-* node by its own VDSAT, and the threshold falls with longer L.
+* The diode sits under a copy of the RF pair at the pair's density on the same gate level, so its
+* VDS equals the tail's. The copy needs the diode's VGS above the tail node by its own VDSAT.
+* At ff_hot the low threshold leaves it about 0.1 V in triode and the tail runs about 6 % high.
+* L = 0.13 um would keep it closer but doubles the spread of the bleed ratio.
 xmtr ib_tail ib_gate tail_copy vss sg13_lv_nmos w=24u l=0.13u ng=4   $ four RF pair fingers at 400 uA
 xmtd tail_copy ib_tail vss vss sg13_lv_nmos w=120u l=0.25u ng=12    $ twelve tail fingers at 400 uA
 xmt tail ib_tail vss vss sg13_lv_nmos w=600u l=0.25u ng=60          $ gm/ID 17 at 2 mA, 10 um fingers
-xcwt tail vss cparasitic c=5f                  $ estimated wire load
 
 * CURRENT BLEED
 xmbd ib_bleed ib_bleed vdd vdd sg13_lv_pmos w=51.2u l=0.35u ng=8   $ eight bleed fingers at 400 uA
 xmbp drain_p ib_bleed vdd vdd sg13_lv_pmos w=64u l=0.35u ng=10     $ gm/ID 8 at 0.5 mA, b = 0.5
 xmbn drain_n ib_bleed vdd vdd sg13_lv_pmos w=64u l=0.35u ng=10     $ matches xmbp
-xcwdp drain_p vss cparasitic c=5f              $ estimated wire load
-xcwdn drain_n vss cparasitic c=5f              $ estimated wire load
 
 * SWITCH QUAD
 * The LO gate level divides the span from the RF gate level to vdd. At 1.08 V it sits just under
@@ -40,8 +38,6 @@ xs1 if_p lo_p drain_p vss sg13_lv_nmos w=32u l=0.13u ng=8     $ gm/ID 14 at 0.25
 xs2 if_n lo_n drain_p vss sg13_lv_nmos w=32u l=0.13u ng=8     $ matches xs1
 xs3 if_n lo_p drain_n vss sg13_lv_nmos w=32u l=0.13u ng=8     $ matches xs1
 xs4 if_p lo_n drain_n vss sg13_lv_nmos w=32u l=0.13u ng=8     $ matches xs1
-xcwlp lo_p vss cparasitic c=5f                 $ estimated wire load
-xcwln lo_n vss cparasitic c=5f                 $ estimated wire load
 
 * LOADS
 xrlp vdd if_p vss rppd w=2u l=3.15u            $ 450 ohm, 0.23 V drop at 0.5 mA
