@@ -25,15 +25,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* BLEED RATIO
-op
-let tail_ma = @n.xdut.xcore.xmixer.xmt.nsg13_lv_nmos[ids]*1e3
-let bleed_ma = abs(@n.xdut.xcore.xmixer.xmbp.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmixer.xmbn.nsg13_lv_pmos[ids])*1e3
-let ratio = bleed_ma/tail_ma
-echo "mixer_tail_ma = $&tail_ma"
-echo "mixer_bleed_ma = $&bleed_ma"
-echo "bleed_ratio = $&ratio"
-
 run
 wrdata offset.txt v(if_p) v(if_n)
 .endc
