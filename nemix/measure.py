@@ -131,6 +131,44 @@ def band(frequency, values, low, high):
     return np.asarray(values)[inside]
 
 
+def two_node_loop_gain(z11, z12, z21, z22):
+    """Loop gain through two nodes from their impedance matrix, positive at DC for negative feedback.
+
+    z11 and z21 are the two node voltages for a unit current into node 1, z12 and z22 those for
+    node 2. Each node keeps its own load: the gain is -y12 y21 / (y11 y22) of the inverse.
+    """
+    z11, z12, z21, z22 = (np.asarray(value, complex) for value in (z11, z12, z21, z22))
+    if np.any(z11 * z22 == 0):
+        raise MeasureError("a node impedance is zero, so the loop can't be opened there")
+    return -z12 * z21 / (z11 * z22)
+
+
+def phase_margin(frequency, loop_gain):
+    """(phase margin in degrees, frequency) at the worst crossing of unity gain.
+
+    The sweep must start above unity with the phase near 0, as a negative-feedback loop does, and
+    fall through unity inside it. The phase is unwrapped from the low end.
+    """
+    frequency, loop_gain = np.asarray(frequency, float), np.asarray(loop_gain, complex)
+    if len(frequency) < 2 or len(frequency) != len(loop_gain) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the loop sweep needs two or more rising frequencies, each with a gain")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.4g} Hz, not above 1")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"the loop phase is {phase[0]:.1f} degrees at {frequency[0]:.4g} Hz, so it is not negative feedback there")
+    level = np.log(magnitude)
+    found = []
+    for index in np.nonzero((level[:-1] > 0) & (level[1:] <= 0))[0]:
+        share = level[index] / (level[index] - level[index + 1])
+        crossing = math.exp(math.log(frequency[index]) + share * math.log(frequency[index + 1] / frequency[index]))
+        found.append((180 + phase[index] + share * (phase[index + 1] - phase[index]), crossing))
+    if not found:
+        raise MeasureError(f"the loop gain stays above 1 up to {frequency[-1]:.4g} Hz")
+    return min(found)
+
+
 def balun_error(positive, negative):
     """Gain imbalance (dB) and distance of the phase difference from 180 degrees, both as magnitudes."""
     ratio = complex(positive) / complex(negative)

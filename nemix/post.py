@@ -43,6 +43,18 @@ def stability(folder, args):
     return {"mu_min": float(np.min(mu))}
 
 
+def loop(folder, args):
+    into_bias = measure.read_wrdata(folder / "loop_bias.txt")
+    into_middle = measure.read_wrdata(folder / "loop_middle.txt")
+    frequency = column(into_bias, "frequency")
+    if len(frequency) != len(column(into_middle, "frequency")) or np.any(frequency != column(into_middle, "frequency")):
+        raise MeasureError("the two injections were swept over different frequencies")
+    gain = measure.two_node_loop_gain(column(into_bias, "bias"), column(into_middle, "bias"),
+                                      column(into_bias, "middle"), column(into_middle, "middle"))
+    margin, crossing = measure.phase_margin(frequency, gain)
+    return {"phase_margin_deg": margin, "crossing_mhz": crossing / 1e6, "low_gain_db": measure.db20(gain[0])}
+
+
 def balun(folder, args):
     data = measure.read_wrdata(folder / "balun_ac.txt")
     frequency = column(data, "frequency")
@@ -89,7 +101,7 @@ def compression(folder, args):
     return {"ip1db_dbm": measure.compression_point(levels, gains), "small_signal_gain_db": gains[0]}
 
 
-BENCHES = {"chain": chain, "lna": lna, "stability": stability, "balun": balun, "offset": offset, "compression": compression}
+BENCHES = {"chain": chain, "lna": lna, "stability": stability, "balun": balun, "loop": loop, "offset": offset, "compression": compression}
 
 
 def main(argv=None):

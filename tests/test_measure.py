@@ -86,6 +86,70 @@ def test_mu_depends_on_which_port_is_the_input():
     assert forward != pytest.approx(reverse)
 
 
+def two_pole_loop(frequency, low_gain=100.0, first=1e5, second=1e7):
+    return low_gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def two_pole_margin(low_gain, first, second):
+    """Phase margin of two_pole_loop by bisection on the magnitude."""
+    low, high = first, 1e3 * second
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole_loop(middle, low_gain, first, second)) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 - math.degrees(math.atan(low / first) + math.atan(low / second)), low
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.logspace(3, 10, 281)
+    margin, crossing = measure.phase_margin(frequency, two_pole_loop(frequency))
+    known_margin, known_crossing = two_pole_margin(100.0, 1e5, 1e7)
+    assert margin == pytest.approx(known_margin, abs=0.2)
+    assert crossing == pytest.approx(known_crossing, rel=0.01)
+
+
+def test_phase_margin_takes_the_worst_crossing():
+    frequency = np.logspace(3, 10, 561)
+    gain = two_pole_loop(frequency) * (1 + 30 / (1 + ((frequency - 3e7) / 3e6) ** 2))
+    margin, crossing = measure.phase_margin(frequency, gain)
+    assert crossing > 2e7
+    assert margin < two_pole_margin(100.0, 1e5, 1e7)[0]
+
+
+def test_phase_margin_refuses_bad_loops():
+    frequency = np.logspace(3, 10, 281)
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        measure.phase_margin(frequency, -two_pole_loop(frequency))
+    with pytest.raises(MeasureError, match="not above 1"):
+        measure.phase_margin(frequency, two_pole_loop(frequency, low_gain=0.5))
+    with pytest.raises(MeasureError, match="stays above 1"):
+        measure.phase_margin(frequency, two_pole_loop(frequency, first=1e12, second=1e13))
+    with pytest.raises(MeasureError, match="rising"):
+        measure.phase_margin(frequency[::-1], two_pole_loop(frequency))
+
+
+def test_two_node_loop_gain_inverts_the_impedances():
+    admittance = np.array([[2e-3 + 1e-4j, 5e-3], [-7e-3, 1e-3 + 3e-4j]])
+    impedance = np.linalg.inv(admittance)
+    gain = measure.two_node_loop_gain(impedance[0, 0], impedance[0, 1], impedance[1, 0], impedance[1, 1])
+    known = -admittance[0, 1] * admittance[1, 0] / (admittance[0, 0] * admittance[1, 1])
+    assert gain == pytest.approx(known)
+
+
+def test_two_node_loop_opened_in_ngspice(ngspice):
+    folder = ngspice("two_node_loop.sp")
+    into_bias = measure.read_wrdata(folder / "loop_bias.txt")
+    into_middle = measure.read_wrdata(folder / "loop_middle.txt")
+    gain = measure.two_node_loop_gain(into_bias["bias"], into_middle["bias"], into_bias["middle"], into_middle["middle"])
+    frequency = into_bias["frequency"]
+    first, second = 1 / (2 * math.pi * 1e3 * 1e-9), 1 / (2 * math.pi * 1e3 * 10e-12)
+    assert gain == pytest.approx(two_pole_loop(frequency, 100.0, first, second), rel=1e-3)
+    margin, _ = measure.phase_margin(frequency, gain)
+    assert margin == pytest.approx(two_pole_margin(100.0, first, second)[0], abs=0.2)
+
+
 def test_balun_error_in_both_orders():
     positive = 1.0
     negative = 10 ** (-1 / 20) * np.exp(1j * math.radians(-175))

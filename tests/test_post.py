@@ -109,3 +109,46 @@ def test_compression_from_a_stepped_run(tmp_path, capsys):
     assert post.main(["compression", "--dir", str(tmp_path)]) == 0
     known = 10 * math.log10((10 ** 0.1 - 1) * saturation)
     assert figures(capsys)["ip1db_dbm"] == pytest.approx(known, abs=0.3)
+
+
+def loop_run(folder, frequency, admittance, other=None):
+    """Both injection files of the loop bench for a two-node admittance matrix at each frequency."""
+    impedance = np.linalg.inv(admittance)
+    for name, index in (("loop_bias.txt", 0), ("loop_middle.txt", 1)):
+        sweep = frequency if other is None or index == 0 else other
+        bias, middle = impedance[:, 0, index], impedance[:, 1, index]
+        write(folder / name, ["frequency", "bias", "bias", "middle", "middle"],
+              np.column_stack([sweep, bias.real, bias.imag, middle.real, middle.imag]))
+
+
+def one_pole_loop(frequency):
+    """Two nodes of 1 kohm, one with 1 nF, coupled by 10 mS each way: a loop gain of 100 and one pole."""
+    admittance = np.zeros((len(frequency), 2, 2), complex)
+    admittance[:, 0, 0] = 1e-3 + 2j * math.pi * frequency * 1e-9
+    admittance[:, 1, 1] = 1e-3
+    admittance[:, 0, 1] = -10e-3
+    admittance[:, 1, 0] = 10e-3
+    return admittance
+
+
+def test_loop_of_one_pole_has_90_degrees(tmp_path, capsys):
+    frequency = np.logspace(3, 10, 281)
+    loop_run(tmp_path, frequency, one_pole_loop(frequency))
+    assert post.main(["loop", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["phase_margin_deg"] == pytest.approx(90.6, abs=0.1)
+    assert found["crossing_mhz"] == pytest.approx(math.sqrt(100 ** 2 - 1) / (2 * math.pi * 1e-6) / 1e6, rel=0.01)
+    assert found["low_gain_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_loop_sweeps_must_match(tmp_path):
+    frequency = np.logspace(3, 10, 281)
+    loop_run(tmp_path, frequency, one_pole_loop(frequency), other=frequency * 1.01)
+    assert post.main(["loop", "--dir", str(tmp_path)]) == 1
+
+
+def test_loop_with_a_missing_injection_fails(tmp_path):
+    frequency = np.logspace(3, 10, 281)
+    loop_run(tmp_path, frequency, one_pole_loop(frequency))
+    (tmp_path / "loop_middle.txt").unlink()
+    assert post.main(["loop", "--dir", str(tmp_path)]) == 1
