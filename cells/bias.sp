@@ -24,8 +24,8 @@ xmpref_cascode pmirror_gate pcascode_gate pref_mid vdd sg13_lv_pmos w=640u l=0.5
 xmpref_mirror pref_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ gm/ID 25 at 100 uA, VDSAT 0.09 V at ss_cold
 
 * SOURCED OUTPUTS
-xmlna_cascode ib_lna pcascode_gate lna_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ low VDSAT for the 0.78 V lna replica node
-xmlna_mirror lna_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ copy of the reference
+xmlna_cascode ib_lna pcascode_gate lna_mid vdd sg13_lv_pmos w=2480u l=0.5u ng=248 $ 387.5 uA, low VDSAT for the 0.78 V lna replica node
+xmlna_mirror lna_mid pmirror_gate vdd vdd sg13_lv_pmos w=2480u l=0.5u ng=248 $ 3.875 copies of the reference, centres the LNA at 4 mA
 xmrfb_cascode ib_rfb pcascode_gate rfb_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ as the lna output
 xmrfb_mirror rfb_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ copy of the reference
 xmlob_cascode ib_lob pcascode_gate lob_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ as the lna output
