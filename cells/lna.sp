@@ -30,7 +30,8 @@ xm1_replica replica_middle bias vss vss sg13_lv_nmos w=32u l=0.13u ng=4 $ four M
 xm2_replica ibias vdd replica_middle vss sg13_lv_nmos w=9.6u l=0.13u ng=4 $ four M2 fingers, copies the M1 drain voltage
 xm_shift bias replica_middle ibias vdd sg13_lv_pmos w=11u l=0.5u ng=2 $ gm/ID 24 at 2 uA (table 10.9 um)
 xr_shift bias vss vss rhigh w=0.5u l=88u $ 285 kohm, about 2 uA through the shift PMOS
-xc_bypass bias vss cap_cmim w=51.6u l=51.6u $ 4 pF, dominant pole of the bias loop
+xc_bypass bias bypass_zero cap_cmim w=51.6u l=51.6u $ 4 pF, dominant pole of the bias loop
+xr_zero bypass_zero vss vss rppd w=1u l=4u $ 1 kohm, zero near 40 MHz
 xr_feed bias gate vss rppd w=1u l=38u $ 9.8 kohm, still above 5 kohm at res_bcs
 
 * START-UP
@@ -40,5 +41,5 @@ xr_feed bias gate vss rppd w=1u l=38u $ 9.8 kohm, still above 5 kohm at res_bcs
 xm_start1 vdd ibias start_upper vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ narrowest, shortest for the highest threshold
 xm_start2 start_upper ibias start_lower vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xm_start1
 xm_start3 start_lower ibias bias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xm_start1
-xr_start ibias bias vss rhigh w=0.5u l=100u $ 320 kohm
+xr_start replica_middle vss vss rhigh w=0.5u l=100u $ 320 kohm
 .ends lna
