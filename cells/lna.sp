@@ -18,8 +18,9 @@ xwire_cascode cascode vss cparasitic c=5f $ estimated wire load
 * DRAIN TANK
 * The tank resistor is rsil because its positive temperature coefficient offsets the fall of gm
 * when hot. At -40 C with res_bcs it is about 30 % low and the gain drops by about 3 dB.
-xld vdd out coil l=23n $ resonates with the M2 drain and the balun load at 2.45 GHz
-xr_tank vdd out vss rsil w=4u l=30u $ 54 ohm for 13 dB
+xld vdd out coil l=8n $ a spiral of realistic size on the top metal
+xc_tank out vss cap_cmim w=15u l=15u $ 0.35 pF, with the M2 drain and the balun load tunes 8 nH to 2.45 GHz
+xr_tank vdd out vss rsil w=4u l=32u $ 58 ohm, makes up the coil loss
 xwire_out out vss cparasitic c=5f $ estimated wire load
 
 * BIAS REPLICA
