@@ -27,20 +27,24 @@ xwire_out out vss cparasitic c=5f $ estimated wire load
 * The shift PMOS holds the replica cascode drain one VSG above the replica M1 drain, so both replica
 * devices stay saturated from 1.08 to 1.32 V. Tying the M1 replica gate to the top of the stack instead
 * puts the M2 replica in triode at 1.32 V and lets M1 run about 9 % high.
-xm1_replica replica_middle bias vss vss sg13_lv_nmos w=32u l=0.13u ng=4 $ four M1 fingers at 400 uA
+xm1_replica replica_middle bias vss vss sg13_lv_nmos w=32u l=0.13u ng=4 $ four M1 fingers at 387.5 uA, a quarter of the threshold variance of one
 xm2_replica ibias vdd replica_middle vss sg13_lv_nmos w=9.6u l=0.13u ng=4 $ four M2 fingers, copies the M1 drain voltage
 xm_shift bias replica_middle ibias vdd sg13_lv_pmos w=11u l=0.5u ng=2 $ gm/ID 24 at 2 uA (table 10.9 um)
 xr_shift bias vss vss rhigh w=0.5u l=88u $ 285 kohm, about 2 uA through the shift PMOS
 xc_bypass bias bypass_zero cap_cmim w=51.6u l=51.6u $ 4 pF, dominant pole of the bias loop
-xr_zero bypass_zero vss vss rppd w=1u l=4u $ 1 kohm, zero near 40 MHz
+xr_zero bypass_zero vss vss rppd w=1u l=4u $ 1 kohm, zero near 40 MHz lifts the margin above 80 degrees
 xr_feed bias gate vss rppd w=1u l=38u $ 9.8 kohm, still above 5 kohm at res_bcs
 
 * START-UP
 * The replica loop has a second state with the replica off and ibias at vdd. The stack then sees
-* most of vdd and lifts the bias node. In operation it has 0.35 to 0.45 V across it, and three
-* narrow devices in series keep its leakage well under the 2 uA of the level shift.
+* most of vdd and lifts the bias node. In operation its gates sit 0.15 to 0.52 V above the bias
+* node, and three narrow devices in series keep its leakage at 1 uA or less (ff_hot).
+* The resistor pulls the replica drain node down in the off state, which opens the level shift,
+* and gives ngspice's operating-point search a way out of that state. Without it gmin and source
+* stepping fail at ss_cold. Its 1 to 2 uA pass the replica M1 and lower the LNA current by 0.5 %
+* at most.
 xm_start1 vdd ibias start_upper vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ narrowest, shortest for the highest threshold
 xm_start2 start_upper ibias start_lower vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xm_start1
 xm_start3 start_lower ibias bias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xm_start1
-xr_start replica_middle vss vss rhigh w=0.5u l=100u $ 320 kohm
+xr_start replica_middle vss vss rhigh w=0.5u l=100u $ 320 kohm, starts the loop on its own too
 .ends lna

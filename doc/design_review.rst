@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by readers who had no part in it and were given
 only the requirements and the plan. They worked concrete cases by hand and reported only faults
-that they could show. A second reading of the plan added case S1. The table keeps each case, the
+that they could show. A second reading of the plan added case S1, and a review of the first cut added the F cases. The table keeps each case, the
 fix that went into the plan or the design, and the test or run that covers it. Where no run
 covers a case yet, the table says so and the case is on the pending list.
 
@@ -93,3 +93,30 @@ covers a case yet, the table says so and the case is on the pending list.
        resistor from vdd whose drop is set by a cascoded NMOS sink.
      - the row bias_output_resistance (at least 100 kohm on every output at every corner) and
        the row stack_headroom
+   * - F3
+     - At ss_cold the chain's operating point converged only through ngspice's transient
+       fallback in six benches, and the AC benches were linearised about that point.
+     - misjudges the AC rows
+     - A 320 kohm rhigh from the LNA replica drain node to ground pulls that node down in the
+       off state and gives the operating-point search a way out of it. The start-up stack stays.
+     - the logs of chain, lna, lna_stability, lna_loop, balun, offset and startup at all five
+       corners (no transient fallback), and the row lna_startup
+   * - F4
+     - The LNA replica bias loop's stability was shown only in a development run.
+     - a required row
+     - The lna_loop bench opens the loop at the replica drain node inside the chain. A 1 kohm
+       rppd under the bias bypass adds a zero near 40 MHz.
+     - locked row lna_bias_loop at every corner; ``test_two_node_loop_opened_in_ngspice``
+   * - F7
+     - The 23 nH drain coil was loaded by 54 ohm (tank Q about 0.15), beyond a realistic spiral.
+     - minor
+     - An 8 nH coil tuned by a 0.35 pF MIM, and a 58 ohm tank resistor that makes up the coil
+       loss.
+     - the rows conv_gain (still short of 15 dB at ff_hot through the mixer), s11, lna_nf and
+       lna_stability at every corner
+   * - F10
+     - The one-finger LNA replica gave the LNA current about 5 % sigma, so some parts left the
+       10 % window of lna_current.
+     - minor
+     - A four-finger replica fed 387.5 uA by the bias bank.
+     - the row lna_current, and the chain at tt with 20 samples

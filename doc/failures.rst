@@ -35,8 +35,9 @@ LNA
   gate. A PMOS level shift now holds the replica cascode drain one VSG above the replica M1 drain.
 - **NMOS level shift from vdd.** The first shift device needed its drain above the stack top and
   collapsed into triode. It was replaced by the PMOS.
-- **Drain coil of 8 nH.** It resonated near 4.5 GHz, since the output node carries about 180 fF
-  (the M2 drain and the balun input). The coil is now 23 nH.
+- **Drain coil of 8 nH without a capacitor.** It resonated near 4.5 GHz, since the output node
+  carries about 180 fF (the M2 drain and the balun input). The coil went to 23 nH, and later back
+  to 8 nH with a 0.35 pF MIM beside it (see below).
 - **Stability two-port DC-coupled at port 2.** The port pulled the LNA drain to 0 V. The bench
   couples port 2 through a large capacitor.
 - **No start-up from a supply ramp.** The replica loop has a second state with the replica off,
@@ -47,11 +48,36 @@ LNA
   A single device leaked up to 1.5 uA at ff, 1.32 V, 85 C. Gated from the replica middle node it
   was off in operation but too weak to start the loop at ss_cold. The startup bench covers it at
   every corner.
-- **Operating point at ss_cold only by the transient fallback (open).** With the start-up stack in
-  place, gmin and source stepping both fail at ss_cold and ngspice falls back to a transient
-  operating point, which lands in the right state (3.998 mA). Without the stack the operating
-  point converges directly, and two stacked devices fail as three do. Larger iteration limits and
-  more gmin and source steps did not help. This is not fixed yet.
+- **Operating point at ss_cold only by the transient fallback.** With the start-up stack in
+  place, gmin and source stepping both failed at ss_cold and ngspice fell back to a transient
+  operating point. Without a start-up, gmin stepping converges, but into the off state at four
+  corners, so its path follows the off branch, which ends in a fold once a start-up removes that
+  state. A stack of three diode-connected devices converged but no longer started the loop. A
+  320 kohm rhigh from the replica drain node to ground gives that node a DC path and pulls it
+  down in the off state, which opens the level shift. Every bench now converges by gmin or
+  source stepping at every corner, and the operating-point LNA current equals the settled
+  startup value. The resistor alone also starts the loop, and the stack stays as a second means.
+- **Start resistor beside the level shift.** The first resistor went from the replica top node
+  to the bias node. Its current adds to the level shift's in the shift resistor, and with 0.42 to
+  0.45 V across it at ff the shift PMOS was left with 0.1 uA at ff_hot, where the loop is close to
+  losing control. From the replica drain node to ground the resistor takes its current past the
+  replica M1 (about 1 uA of 390 uA) and leaves the shift PMOS 1.1 to 3.0 uA.
+- **No way to open the bias loop from a bench.** signoff supplies the cells, so a bench can't put
+  an inductor in series inside the LNA. The lna_loop bench injects a current into the bias node
+  and then into the replica drain node, and takes the loop gain from the four node voltages as
+  -z12 z21 / (z11 z22). A scratch copy of the cell with a 1 kH and 1 kF break at the replica gate
+  gave the same margin within 0.3 degrees at ss_cold and ff_hot.
+- **One-finger replica.** Its threshold mismatch spread the LNA current by 5.4 % sigma over 20
+  samples at tt, with two of them outside 3.6 to 4.4 mA. The replica now has four fingers and the
+  bias bank feeds it 387.5 uA, which centres the current near 4 mA.
+- **Bias loop margin of 48 degrees.** The first lna_loop runs gave 48 to 59 degrees, the least at
+  ff_cold, and 50 to 57 after the four-finger replica and the start resistor. The loop gain falls
+  past a second pole near 1 MHz (104 degrees of lag at 1 MHz at ss_cold), so a bypass capacitor
+  half as large again moved the crossing down but gained less than 3 degrees. A 1 kohm rppd in
+  series with the 4 pF bypass adds a zero near 40 MHz, and the margin is now above 80 degrees.
+- **Drain coil of 6 nH.** Tuned by a MIM, it kept the gain and match, but the least mu fell
+  from 2.2 to 1.30 at 100 MHz, where the smaller coil leaves the output close to an AC short. The
+  coil is 8 nH, which gives 1.40.
 - **Stale noise plot.** After a second AC analysis, ``setplot noise1`` read the wrong plot and
   every corner showed the same noise figure. Each bench now writes its vectors right after the
   analysis that made them.

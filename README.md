@@ -90,10 +90,13 @@ cascode gates take iref itself and the mirror gates sit one rsil level shift bel
 branch feeds another and nothing needs a start-up circuit. The mixer's RF gate level is a poly
 resistor from vdd whose drop is set by a cascoded NMOS sink.
 
-**LNA bias loop.** The LNA's replica sits under a copy of the cascode device and a PMOS level
-shift, so it sees the main device's VDS from 1.08 to 1.32 V. That loop has a second, off state.
-A stack of three narrow NMOS devices lifts the bias node out of it, and the startup bench shows
-the LNA reaching its current from a supply ramp at every corner.
+**LNA bias loop.** The LNA's replica is four fingers of M1 and M2 fed 387.5 uA by the bias
+bank. It sits under a copy of the cascode device and a PMOS level shift, so it sees the main
+device's VDS from 1.08 to 1.32 V. That loop has a second, off state. A 320 kohm resistor from the
+replica drain node to ground and a stack of three narrow NMOS devices each lift the loop out of
+it, and the startup bench shows the LNA reaching its current from a supply ramp at every corner.
+The lna_loop bench opens the loop inside the chain by two current injections, and a 1 kohm
+resistor under the 4 pF bias bypass keeps its phase margin above 80 degrees.
 
 **Known weak points of this first cut.**
 - The mixer gives about 6.6 dB from its gates to the IF at tt in the core's block runs, not the
@@ -106,8 +109,11 @@ the LNA reaching its current from a supply ramp at every corner.
   19 mV into triode at tt and ss_hot, which lifts every bias output by 1 to 3 %. The tail-copy
   device above the mixer's mirror diode is in triode at tt and ff_cold and then sets the diode's
   level as a resistor.
-- At ss_cold ngspice finds the operating point only by its transient fallback, which signoff
-  notes. The LNA current printed at that corner shows the right state.
+- At ss_cold, and in some benches at ss_hot, ff_cold and tt, gmin stepping fails and ngspice
+  finds the operating point by source stepping. No bench falls back to a transient operating
+  point.
+- The 8 nH LNA drain coil leaves the least mu at 1.40, at the 100 MHz end of the sweep. The
+  23 nH coil gave 2.2.
 
 ## CPU cost
 
@@ -120,6 +126,7 @@ machine. The chain costs about 0.14 CPU-s per simulated ns.
 | compression | 1540 ns | 143 | 4 | 9.5 |
 | offset | 20 ns | 2.7 | 80 | 3.6 |
 | lna, lna_stability, balun | AC | 2 | 12 | 0.4 |
+| lna_loop | AC, two sweeps | 2.5 | 5 | 0.2 |
 | bias, startup | AC, 3 us | 2 | 8 | 0.3 |
 
 A whole `signoff run signoff/nemix.toml` took about 4 minutes on 8 cores.
