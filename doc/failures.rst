@@ -67,10 +67,10 @@ LNA
   and then into the replica drain node, and takes the loop gain from the four node voltages as
   -z12 z21 / (z11 z22). A scratch copy of the cell with a 1 kH and 1 kF break at the replica gate
   gave the same margin within 0.3 degrees at ss_cold and ff_hot.
-- **One-finger replica.** Its threshold mismatch spread the LNA current by 5.4 % sigma over 20
+- **One-finger replica.** With it the LNA current spread by 5.4 % sigma over 20
   samples at tt, with two of them outside 3.6 to 4.4 mA. The replica now has four fingers and the
   bias bank feeds it 387.5 uA, which centres the current near 4 mA. The sigma is now 3.8 % over
-  20 samples at tt, all inside the window. The rest comes from devices outside the replica.
+  20 samples at tt, all inside the window.
 - **Bias loop margin of 48 degrees.** The first lna_loop runs gave 48 to 59 degrees, the least at
   ff_cold, and 50 to 57 after the four-finger replica and the start resistor. The loop gain falls
   past a second pole near 1 MHz (104 degrees of lag at 1 MHz at ss_cold), so a bypass capacitor
