@@ -26,13 +26,15 @@ foreach output vlna vrfb vlob vmix vbleed vgate
   echo "output current of $output: $&current uA"
 end
 ac lin 1 1e3 1e3
-foreach output vlna vrfb vlob
+foreach output vrfb vlob
   let resistance = 1/abs(i({$output}))/1e3
   echo "rout_kohm = $&resistance"
 end
 
-* The mixer's tail and bleed outputs are four copies in parallel, so each copy has four
-* times the resistance seen at the port.
+* The LNA output is 3.875 copies wide, and the mixer's tail and bleed outputs are four copies
+* in parallel. Each copy has that many times the resistance seen at the port.
+let resistance = 3.875/abs(i(vlna))/1e3
+echo "rout_kohm = $&resistance"
 foreach output vmix vbleed
   let resistance = 4/abs(i({$output}))/1e3
   echo "rout_kohm = $&resistance"
