@@ -1,12 +1,20 @@
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup gmid chain test rules signoff clean layout layout-plot
+.PHONY: setup gmid chain test rules crossings signoff clean layout layout-plot
 
-setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+# The distribution's Python refuses a system-wide pip install, so the packages go into a
+# virtual environment that the benches' scripts run in too.
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
 
 gmid: setup build/gmid/nmos_tt.csv
 
@@ -31,6 +39,10 @@ test: setup
 # Latch-up and wide-line spacing on the drawn core
 rules: setup
 	$(PYTHON) tools/rules.py build/gds/nemix_core.gds
+
+# Each block's shortest bench at the crossings, outside CI, into doc/crossings.rst
+crossings: setup layout
+	$(PYTHON) tools/crossings.py
 
 signoff:
 	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
