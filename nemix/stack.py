@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC_CELLS = ["coil.sp", "lna.sp", "lo_balun.sp", "bias.sp", "nemix.sp"]
 MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 LEAST_CURRENT = 1e-6      # below this a finger is a dummy or off at the operating point
+START_UP = re.compile(r"\.xm_start\d+$")      # leakers that only act when the LNA loop is off
 
 
 # NETLIST
@@ -138,7 +139,7 @@ def margins(devices, at_op, least):
     groups = {}
     for index, (path, kind, drain, gate, source) in enumerate(devices):
         vds, vdss, ids = at_op[index]
-        if abs(ids) < LEAST_CURRENT:
+        if abs(ids) < LEAST_CURRENT or START_UP.search(path):
             continue
         margin = least.get(index, abs(vds) - abs(vdss))
         if path.startswith("xcore."):

@@ -1,0 +1,107 @@
+import pytest
+
+from nemix import stack
+from nemix.measure import MeasureError
+
+TOP = """
+.subckt nemix vdd vss iref rf_in lo_in if_p if_n
+xbias vdd vss iref ib_mix ib_bleed bias
+xcore vdd vss if_p if_n ib_mix ib_bleed nemix_core
+.ends nemix
+.subckt bias vdd vss iref ib_mix ib_bleed
+xmref iref iref vss vss sg13_lv_nmos w=10u l=0.5u ng=1
+.ends bias
+"""
+
+EXTRACTED = """
+.subckt nemix_core vdd vss if_p if_n ib_mix ib_bleed
+X0 vss ib_mix xmixer_tail vss sg13_lv_nmos ad=1p w=10u l=0.25u
+X1 xmixer_tail ib_mix vss vss sg13_lv_nmos ad=1p w=10u l=0.25u
+X2 xmixer_drain_p ib_bleed vdd vdd sg13_lv_pmos w=6u l=0.25u
+X3 vss vss vss vss sg13_lv_nmos w=2u l=0.13u
+R0 if_p vdd 450
+.ends nemix_core
+"""
+
+SCHEMATIC = """
+.subckt nemix_core vdd vss if_p if_n ib_mix ib_bleed
+xmixer vdd vss if_p if_n ib_mix ib_bleed mixer
+.ends nemix_core
+.subckt mixer vdd vss if_p if_n ib_tail ib_bleed
+xmt tail ib_tail vss vss sg13_lv_nmos w=600u l=0.25u ng=60
+xmbp drain_p ib_bleed vdd vdd sg13_lv_pmos w=46u
++ l=0.25u ng=10
+.ends mixer
+"""
+
+
+def devices(core):
+    return stack.mos_devices(stack.read_subcircuits([TOP, core]))
+
+
+def test_extracted_fingers_keep_their_nets():
+    found = {path: nets for path, *nets in devices(EXTRACTED)}
+    assert found["xbias.xmref"] == ["sg13_lv_nmos", "iref", "iref", "vss"]
+    assert found["xcore.x0"] == ["sg13_lv_nmos", "vss", "ib_mix", "xcore.xmixer_tail"]
+    assert found["xcore.x2"] == ["sg13_lv_pmos", "xcore.xmixer_drain_p", "ib_bleed", "vdd"]
+    assert len(found) == 5
+
+
+def test_schematic_nets_match_the_extracted_names():
+    found = {path: nets for path, *nets in devices(SCHEMATIC)}
+    assert found["xcore.xmixer.xmt"] == ["sg13_lv_nmos", "xcore.xmixer_tail", "ib_mix", "vss"]
+    assert found["xcore.xmixer.xmbp"] == ["sg13_lv_pmos", "xcore.xmixer_drain_p", "ib_bleed", "vdd"]
+
+
+def test_tail_and_bleed_currents_by_nets():
+    found = devices(EXTRACTED)
+    at_op = {index: (0.3, 0.1, current) for index, current in enumerate([1e-4, -1.1e-3, 0.9e-3, 0.0, 0.5e-3])}
+    index = {path: position for position, (path, *_) in enumerate(found)}
+    at_op[index["xcore.x0"]] = (-0.2, -0.1, -1e-3)
+    at_op[index["xcore.x1"]] = (0.2, 0.1, 1e-3)
+    at_op[index["xcore.x2"]] = (-0.5, -0.2, -0.5e-3)
+    tail, bleed = stack.currents(found, at_op)
+    assert tail == pytest.approx(2e-3)
+    assert bleed == pytest.approx(0.5e-3)
+
+
+def test_missing_tail_fails():
+    found = devices(EXTRACTED)
+    at_op = {index: (0.3, 0.1, 0.0) for index in range(len(found))}
+    with pytest.raises(MeasureError):
+        stack.currents(found, at_op)
+
+
+@pytest.mark.parametrize("order", [(0.080, 0.030), (0.030, 0.080)])
+def test_least_margin_in_either_order(order):
+    found = devices(EXTRACTED)
+    index = {path: position for position, (path, *_) in enumerate(found)}
+    at_op = {position: (0.5, 0.1, 1e-4) for position in range(len(found))}
+    at_op[index["xcore.x3"]] = (0.0, 0.0, 0.0)
+    least = {index["xcore.x0"]: order[0], index["xcore.x1"]: order[1]}
+    ranked = stack.margins(found, at_op, least)
+    assert ranked[0][0] == pytest.approx(0.030)
+    assert all("vss vss" not in label for _, label, _ in ranked)
+
+
+def test_log_without_every_device_fails():
+    found = devices(EXTRACTED)
+    text = "\n".join(f"op {index} 0.3 0.1 1e-4" for index in range(len(found) - 1))
+    with pytest.raises(MeasureError):
+        stack.parse_log(text, found, window=False)
+
+
+def test_garbled_log_line_fails():
+    found = devices(EXTRACTED)
+    text = "\n".join(f"op {index} 0.3 nope 1e-4" for index in range(len(found)))
+    with pytest.raises(MeasureError):
+        stack.parse_log(text, found, window=False)
+
+
+def test_window_margins_are_read():
+    found = devices(EXTRACTED)
+    lines = [f"op {index} 0.3 0.1 1e-4" for index in range(len(found))]
+    lines += [f"least{index}             =  {0.01 * index:.6e} at=  5.0e-08"
+              for index, (path, *_) in enumerate(found) if path.startswith("xcore.")]
+    at_op, least = stack.parse_log("\n".join(lines), found, window=True)
+    assert len(at_op) == len(found) and len(least) == 4
