@@ -22,9 +22,9 @@ xmtd tail_copy ib_tail vss vss sg13_lv_nmos w=120u l=0.25u ng=12    $ twelve tai
 xmt tail ib_tail vss vss sg13_lv_nmos w=600u l=0.25u ng=60          $ gm/ID 17 at 2 mA, 10 um fingers
 
 * CURRENT BLEED
-xmbd ib_bleed ib_bleed vdd vdd sg13_lv_pmos w=36.8u l=0.25u ng=8   $ eight bleed fingers at 400 uA
-xmbp drain_p ib_bleed vdd vdd sg13_lv_pmos w=46u l=0.25u ng=10     $ gm/ID 8 at 0.5 mA, b = 0.5
-xmbn drain_n ib_bleed vdd vdd sg13_lv_pmos w=46u l=0.25u ng=10     $ matches xmbp
+xmbd ib_bleed ib_bleed vdd vdd sg13_lv_pmos w=41.4u l=0.25u ng=9   $ nine bleed fingers at 400 uA
+xmbp drain_p ib_bleed vdd vdd sg13_lv_pmos w=55.2u l=0.25u ng=12   $ twelve fingers at 0.53 mA, b = 0.53
+xmbn drain_n ib_bleed vdd vdd sg13_lv_pmos w=55.2u l=0.25u ng=12     $ matches xmbp
 
 * SWITCH QUAD
 * The LO gate level divides the span from the RF gate level to vdd. At 1.08 V it sits just under
