@@ -47,11 +47,18 @@ echo "gate_feed_rout_kohm = $&resistance"
 
 * REFERENCE STEP
 tran 1n 2u
-let gate = v(xbias.nmirror_gate)
-meas tran gate_before avg gate from=0.4u to=0.5u
-meas tran gate_after avg gate from=1.8u to=2u
-meas tran gate_peak max gate from=0.5u to=2u
-let overshoot = 100*(gate_peak - gate_after)/(gate_after - gate_before)
-echo "reference_overshoot_pct = $&overshoot"
+foreach node nmirror_gate pmirror_gate
+  let gate = v(xbias.{$node})
+  meas tran before avg gate from=0.4u to=0.5u
+  meas tran after avg gate from=1.8u to=2u
+  meas tran highest max gate from=0.5u to=2u
+  meas tran lowest min gate from=0.5u to=2u
+  let step = after - before
+  let overshoot = 100*(highest - after)/step
+  if step < 0
+    let overshoot = 100*(lowest - after)/step
+  end
+  echo "reference_overshoot_pct = $&overshoot"
+end
 .endc
 .end

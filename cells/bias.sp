@@ -8,17 +8,17 @@ xmref_cascode iref ncascode_gate ref_mid vss sg13_lv_nmos w=100u l=0.5u ng=10 $ 
 xmref_mirror ref_mid nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10 $ gm/ID 21 at 100 uA
 xmref_follower vdd iref nmirror_gate vss sg13_lv_nmos w=1u l=0.13u ng=1 $ high VGS keeps the reference cascode saturated
 xrref_follower nmirror_gate vss vss rhigh w=0.5u l=2.2u $ 7.3 kohm, about 40 uA
-xcref iref vss cap_cmim w=100u l=100u $ dominant pole of the reference loop
+xcref iref vss cap_cmim w=140u l=140u $ 29 pF, dominant pole of the reference loop
 
 * NMOS CASCODE LEVEL
-* A narrow diode sits one VDSAT plus a margin above the cascode VGS and follows VDSAT over the
-* corners. It is fed from vdd by a resistor, so no other branch of the bank feeds it.
-xmncascode_bias ncascode_gate ncascode_gate vss vss sg13_lv_nmos w=7u l=0.5u ng=1
+* A narrow diode at the reference current sits one VDSAT plus a margin above the cascode VGS and
+* follows VDSAT over the corners.
+xmncascode_bias ncascode_gate ncascode_gate vss vss sg13_lv_nmos w=7u l=0.5u ng=1 $ mirrors keep 55 to 90 mV
 xmncascode_feed ncascode_gate pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ plain copy, it only sets a level
 * The NMOS cascodes take their level from the PMOS side and the PMOS side its current from the
 * NMOS side, so the bank has a state with no current. This resistor lifts the cascode level out
 * of it and adds a few percent to the level diode's current.
-xrncascode_start vdd ncascode_gate vss rhigh w=0.5u l=150u
+xrncascode_start vdd ncascode_gate vss rhigh w=0.5u l=150u $ 500 kohm
 
 * SUNK OUTPUTS
 * Four copies for the mixer's bleed diode, whose area sets the spread of the bleed ratio
@@ -30,13 +30,24 @@ xmbleed_cascode3 ib_bleed ncascode_gate bleed_mid3 vss sg13_lv_nmos w=100u l=0.5
 xmbleed_mirror3 bleed_mid3 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
 xmbleed_cascode4 ib_bleed ncascode_gate bleed_mid4 vss sg13_lv_nmos w=100u l=0.5u ng=10
 xmbleed_mirror4 bleed_mid4 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
-xmfeed_cascode pcascode_gate ncascode_gate feed_mid vss sg13_lv_nmos w=100u l=0.5u ng=10 $ sunk output feeding the PMOS side
-xmfeed_mirror feed_mid nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10 $ copy of the reference
+xmfeed_cascode pref_top ncascode_gate feed_mid vss sg13_lv_nmos w=120u l=0.5u ng=12 $ 120 uA feeding the PMOS side
+xmfeed_mirror feed_mid nmirror_gate vss vss sg13_lv_nmos w=120u l=0.5u ng=12 $ 1.2 copies of the reference
 
 * PMOS REFERENCE
-xrpshift pmirror_gate pcascode_gate vss rsil w=0.5u l=136u $ 1.85 kohm, mirror VSD at VDSAT + 55 mV at ss_cold
-xmpref_cascode pmirror_gate pcascode_gate pref_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ matches the output cascodes
-xmpref_mirror pref_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ gm/ID 25 at 100 uA, VDSAT 0.09 V at ss_cold
+* The mirror gates sit one resistor drop above the reference cascode's drain, and the drop takes
+* a current of its own from a fifth-size copy. The cascode then keeps its VSD when hot, and the
+* feed sinks 120 uA to leave 100 uA in the reference. A PMOS follower would need 0.47 V or more
+* of VSG at ss_cold and leave the feed no room.
+xmpref_cascode pref_top pcascode_gate pref_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ matches the output cascodes
+xmpref_mirror pref_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ gm/ID 25 at 100 uA
+xmpshift_source pmirror_gate pmirror_gate vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 $ 20 uA through the shift
+xrpshift pmirror_gate pref_top vss rppd w=0.5u l=19u $ 10 kohm, 0.2 V
+xcpref pref_top vss cap_cmim w=140u l=140u $ 29 pF, dominant pole of the reference loop
+
+* PMOS CASCODE LEVEL
+xmpcascode_bias pcascode_gate pcascode_gate vdd vdd sg13_lv_pmos w=28u l=0.5u ng=4 $ mirrors keep about 55 mV
+xmpcascode_cascode pcascode_gate ncascode_gate pcascode_mid vss sg13_lv_nmos w=100u l=0.5u ng=10 $ sunk copy of the reference
+xmpcascode_mirror pcascode_mid nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10 $ copy of the reference
 
 * SOURCED OUTPUTS
 xmlna_cascode ib_lna pcascode_gate lna_mid vdd sg13_lv_pmos w=2480u l=0.5u ng=248 $ 387.5 uA, low VDSAT for the 0.78 V lna replica node

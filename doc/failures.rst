@@ -101,6 +101,24 @@ RF balun and mixer
 - **Mixer tail 0.24 mV short of its 50 mV margin at ss_cold.** The tail and its diode were
   widened by 20 %, which lowers VDSAT and gives 51 mV.
 
+- **Gate levels hung from vdd (ff, 1.32 V, 85 C).** Both mixer gate levels followed vdd, so the
+  tail took every spare volt (0.54 V), its copy over the mirror diode went 354 mV into triode, the
+  tail ran 2.54 mA and the switches sat 81 mV into triode. The chain gave 14.4 dB. The RF gate
+  level now comes from a narrow copy of an RF pair finger, so the tail sits one VDSAT plus about
+  60 mV up at every corner, and the LO gate level divides the span from that level to vdd.
+- **Switches in triode on the LO crest.** With the LO gates at vdd, the switch on the crest lost
+  the LO's single-ended swing from its VDS, 43 to 123 mV into triode at tt and the ff corners.
+  The LO level now sits 19 % of the way from vdd down to the RF gate level, and the loads went
+  from 610 to 450 ohm. The least switch margin over the window is now 70 mV.
+- **Tail at L = 0.13 um.** It kept its copy saturated at all but ff_hot, but its small diode gave
+  the tail current 6 % sigma and the bleed ratio 0.030 sigma. The tail is L = 0.25 um again, fed
+  400 uA through a twelve-finger diode, and the ratio's sigma is 0.011. The copy is then in
+  triode at most corners (see the pending list).
+- **More LO drive.** LO balun loads of 145 ohm raised the LO by 23 % and the gain by only 0.3 to
+  0.6 dB, and took the least switch margin at ff_cold to 40 mV. The loads stay at 118 ohm.
+- **Gain on the extracted core.** The extracted core gave 15.35 dB at ss_hot, 1.8 dB under the
+  schematic. The RF balun loads went from 160 to 200 ohm, which gives 16.6 dB.
+
 LO balun and bias bank
 ----------------------
 
@@ -116,6 +134,34 @@ LO balun and bias bank
   match the output cascodes.
 - **19 mV on the LNA bias node.** 160 um PMOS cascodes left too little at the LNA replica's
   0.78 V. They are now 640 um.
+
+- **Reference cascodes in triode when hot.** A reference whose mirror gate is the cascode's drain
+  needs the mirror VGS to span both VDSATs plus their margins. At ff_hot the NMOS mirror VGS is
+  0.19 V against 0.39 V needed, so the cascode went 102 mV into triode, whatever the level shift.
+  A source follower from the reference node now drives the NMOS mirror gates, and a narrow diode
+  sets the cascode level. The follower loop needed 15 pF at the reference node for 55 degrees.
+- **A PMOS follower for the PMOS reference.** Its VSG of 0.47 V or more at ss_cold left the feed
+  node at 0.13 V, under the NMOS feed's compliance. The PMOS side keeps its rsil level shift (see
+  the pending list).
+- **Cascode levels fed by resistors.** A narrow diode fed from vdd by rhigh ran 15 uA at ss_cold
+  and 47 uA at ff_hot, so the mirror margins spread from 20 to 145 mV. The NMOS level diode now
+  takes a copy of the reference, with a 500 kohm resistor that lifts the bank out of its state
+  with no current.
+- **A 120 um single-finger PMOS.** The level diode drawn as one 120 um finger sat at 0.73 V VSG
+  in the model. Wide devices are now split into fingers of 10 um or less.
+- **Uncascoded gate-level feed.** The mixer's gate level sits 0.86 V up at ss_cold, which leaves no
+  room for a PMOS cascode, so this output is a plain copy of 34 to 100 kohm. It drives a diode
+  of about 1 kohm and is printed apart from the row bias_output_resistance.
+
+Layout and benches on the extracted core
+----------------------------------------
+
+- **Device probes.** The extracted core renumbers every finger, so the chain bench's
+  operating-point probes of core devices failed. The stack margins and the bleed ratio now come
+  from a command bench that reads the extracted netlist and finds each finger by its nets.
+- **A landing past its track.** A TopMetal1 landing that slid sideways to clear a Metal5 riser
+  could leave the end of its Metal4 track, and LVS found a MIM top plate on a net of its own.
+  Every track now reaches the landings of its net.
 
 Dev benches
 -----------
