@@ -68,18 +68,24 @@ Operating point
 Bleed ratio
 -----------
 
-The mixer bleeds b = 0.5 of its 2 mA tail through two PMOS sources, so each switch pair and load
-carries 0.5 mA. We bound b from both sides:
+The mixer bleeds b = 0.53 of its 2 mA tail through two PMOS sources, so each switch pair and
+load carries about 0.47 mA. Nine diode fingers and twelve source fingers of one size set the
+ratio, and the tail and the bleed diode each take 400 uA from four copies in the bias bank, which
+keeps the spread of b small. We bound b from both sides with the LO running:
 
-- Headroom at ss_cold needs the IF common mode at least 0.15 V plus the IF peak above the switch
-  sources. With 610 ohm loads the common mode is 0.706 V against switch sources at 0.415 V, and
-  the load current must stay at or below 0.56 mA a side. So b is at least 0.44.
-- The quad must keep 1.3 times the peak RF current of one side at -30 dBm available. That current
-  is about 0.38 mA at ss_cold, where this chain has its most gain. So b is at most 0.51.
+- Headroom. A lower b puts more current through the loads and the switches, which lowers the
+  switch sources and with them the RF pair's VDS on the LO crossing. In chain runs on the
+  schematic core at b = 0.44, 0.49 and 0.54, the RF pair's least margin over the window at
+  ss_hot went 46, 54 and 62 mV, and at b = 0.44 and 0.49 the switches' least at ff_cold went
+  52 and 70 mV. The RF pair reaches 50 mV near b = 0.47, which is the lower bound.
+- The quad's current. A higher b leaves the quad less current to carry the RF signal. The
+  compression runs on the schematic core gave -23.5 dBm at ff_cold for b = 0.49, -23.8 dBm for
+  b = 0.54 and -24.4 dBm for b = 0.62 (-25.1 dBm at ss_cold), the highest ratio run. The upper
+  bound is set at 0.61, below that run, and the -30 dBm limit does not bind there.
 
-At b = 0.4 the typical gain was 1.3 dB lower. The bounds come from the core's block runs at
-ss_cold and ff_cold, and leave out the residual carrier. The compression curves below show that
-no corner compresses by 1 dB before -27 dBm.
+The row bleed_ratio holds every sample of the 20-sample mismatch run inside 0.47 to 0.61 at
+every corner. At tt the samples spread from 0.502 to 0.538 with a sigma of 0.011, which puts
+b within 0.49 to 0.56 at 3 sigma.
 
 Curves
 ------
