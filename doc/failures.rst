@@ -114,6 +114,12 @@ RF balun and mixer
   the tail current 6 % sigma and the bleed ratio 0.030 sigma. The tail is L = 0.25 um again, fed
   400 uA through a twelve-finger diode, and the ratio's sigma is 0.011. The copy is then in
   triode at most corners (see the pending list).
+- **Tail copy in triode (open).** The copy xmtr keeps the tail diode at the tail's VDS only
+  while the diode's VGS exceeds the tail node by the copy's own VDSAT. With the tail at one VDSAT
+  plus 60 mV that leaves the tail's threshold for the copy, which is too little when hot. At
+  L = 0.13 um the copy sat 29 mV into triode at ff_hot, at L = 0.18 um 91 mV, at L = 0.25 um
+  114 mV. The tail then runs about 6 % high at ff_hot and b falls to 0.51. We keep L = 0.25 um for
+  the spread of b, and the row stack_headroom lists the copy as out of reach.
 - **More LO drive.** LO balun loads of 145 ohm raised the LO by 23 % and the gain by only 0.3 to
   0.6 dB, and took the least switch margin at ff_cold to 40 mV. The loads stay at 118 ohm.
 - **Gain on the extracted core.** The extracted core gave 15.35 dB at ss_hot, 1.8 dB under the
@@ -143,6 +149,11 @@ LO balun and bias bank
 - **A PMOS follower for the PMOS reference.** Its VSG of 0.47 V or more at ss_cold left the feed
   node at 0.13 V, under the NMOS feed's compliance. The PMOS side keeps its rsil level shift (see
   the pending list).
+- **LNA bias output at ss_hot (open).** The LNA replica node sits about 0.78 V up, which leaves
+  0.30 V at 1.08 V for the PMOS mirror and cascode, against two VSDSATs of 0.12 to 0.13 V plus
+  margins when hot. A PMOS cascode level diode of 24, 28, 32 and 48 um moved the shortfall
+  between the two devices (cascode -44 to mirror 12 mV) but not away. A wider level shift in the
+  LNA lowered the node by 40 mV but took the M2 replica to 17 mV at ff_hot.
 - **Cascode levels fed by resistors.** A narrow diode fed from vdd by rhigh ran 15 uA at ss_cold
   and 47 uA at ff_hot, so the mirror margins spread from 20 to 145 mV. The NMOS level diode now
   takes a copy of the reference, with a 500 kohm resistor that lifts the bank out of its state

@@ -187,6 +187,8 @@ def main(argv=None):
         (folder / "stack.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0 or re.search(r"^Error", done.stdout + done.stderr, re.MULTILINE):
             raise MeasureError("ngspice failed; see stack.log")
+        if "Transient op started" in done.stdout + done.stderr:
+            raise MeasureError("the operating point converged only by ngspice's transient fallback; see stack.log")
         at_op, least = parse_log(done.stdout, devices, window)
         tail, bleed = currents(devices, at_op)
         print(f"mixer_tail_ma = {tail * 1e3:.6g}")

@@ -18,7 +18,7 @@ FIGURES = [
     ("rf_balun", "balun", "phase_error_deg", "at most 6 deg", lambda low, high: high <= 6),
     ("bias", "bias", "rout_kohm", "at least 100 kohm", lambda low, high: low >= 100),
     ("bias", "bias", "reference_overshoot_pct", "at most 20 %", lambda low, high: high <= 20),
-    ("mixer, lo_balun", "headroom", "headroom_mv", "at least 50 mV", lambda low, high: low >= 50),
+    ("all blocks", "headroom", "headroom_mv", "at least 50 mV", lambda low, high: low >= 50),
     ("chain", "chain", "conv_gain_db", "at least 15 dB", lambda low, high: low >= 15),
     ("chain", "chain", "lo_amplitude_mv", "printed", None),
 ]
@@ -37,11 +37,23 @@ def run(bench, corner):
     return figures, None
 
 
+def worst_device(corner):
+    """The first line of the headroom bench's ranked list, as the device's label."""
+    log = ROOT / "build" / "signoff" / "crossings.sim.headroom" / "spec" / "headroom" / corner / "command.log"
+    for line in log.read_text().splitlines() if log.is_file() else []:
+        match = re.match(r"VDS - VDSAT\s+\S+ mV\s+(.*) \(\d+\)$", line)
+        if match:
+            return match.group(1)
+    return "no listing"
+
+
 def main():
-    results = {}
+    results, worst = {}, {}
     for corner in CORNERS:
         for bench in sorted({bench for _, bench, *_ in FIGURES}):
             results[bench, corner] = run(bench, corner)
+            if bench == "headroom":
+                worst[corner] = worst_device(corner)
             print(f"{bench} {corner}: {results[bench, corner][0] or results[bench, corner][1]}", flush=True)
 
     rows = []
@@ -58,6 +70,8 @@ def main():
                 text += " (missed)"
             cells.append(text)
         rows.append([block, figure, limit] + cells)
+        if bench == "headroom":
+            rows.append([block, "least margin at", ""] + [worst[corner] for corner in CORNERS])
 
     today = datetime.date.today().isoformat()
     lines = ["Crossings", "=========", "",

@@ -84,13 +84,28 @@ prints a device's width and operating point from them. `bash .ci/run` is what CI
 
 ## Design notes
 
-**Bleed ratio.** The mixer bleeds half of its 2 mA tail. The datasheet, section Bleed ratio,
-gives the two bounds that place the ratio between 0.44 and 0.51.
+**Mixer levels.** The RF gate level comes from a narrow copy of an RF pair finger (1.2 um at
+100 uA), whose VGS exceeds the pair's by about the tail's VDSAT plus 60 mV at every corner. The
+tail therefore sits just above saturation whatever the supply, and its mirror diode sits under a
+copy of the RF pair on the same level, so its VDS follows the tail's. The LO gate level divides
+the span from the RF gate level to vdd at 0.81, so the supply above 1.08 V goes to the switches,
+which lose their VDS on every LO crest. The chain's headroom bench reads every device of the
+mixer over the LO window with the LO running.
 
-**Bias.** Every reference is a wide-swing cascode mirror of the 100 uA bench reference. The
-cascode gates take iref itself and the mirror gates sit one rsil level shift below it, so no
-branch feeds another and nothing needs a start-up circuit. The mixer's RF gate level is a poly
-resistor from vdd whose drop is set by a cascoded NMOS sink.
+**Bleed ratio.** The mixer bleeds b = 0.53 of its 2 mA tail. Nine diode fingers and twelve
+source fingers of one size set it, and the tail and bleed diodes take 400 uA each from four
+copies in the bias bank, which gives b a sigma of 0.011 at tt. The datasheet, section Bleed
+ratio, derives the bounds 0.47 and 0.61, and the row bleed_ratio holds every mismatch sample
+between them.
+
+**Bias.** Every output is a wide-swing cascode mirror of the 100 uA bench reference. A reference
+whose mirror gate is its own cascode's drain needs the mirror VGS to span two VDSATs and their
+margins, which the low threshold at ff_hot does not give. The NMOS reference therefore drives its
+mirror gates through a source follower, and the PMOS reference sets its mirror gates one 0.2 V
+resistor drop above its cascode's drain, with a separate 20 uA through the resistor. Both cascode
+levels come from narrow diodes at the reference current, which follow VDSAT over the corners.
+Each of the two loops has a MIM at its reference node and settles with at most 12 % overshoot
+after a 10 % step (row bias_reference_step). The mixer's gate-level feed has no cascode.
 
 **LNA bias loop.** The LNA's replica is four fingers of M1 and M2 fed 387.5 uA by the bias
 bank. It sits under a copy of the cascode device and a PMOS level shift, so it sees the main
@@ -98,24 +113,20 @@ device's VDS from 1.08 to 1.32 V. That loop has a second, off state. A 320 kohm 
 replica drain node to ground and a stack of three narrow NMOS devices each lift the loop out of
 it, and the startup bench shows the LNA reaching its current from a supply ramp at every corner.
 The lna_loop bench opens the loop inside the chain by two current injections, and a 1 kohm
-resistor under the 4 pF bias bypass keeps its phase margin above 80 degrees.
+resistor under the 4 pF bias bypass keeps its phase margin above 60 degrees.
 
-**Known weak points of this first cut.**
-- The mixer gives about 6.6 dB from its gates to the IF at tt in the core's block runs, not the
-  10 dB budgeted for it. The chain still has 4.2 dB of margin at ss_hot.
-- The RF pair drain node is about 108 fF on the schematic (block runs), above the 60 fF that keeps its pole
-  above 4 f_LO. The pole is near 10.4 GHz.
-- Only ss_cold is held to 50 mV of VDS - VDSAT. Elsewhere the chain's printout shows thin
-  margins. The RF pair keeps 10 to 32 mV, and the switches sit 14 mV into triode at ff_cold with
-  the LO stopped. The bias mirrors keep 20 to 48 mV when hot, and the reference cascode sits 6 to
-  19 mV into triode at tt and ss_hot, which lifts every bias output by 1 to 3 %. The tail-copy
-  device above the mixer's mirror diode is in triode at tt and ff_cold and then sets the diode's
-  level as a resistor.
+**Known weak points.**
+- The mixer gives 3.7 to 8.6 dB from its gates to the IF on the extracted core, well under the
+  10 dB budgeted. The RF pair drain node carries about 180 fF at 2.45 GHz, three times its
+  budget, and the LO reaches the switch gates at 260 to 380 mV peak differential. More LO drive
+  costs switch margin at ff_cold. The chain keeps 1.6 dB of margin at ss_hot.
+- Two devices stay under 50 mV of VDS - VDSAT (row stack_headroom, out of reach). The mixer's
+  tail copy xmtr is in triode at every corner but ss_cold, -114 mV at ff_hot, where the tail then
+  runs about 6 % high. The LNA's bias output lacks room at ss_hot, -28 mV on its cascode.
 - At ss_cold, and in some benches at ss_hot, ff_cold and tt, gmin stepping fails and ngspice
   finds the operating point by source stepping. No bench falls back to a transient operating
   point.
-- The 8 nH LNA drain coil leaves the least mu at 1.40, at the 100 MHz end of the sweep. The
-  23 nH coil gave 2.2.
+- The 8 nH LNA drain coil leaves the least mu at 1.40, at the 100 MHz end of the sweep.
 
 ## Layout
 
