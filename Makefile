@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup gmid chain test rules crossings signoff clean layout layout-plot
+.PHONY: setup gmid chain test rules crossings signoff clean layout layout-plot plots
 
 # The distribution's Python refuses a system-wide pip install, so the packages go into a
 # virtual environment that the benches' scripts run in too.
@@ -28,6 +28,10 @@ layout: setup
 
 layout-plot: layout
 	$(PYTHON) tools/plot_layout.py
+
+# Datasheet curves from the run folders of the last signoff run
+plots: setup
+	$(PYTHON) tools/plots.py
 
 # Whole chain transient at the typical corner
 chain: setup

@@ -11,9 +11,9 @@ rrf rf_emf rf 50
 
 * BIAS CURRENTS
 iib_rfb vdd ib_rfb dc 100u
-iib_mix vdd ib_mix dc 100u
-iib_bleed ib_bleed 0 dc 100u
-iib_gate ib_gate 0 dc 100u
+iib_mix vdd ib_mix dc 400u
+iib_bleed ib_bleed 0 dc 400u
+iib_gate vdd ib_gate dc 100u
 
 * LO PORTS
 * The LO balun's loads are about 120 ohm to a level near 1 V; the LO itself is quiet here.

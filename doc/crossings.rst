@@ -80,14 +80,22 @@ Run on 2026-12-24, on the extracted core with the LNA, LO balun and bias bank as
      - 3.2 to 10.4
      - 6.13 to 6.9
      - 2.22 to 9.32
-   * - mixer, lo_balun
+   * - all blocks
      - headroom_mv
      - at least 50 mV
      - 34.7 (missed)
      - -106 (missed)
-     - 50.5
+     - 50.4
      - -28.2 (missed)
      - 1.76 (missed)
+   * - all blocks
+     - least margin at
+     - 
+     - xbias.xmlna_cascode
+     - core mos d/s ib_mix xcore.xmixer_tail_copy, g ib_gate
+     - xbias.xmlna_cascode
+     - xbias.xmlna_cascode
+     - core mos d/s ib_mix xcore.xmixer_tail_copy, g ib_gate
    * - chain
      - conv_gain_db
      - at least 15 dB

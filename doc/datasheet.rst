@@ -5,12 +5,13 @@ nemix converts the 2.45 GHz backscatter of an RFID tag, taken from a 50 ohm ante
 differential IF. A cascode LNA with inductive degeneration drives an active RF balun, whose
 outputs feed a Gilbert mixer. An active LO balun of the same topology drives the switch quad from a
 0 dBm LO. The mixer's RF pair gets part of its current from PMOS bleed sources, so the switch quad
-and the loads carry only half of the tail current. A cascode mirror bank from a 100 uA reference
-biases every block.
+and the loads carry less than half of the tail current. A cascode mirror bank from a 100 uA
+reference biases every block.
 
-All figures here come from ``signoff run signoff/nemix.toml`` on 2026-12-23, on the schematic
-netlist of every block with estimated wire loads. The core is not drawn yet, so no figure is from
-an extracted layout. The README holds the table of results against the specification's limits.
+The figures here come from ``signoff run signoff/nemix.toml`` on 2026-12-24, with the extracted
+netlist of nemix_core (RF balun, mixer and coupling MIMs) and the LNA, LO balun and bias bank as
+schematics with estimated wire loads, unless a line says otherwise. The README holds the table of
+results against the specification's limits.
 
 Ports
 -----
@@ -44,26 +45,27 @@ Operating point
    :header-rows: 1
 
    * - Block
-     - Current at tt
+     - Current
      - Notes
    * - lna
-     - 4.07 mA
-     - 3.99 to 4.09 mA over the corners
+     - 3.84 mA at tt
+     - 3.74 to 3.93 mA over the corners, set by a four-finger replica at 387.5 uA
    * - rf_balun
      - 2.0 mA tail
-     - 160 ohm loads
+     - 200 ohm loads
    * - lo_balun
      - 3.0 mA tail
-     - driven into limiting, about 0.64 V peak-to-peak differential at the switch gates
+     - 265 to 347 mV peak differential at the switch gates over the corners
    * - mixer
-     - 2.0 mA tail, 1.0 mA bled
-     - 610 ohm loads, IF common mode 0.81 V at tt and 0.70 V at ss_cold
+     - 2.0 mA tail, 1.05 mA bled at tt
+     - b = 0.53, 450 ohm loads, IF common mode 0.83 V at ss_cold to 1.07 V at ff_hot
    * - bias
-     - about 0.8 mA with iref
-     - six outputs of 100 uA
+     - about 2.0 mA with iref
+     - outputs of 387.5 uA (lna), 100 uA (rf_balun, lo_balun, mixer gate level) and 400 uA
+       (mixer tail and bleed diodes)
    * - chain
-     - 12.3 mA
-     - 14.7 mW at tt, LO running
+     - 12.9 mA at tt
+     - 15.4 mW at tt with the LO running
 
 Bleed ratio
 -----------
@@ -87,18 +89,30 @@ The row bleed_ratio holds every sample of the 20-sample mismatch run inside 0.47
 every corner. At tt the samples spread from 0.502 to 0.538 with a sigma of 0.011, which puts
 b within 0.49 to 0.56 at 3 sigma.
 
+Layout
+------
+
+The drawn core, nemix_core, is described in the README, section Layout, with its matching and
+its extracted wiring capacitance.
+
+.. figure:: plots/core_layout.png
+
+   nemix_core as drawn by ``layout/core.py``, 181.5 um by 150.9 um.
+
 Curves
 ------
 
-The plots are made by ``tools/plots.py`` from the run folders of the same signoff run.
+The plots are made by ``tools/plots.py`` (``make plots``) from the run folders of the same
+signoff run.
 
 .. figure:: plots/lna.png
 
-   S11 and noise figure of the LNA loaded by the core, at the four corners.
+   S11 and noise figure of the schematic LNA loaded by the extracted core, at the five corners.
 
 .. figure:: plots/compression.png
 
-   Conversion gain against available RF power, RF 2.46 GHz, LO 2.45 GHz at 0 dBm.
+   Conversion gain against available RF power, RF 2.46 GHz, LO 2.45 GHz at 0 dBm, extracted
+   core, five corners.
 
 .. figure:: plots/if_tt.png
 

@@ -3,8 +3,8 @@
 nemix is a 2.45 GHz direct-conversion receive front end for the reader radio of a microwave RFID
 chip. It takes the tag's backscatter from a 50 ohm antenna port to a differential baseband IF, on
 IHP SG13G2 sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -40 to 85 C). Its mixer bleeds part of the RF
-pair current through PMOS sources, so the switch quad and the loads carry only half of the tail
-current. That is what leaves the stack its headroom at 1.08 V.
+pair current through PMOS sources, so the switch quad and the loads carry less than half of the
+tail current. That is what leaves the stack its headroom at 1.08 V.
 
 ```
              Lg, Ls, Ld (coil models, Q = 12)
@@ -12,7 +12,7 @@ rf_in --[ lna ]----[ rf_balun ]==Cc==[ mixer ]==> if_p, if_n   (10 kohm || 0.5 p
                    '--------- nemix_core ---------'
                                         ^^ Cc
 lo_in --[ lo_balun ]===================''
-iref  --[ bias ]--> 100 uA references to lna, rf_balun, lo_balun and mixer
+iref  --[ bias ]--> mirrored references to lna, rf_balun, lo_balun and mixer
 ```
 
 Every block is a SPICE subcircuit of its own in `cells/`, sized from gm/ID tables of the kit's
@@ -23,21 +23,27 @@ real finger count.
 
 ## Results
 
-From `signoff run signoff/nemix.toml` on 2026-12-23, on the schematic netlist of every block
-(nemix_core is not drawn yet), with estimated wire loads. Corners as in the specification: tt
-(1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C).
+From `signoff run signoff/nemix.toml` on 2026-12-24 (about 19 minutes on 8 cores). Every chain
+bench simulates the extracted netlist of nemix_core (the RF balun, the mixer and their coupling
+MIMs), while the LNA, the LO balun and the bias bank stay schematics with estimated wire loads.
+signoff labels such a run "schematic" in its table, since part of the chain is not drawn. The LNA
+rows judge the schematic LNA loaded by the extracted core. Corners as in the specification: tt
+(1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot
+(1.32 V, 85 C, low-R resistors, high-C MIM).
 
 | figure | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
-| conversion gain, RF 2.46 GHz, IF 10 MHz | at least 15 dB | 22.3 dB | 19.2 dB | ss_hot | schematic |
-| S11, 2.4 to 2.5 GHz | at most -8 dB | -21.9 dB | -21.4 dB | ss_cold | schematic |
-| LNA noise figure, 2.4 to 2.5 GHz, .noise | at most 4 dB | 1.94 dB | 2.34 dB | ss_hot | schematic |
-| RF balun gain imbalance, 2.45 GHz | at most 1 dB | 0.46 dB | 0.61 dB | ss_hot | schematic |
-| RF balun phase error, 2.45 GHz | at most 6 deg | 0.99 deg | 1.64 deg | ff_cold | schematic |
-| IF DC offset sigma, 20 samples | at most 10 mV | 4.3 mV | 4.6 mV | ss_hot | schematic |
-| input 1 dB compression | at least -30 dBm | -24.8 dBm | -27.1 dBm | ff_cold | schematic |
-| supply power, LO running | at most 25 mW | 14.7 mW | | tt only | schematic |
-| LNA stability, least mu over 0.1 to 10 GHz | at least 1 | 2.22 | 2.15 | ff_cold | schematic |
+| conversion gain, RF 2.46 GHz, IF 10 MHz | at least 15 dB | 19.97 dB | 16.51 dB | ss_hot | extracted core |
+| S11, 2.4 to 2.5 GHz | at most -8 dB | -21.1 dB | -20.7 dB | ss_cold | schematic LNA, extracted core |
+| LNA noise figure, 2.4 to 2.5 GHz, .noise | at most 4 dB | 1.96 dB | 2.36 dB | ss_hot | schematic LNA, extracted core |
+| RF balun gain imbalance, 2.45 GHz | at most 1 dB | 0.67 dB | 0.80 dB | ss_hot | extracted core |
+| RF balun phase error, 2.45 GHz | at most 6 deg | 1.42 deg | 2.37 deg | ff_hot | extracted core |
+| IF DC offset sigma, 20 samples | at most 10 mV | 2.57 mV | 2.65 mV | ff_cold | extracted core |
+| input 1 dB compression | at least -30 dBm | -22.9 dBm | -24.0 dBm | ss_cold | extracted core |
+| supply power, LO running | at most 25 mW | 15.4 mW | | tt only | extracted core |
+| LNA stability, least mu over 0.1 to 10 GHz | at least 1 | 1.41 | 1.40 | ff_cold | schematic LNA, extracted core |
+| LNA bias loop phase margin | at least 45 deg | 64.1 deg | 63.6 deg | ff_hot | schematic LNA, extracted core |
+| LNA current 2.9 us after a supply ramp from 0 V | 3.6 to 4.4 mA | 3.84 mA | 3.74 mA | ss_cold | schematic LNA, extracted core |
 | model against transistors, conversion gain | at most 1 dB | not built | | | model |
 | DSB noise figure at 100 kHz (stretch) | at most 12 dB | not built | | | model |
 | IIP2 (stretch) | at least +30 dBm | not built | | | model |
@@ -46,41 +52,51 @@ The project adds rows of its own in `signoff/nemix.toml`, from the same run:
 
 | figure | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
-| least VDS - VDSAT of every tail, pair, switch, cascode, bleed and bias device | at least 50 mV at ss_cold | | 51.4 mV | ss_cold | schematic |
-| LNA current, chain operating point | 3.6 to 4.4 mA | 4.07 mA | 4.09 mA | ff_cold | schematic |
-| LNA current 2.9 us after a supply ramp from 0 V | 3.6 to 4.4 mA | 4.07 mA | 4.00 mA | ss_cold | schematic |
-| bias mirror output resistance, each output | at least 100 kohm | 182 kohm | 130 kohm | ss_hot | schematic |
+| least VDS - VDSAT of every tail, pair, switch, cascode, bleed and bias device, the mixer's over the LO window | at least 50 mV | -4.3 mV | -114 mV | ff_hot | extracted core; unmet, out of reach |
+| bleed ratio, every sample of the 20-sample mismatch run | 0.47 to 0.61 | 0.51 to 0.55 | 0.49 to 0.57 | ff_hot, ss_cold | extracted core |
+| bias mirror output resistance, each cascoded copy | at least 100 kohm | 210 kohm | 168 kohm | ss_hot | schematic bias |
+| overshoot of the bias references after a 10 % step | at most 20 % | 7.8 % | 11.6 % | ff_cold | schematic bias |
+| LNA current, chain operating point | 3.6 to 4.4 mA | 3.84 mA | 3.74 mA | ss_cold | schematic LNA, extracted core |
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`:
-what it fails is on `signoff/pending`, which CI prints. The model rows and everything that needs
-the drawn core are there.
+`signoff run signoff/core.toml` signs the drawn core off alone and ends in `SIGNOFF PASS` (see
+Layout). The run of `signoff/nemix.toml` ends in `SIGNOFF OPEN`: what it fails is on
+`signoff/pending`, which CI prints. That is the model row, and stack_headroom, where two devices
+miss their margin by analysis and three recorded attempts (`doc/records/`). Only a run whose last
+line is `SIGNOFF PASS` is signed off.
 
 ## Getting started
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, the
-IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. Each of these two commands installs the Python
-packages it needs first:
+IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python (`$PYTHON_EXE`, by default
+`/opt/eda/bin/python3`) for the kit's PCells, and Python 3.11. Each of these two commands first
+installs the Python packages into a virtual environment under `build/venv`:
 
 ```
 make chain     # the whole chain at typical, through signoff
-make test      # the measurement tests
+make test      # the measurement and rule-script tests
 ```
 
-`make layout` draws the core into `build/gds/nemix_core.gds`, which `make signoff` needs (see
-Layout below). `make signoff` runs `signoff run` on every configuration in `signoff/`, and `make gmid` writes the
-gm/ID tables to `build/gmid/`. `python3 tools/gmid.py size nmos --l 0.13 --gmid 12 --id 4e-3`
-prints a device's width and operating point from them. `bash .ci/run` is what CI runs.
+| target | what it does |
+|---|---|
+| `make layout` | draws the core into `build/gds/nemix_core.gds`, which both configurations need |
+| `make rules` | our own LU.b and wide-line spacing check on the drawn core |
+| `make signoff` | `signoff run` on every configuration in `signoff/` |
+| `make crossings` | each block's shortest bench at the crossings, into `doc/crossings.rst` (outside CI) |
+| `make plots`, `make layout-plot` | the datasheet curves from the last run, and the layout plot |
+| `make gmid` | gm/ID tables in `build/gmid/`; `tools/gmid.py size nmos --l 0.13 --gmid 12 --id 4e-3` sizes a device from them |
+
+`bash .ci/run` is what CI runs.
 
 | folder | contents |
 |---|---|
 | `cells/` | one block a file, and the chain top `nemix.sp` |
 | `benches/` | ngspice decks, one a bench; `netlist.sp` includes the cells |
-| `nemix/` | the measurements that turn each bench's vectors into figures |
+| `nemix/` | the measurements that turn each bench's vectors into figures, and the headroom bench |
 | `layout/` | the core layout: kit PCells, floorplan groups read against the schematic, the gdstk script |
-| `tools/` | gm/ID tables, the layout plot |
-| `signoff/` | the configuration, the copied lock and the pending list |
-| `tests/` | tests of the measurements, cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet with its plots (made by `tools/plots.py`), design review table, failure notes |
+| `tools/` | gm/ID tables, plots, the rule script, the crossings |
+| `signoff/` | the two configurations, the copied lock and the pending list |
+| `tests/` | tests of the measurements and the rule script, cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet with its plots, design review table, failure notes, crossings, attempt records |
 
 ## Design notes
 
@@ -116,16 +132,18 @@ The lna_loop bench opens the loop inside the chain by two current injections, an
 resistor under the 4 pF bias bypass keeps its phase margin above 60 degrees.
 
 **Known weak points.**
-- The mixer gives 3.7 to 8.6 dB from its gates to the IF on the extracted core, well under the
-  10 dB budgeted. The RF pair drain node carries about 180 fF at 2.45 GHz, three times its
-  budget, and the LO reaches the switch gates at 260 to 380 mV peak differential. More LO drive
-  costs switch margin at ff_cold. The chain keeps 1.6 dB of margin at ss_hot.
+- The mixer gives 3.7 to 8.1 dB from its gates to the IF on the extracted core, well under the
+  10 dB budgeted. The RF pair drain nodes carry 58 fF of extracted wiring alone, about their
+  whole 60 fF budget, and the LO reaches the switch gates at 265 to 347 mV peak differential. More LO drive
+  costs switch margin at ff_cold. The chain keeps 1.5 dB of margin at ss_hot.
 - Two devices stay under 50 mV of VDS - VDSAT (row stack_headroom, out of reach). The mixer's
   tail copy xmtr is in triode at every corner but ss_cold, -114 mV at ff_hot, where the tail then
   runs about 6 % high. The LNA's bias output lacks room at ss_hot, -28 mV on its cascode.
+- The crossings (doc/crossings.rst) meet every row but stack_headroom, which misses there on
+  the same two devices.
 - At ss_cold, and in some benches at ss_hot, ff_cold and tt, gmin stepping fails and ngspice
-  finds the operating point by source stepping. No bench falls back to a transient operating
-  point.
+  finds the operating point by source stepping. One mismatch sample at ss_cold needed a 1 Tohm
+  shunt on every node (the `rshunt` option) to converge without a transient fallback.
 - The 8 nH LNA drain coil leaves the least mu at 1.40, at the 100 MHz end of the sweep.
 
 ## Layout
@@ -155,34 +173,40 @@ Dummies have every terminal on the group's rail and are dropped by LVS. `make la
 `doc/plots/core_layout.png`.
 
 `signoff run signoff/core.toml` signs the core off alone: DRC with no error, an LVS match, a
-capacitance-only extraction, and the balun bench `benches/core_balun.sp` at the five corners.
+capacitance-only extraction, the balun bench `benches/core_balun.sp` at the five corners, and the
+planted layout fault (a missing gate contact on one switch, which LVS catches). It ends in
+`SIGNOFF PASS` (run on 2026-12-24). `make rules` runs our own LU.b and wide-line spacing check on
+the same GDS, with no violation.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| RF balun gain imbalance, core alone, extracted | at most 1 dB | 0.62 dB | 0.75 dB | 0.69 dB | 0.63 dB | 0.53 dB |
+| RF balun gain imbalance, core alone, extracted | at most 1 dB | 0.68 dB | 0.82 dB | 0.77 dB | 0.69 dB | 0.59 dB |
 
-The core measures 171.9 um by 128.2 um. Its extracted wiring capacitance is 543 fF in all, of which
-41 fF and 44 fF are on the mixer's RF drain nodes. The extracted netlist is flat: devices are
-renumbered finger by finger (X0, X1 and so on) and inner nets are flattened with an underscore
-(xmixer_drain_p). Net probes such as `v(xdut.xcore.xmixer.drain_p)` still reach it, but device
-probes such as `@n.xdut.xcore.xmixer.xs1.nsg13_lv_nmos[vds]` do not, so a bench that reads
-operating points of core devices must run with `--schematic`.
+The core measures 181.5 um by 150.9 um (27,390 um2 in signoff's figure). Its extracted wiring
+capacitance is 731 fF in all, of which 58 fF and 55 fF are on the mixer's RF pair drain nodes,
+against 5 fF that the schematic estimated. The extracted netlist is flat: devices are renumbered
+finger by finger (X0, X1 and so on) and inner nets are flattened with an underscore
+(xmixer_drain_p). Net probes reach it, device probes do not, so the headroom and bleed benches
+(`nemix/stack.py`) read the extracted netlist and find each finger by the nets it sits on.
+
+![nemix_core](doc/plots/core_layout.png)
 
 ## CPU cost
 
 One ngspice thread a run, measured by `signoff sim signoff/nemix.toml BENCH --corner tt` on this
-machine. The chain costs about 0.14 CPU-s per simulated ns.
+machine with the extracted core. The chain costs about 0.5 CPU-s per simulated ns.
 
 | bench | simulated | CPU-s a run at tt | runs in CI | CPU-min in CI |
 |---|---|---|---|---|
-| chain | 120 ns | 17 | 4, and 1 for the planted fault | 1.4 |
-| compression | 1540 ns | 143 | 4 | 9.5 |
-| offset | 20 ns | 2.7 | 80 | 3.6 |
-| lna, lna_stability, balun | AC | 2 | 12 | 0.4 |
-| lna_loop | AC, two sweeps | 2.5 | 5 | 0.2 |
-| bias, startup | AC, 3 us | 2 | 8 | 0.3 |
+| chain | 120 ns | 62 | 5, and 1 for the planted fault | 6.2 |
+| compression | 1540 ns | about 900 | 5 | 75 |
+| offset | 20 ns | 17.5 | 100 | 29 |
+| bleed | operating point | 7.4 | 100 | 12 |
+| headroom | 120 ns, every finger saved | 84 | 5 | 7 |
+| lna, lna_stability, lna_loop, balun, startup, bias | AC, 3 us, 2 us | 2 to 16 | 30 | 4.5 |
 
-A whole `signoff run signoff/nemix.toml` took about 4 minutes on 8 cores.
+The run of `signoff/nemix.toml` took 19 minutes on 8 cores (103 CPU-minutes), and the core's
+configuration about 30 seconds. Compression on the extracted core is most of it.
 
 ## References
 
