@@ -34,7 +34,7 @@ plots: setup
 	$(PYTHON) tools/plots.py
 
 # Whole chain transient at the typical corner
-chain: setup
+chain: setup layout
 	$(SIGNOFF) sim signoff/nemix.toml chain --corner tt
 
 test: setup
