@@ -3,7 +3,7 @@
 * RF GATE LEVEL
 * A narrow copy of an RF pair finger at the pair's own current sets the gate level. Its VGS exceeds
 * the pair's by about the tail's VDSAT plus 60 mV at every corner, so the tail keeps its margin
-* and the level no longer hangs from vdd.
+* whatever the supply.
 xmgate ib_gate ib_gate vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ a fifth of a pair finger at 100 uA
 xrgp ib_gate rf_p vss rhigh w=0.5u l=7u        $ 23 kohm isolation
 xrgn ib_gate rf_n vss rhigh w=0.5u l=7u        $ matches xrgp
@@ -24,7 +24,7 @@ xmt tail ib_tail vss vss sg13_lv_nmos w=600u l=0.25u ng=60          $ gm/ID 17 a
 * CURRENT BLEED
 xmbd ib_bleed ib_bleed vdd vdd sg13_lv_pmos w=41.4u l=0.25u ng=9   $ nine bleed fingers at 400 uA
 xmbp drain_p ib_bleed vdd vdd sg13_lv_pmos w=55.2u l=0.25u ng=12   $ twelve fingers at 0.53 mA, b = 0.53
-xmbn drain_n ib_bleed vdd vdd sg13_lv_pmos w=55.2u l=0.25u ng=12     $ matches xmbp
+xmbn drain_n ib_bleed vdd vdd sg13_lv_pmos w=55.2u l=0.25u ng=12   $ matches xmbp
 
 * SWITCH QUAD
 * The LO gate level divides the span from the RF gate level to vdd. At 1.08 V it sits just under

@@ -103,15 +103,17 @@ covers a case yet, the table says so and the case is on the pending list.
      - The RF gate level comes from a narrow copy of an RF pair finger, which puts the tail one
        VDSAT plus about 60 mV up at every corner. The LO gate level divides the span from that
        level to vdd, so the supply above 1.08 V goes to the switches.
-     - locked corner ff_hot in the rows conv_gain and function_typ; the row stack_headroom
+     - locked corner ff_hot in the rows conv_gain and function_typ; the row stack_headroom, where
+       the tail copy stays in triode when hot (out of reach, pending)
    * - F2
      - The rsil level shifts of the bias bank follow neither VDSAT nor the corners, and its
        reference cascodes went into triode when hot.
      - misjudged stack_headroom
-     - NMOS side: a source follower drives the mirror gates and a narrow diode sets the cascode
-       level. The PMOS side keeps its rsil shift, since a PMOS follower leaves no room at ss_cold.
+     - NMOS side: a source follower drives the mirror gates. PMOS side: the mirror gates sit a
+       separately fed resistor drop above the cascode's drain, since a PMOS follower leaves no room
+       at ss_cold. Narrow diodes set both cascode levels.
      - the row stack_headroom at every corner, and the bias bench's reference step (row
-       bias_reference_step). Not met on the PMOS side when hot (pending).
+       bias_reference_step). The LNA's bias output stays short at ss_hot (out of reach, pending).
    * - F3
      - At ss_cold the chain's operating point converged only through ngspice's transient
        fallback in six benches, and the AC benches were linearised about that point.
@@ -119,7 +121,8 @@ covers a case yet, the table says so and the case is on the pending list.
      - A 320 kohm rhigh from the LNA replica drain node to ground pulls that node down in the
        off state and gives the operating-point search a way out of it. The start-up stack stays.
      - the logs of chain, lna, lna_stability, lna_loop, balun, offset and startup at all five
-       corners (no transient fallback), and the row lna_startup
+       corners (no transient fallback; one mismatch sample at ss_cold needed the rshunt option),
+       the headroom and bleed benches, which fail on a fallback, and the row lna_startup
    * - F5
      - The LO reached the switch gates at about 0.32 V peak differential, so the quad switched
        softly and the mixer gave 6.6 dB from its gates.
@@ -151,9 +154,9 @@ covers a case yet, the table says so and the case is on the pending list.
      - Switch and RF pair margins were read with the LO stopped; with the LO running the switch
        on the crest loses its VDS, and the bleed bounds left no b.
      - misjudged stack_headroom and the bleed ratio
-     - The mixer's devices are judged as the least margin over the chain's window with the LO
-       running. The bounds were derived again from runs at b = 0.44, 0.49, 0.54 and 0.61.
-     - the row stack_headroom (headroom bench); the datasheet's bleed section
+     - Every device is judged as the least margin over the chain's window with the LO running. The bounds were derived again from runs at b = 0.44, 0.49, 0.54 and 0.61.
+     - the row stack_headroom (headroom bench), which also finds the LO balun's driven device in
+       triode on the LO crest (pending); the datasheet's bleed section
    * - F9
      - The bleed ratio is a difference of mismatched currents with a sigma of about 0.016.
      - misjudged the bleed window

@@ -141,6 +141,11 @@ LO balun and bias bank
 - **19 mV on the LNA bias node.** 160 um PMOS cascodes left too little at the LNA replica's
   0.78 V. They are now 640 um.
 
+- **LO balun's driven device on the LO crest (open).** Once the headroom bench read every device
+  over the LO window, xlob.xm1 showed 61 to 160 mV into triode. On the crest its gate rises by the
+  0.32 V of LO at the port and its drain falls by the whole 3 mA in 118 ohm, which leaves its VDS
+  near zero with the gates biased at vdd. Lowering the gate level takes the same from the tail,
+  which keeps only 66 mV at ss_hot. No fix has been tried yet.
 - **Reference cascodes in triode when hot.** A reference whose mirror gate is the cascode's drain
   needs the mirror VGS to span both VDSATs plus their margins. At ff_hot the NMOS mirror VGS is
   0.19 V against 0.39 V needed, so the cascode went 102 mV into triode, whatever the level shift.
@@ -170,6 +175,15 @@ Layout and benches on the extracted core
 - **Device probes.** The extracted core renumbers every finger, so the chain bench's
   operating-point probes of core devices failed. The stack margins and the bleed ratio now come
   from a command bench that reads the extracted netlist and finds each finger by its nets.
+- **Core bench fed as the first cut.** The core's own balun bench still fed the mixer's tail and
+  bleed 100 uA each and sank 100 uA from the gate-level port, which now takes a sourced current
+  into a diode. The balun row passed, but the mixer sat at the wrong point. The bench now feeds
+  400, 400 and 100 uA in the bank's directions.
+- **A transient fallback in one mismatch sample.** At ss_cold, sample 10 of the offset and bleed
+  runs converged only by ngspice's transient fallback. Its operating point matched its
+  neighbours', but gmin and source stepping had failed. A 1 Tohm shunt on every node (the rshunt
+  option, 1 pA at 1 V) lets source stepping finish, and the headroom and bleed bench now fails on
+  a fallback. More gmin and source steps made every sample fail.
 - **A landing past its track.** A TopMetal1 landing that slid sideways to clear a Metal5 riser
   could leave the end of its Metal4 track, and LVS found a MIM top plate on a net of its own.
   Every track now reaches the landings of its net.

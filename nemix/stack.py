@@ -84,7 +84,6 @@ def deck(header, netlist, window, settle, stop):
     devices = mos_devices(subcircuits)
     if not devices:
         raise MeasureError("the chain holds no MOS device")
-    core = [device for device in devices if device[0].startswith("xcore.")]
     lines = ["nemix stack headroom, chain with the LO running",
              f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / 'cells' / name}" for name in SCHEMATIC_CELLS]
@@ -92,7 +91,7 @@ def deck(header, netlist, window, settle, stop):
               f".include {ROOT / 'benches' / 'chain_sources.sp'}"]
     if window:
         lines += [f".tran 10p {stop} 0 10p", ".save v(if_p) v(if_n)"]
-        lines += [f".save {probe(path, kind, 'vds')} {probe(path, kind, 'vdss')}" for path, kind, *_ in core]
+        lines += [f".save {probe(path, kind, 'vds')} {probe(path, kind, 'vdss')}" for path, kind, *_ in devices]
     lines += [".control", "set num_threads=1", "op"]
     for index, (path, kind, *_) in enumerate(devices):
         lines.append(f"let vds{index} = {probe(path, kind, 'vds')}")
@@ -102,8 +101,6 @@ def deck(header, netlist, window, settle, stop):
     if window:
         lines.append("run")
         for index, (path, kind, *_) in enumerate(devices):
-            if not path.startswith("xcore."):
-                continue
             lines.append(f"let margin = abs({probe(path, kind, 'vds')}) - abs({probe(path, kind, 'vdss')})")
             lines.append(f"meas tran least{index} min margin from={settle} to={stop}")
     lines += [".endc", ".end"]
@@ -126,7 +123,7 @@ def parse_log(text, devices, window):
     if missing:
         raise MeasureError(f"no operating point for {', '.join(missing[:5])}")
     if window:
-        missing = [path for index, (path, *_) in enumerate(devices) if path.startswith("xcore.") and index not in least]
+        missing = [path for index, (path, *_) in enumerate(devices) if index not in least]
         if missing:
             raise MeasureError(f"no window margin for {', '.join(missing[:5])}")
     return at_op, least

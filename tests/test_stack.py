@@ -102,6 +102,14 @@ def test_window_margins_are_read():
     found = devices(EXTRACTED)
     lines = [f"op {index} 0.3 0.1 1e-4" for index in range(len(found))]
     lines += [f"least{index}             =  {0.01 * index:.6e} at=  5.0e-08"
-              for index, (path, *_) in enumerate(found) if path.startswith("xcore.")]
+              for index in range(len(found))]
     at_op, least = stack.parse_log("\n".join(lines), found, window=True)
-    assert len(at_op) == len(found) and len(least) == 4
+    assert len(at_op) == len(found) and least[2] == pytest.approx(0.02)
+
+
+def test_window_margin_missing_for_a_device_fails():
+    found = devices(EXTRACTED)
+    lines = [f"op {index} 0.3 0.1 1e-4" for index in range(len(found))]
+    lines += [f"least{index} = 1.0e-02" for index in range(len(found) - 1)]
+    with pytest.raises(MeasureError):
+        stack.parse_log("\n".join(lines), found, window=True)

@@ -23,7 +23,9 @@ real finger count.
 
 ## Results
 
-From `signoff run signoff/nemix.toml` on 2026-12-24 (about 19 minutes on 8 cores). Every chain
+From `signoff run signoff/nemix.toml` on 2026-12-24 (about 19 minutes on 8 cores). The
+stack_headroom figures are from the headroom bench's later runs (`signoff sim signoff/nemix.toml
+headroom --corner CORNER`), which read every device over the LO window. Every chain
 bench simulates the extracted netlist of nemix_core (the RF balun, the mixer and their coupling
 MIMs), while the LNA, the LO balun and the bias bank stay schematics with estimated wire loads.
 signoff labels such a run "schematic" in its table, since part of the chain is not drawn. The LNA
@@ -52,7 +54,7 @@ The project adds rows of its own in `signoff/nemix.toml`, from the same run:
 
 | figure | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
-| least VDS - VDSAT of every tail, pair, switch, cascode, bleed and bias device, the mixer's over the LO window | at least 50 mV | -4.3 mV | -114 mV | ff_hot | extracted core; unmet, out of reach |
+| least VDS - VDSAT of every tail, pair, switch, cascode, bleed and bias device over the LO window | at least 50 mV | -115 mV | -160 mV | ff_cold | extracted core; unmet |
 | bleed ratio, every sample of the 20-sample mismatch run | 0.47 to 0.61 | 0.51 to 0.55 | 0.49 to 0.57 | ff_hot, ss_cold | extracted core |
 | bias mirror output resistance, each cascoded copy | at least 100 kohm | 210 kohm | 168 kohm | ss_hot | schematic bias |
 | overshoot of the bias references after a 10 % step | at most 20 % | 7.8 % | 11.6 % | ff_cold | schematic bias |
@@ -60,8 +62,9 @@ The project adds rows of its own in `signoff/nemix.toml`, from the same run:
 
 `signoff run signoff/core.toml` signs the drawn core off alone and ends in `SIGNOFF PASS` (see
 Layout). The run of `signoff/nemix.toml` ends in `SIGNOFF OPEN`: what it fails is on
-`signoff/pending`, which CI prints. That is the model row, and stack_headroom, where two devices
-miss their margin by analysis and three recorded attempts (`doc/records/`). Only a run whose last
+`signoff/pending`, which CI prints. That is the model row, and stack_headroom, where three devices
+miss their margin: two of them by analysis and three recorded attempts (`doc/records/`), and the
+LO balun's driven device on the LO crest, which no fix has been tried on yet. Only a run whose last
 line is `SIGNOFF PASS` is signed off.
 
 ## Getting started
@@ -105,8 +108,8 @@ make test      # the measurement and rule-script tests
 tail therefore sits just above saturation whatever the supply, and its mirror diode sits under a
 copy of the RF pair on the same level, so its VDS follows the tail's. The LO gate level divides
 the span from the RF gate level to vdd at 0.81, so the supply above 1.08 V goes to the switches,
-which lose their VDS on every LO crest. The chain's headroom bench reads every device of the
-mixer over the LO window with the LO running.
+which lose their VDS on every LO crest. The headroom bench reads every device of the chain over
+the LO window with the LO running.
 
 **Bleed ratio.** The mixer bleeds b = 0.53 of its 2 mA tail. Nine diode fingers and twelve
 source fingers of one size set it, and the tail and bleed diodes take 400 uA each from four
@@ -136,11 +139,13 @@ resistor under the 4 pF bias bypass keeps its phase margin above 60 degrees.
   10 dB budgeted. The RF pair drain nodes carry 58 fF of extracted wiring alone, about their
   whole 60 fF budget, and the LO reaches the switch gates at 265 to 347 mV peak differential. More LO drive
   costs switch margin at ff_cold. The chain keeps 1.5 dB of margin at ss_hot.
-- Two devices stay under 50 mV of VDS - VDSAT (row stack_headroom, out of reach). The mixer's
-  tail copy xmtr is in triode at every corner but ss_cold, -114 mV at ff_hot, where the tail then
-  runs about 6 % high. The LNA's bias output lacks room at ss_hot, -28 mV on its cascode.
-- The crossings (doc/crossings.rst) meet every row but stack_headroom, which misses there on
-  the same two devices.
+- Three devices stay under 50 mV of VDS - VDSAT (row stack_headroom). The LO balun is driven
+  into limiting, and its driven device enters triode on every LO crest, -61 to -160 mV over the
+  corners. The mixer's tail copy xmtr is in triode at every corner but ss_cold, -114 mV at ff_hot,
+  where the tail then runs about 6 % high. The LNA's bias output lacks room at ss_hot, -28 mV on
+  its cascode. The last two are out of reach by three recorded attempts.
+- The crossings (doc/crossings.rst) meet every row but stack_headroom. They were run before
+  every device was read over the window, so they judge the LO balun at its operating point.
 - At ss_cold, and in some benches at ss_hot, ff_cold and tt, gmin stepping fails and ngspice
   finds the operating point by source stepping. One mismatch sample at ss_cold needed a 1 Tohm
   shunt on every node (the `rshunt` option) to converge without a transient fallback.
