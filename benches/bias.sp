@@ -31,10 +31,8 @@ foreach output vrfb vlob
   echo "rout_kohm = $&resistance"
 end
 
-* The LNA output is 3.875 copies wide, and the mixer's tail and bleed outputs are four copies
-* in parallel. Each copy has that many times the resistance seen at the port.
-let resistance = 3.875/abs(i(vlna))/1e3
-echo "rout_kohm = $&resistance"
+* The mixer's tail and bleed outputs are four copies in parallel. Each copy has four times the
+* resistance seen at the port.
 foreach output vmix vbleed
   let resistance = 4/abs(i({$output}))/1e3
   echo "rout_kohm = $&resistance"
@@ -44,6 +42,12 @@ end
 * It drives a diode of about 1 kohm, so it is printed apart from the row.
 let resistance = 1/abs(i(vgate))/1e3
 echo "gate_feed_rout_kohm = $&resistance"
+
+* The LNA feed has no cascode either: the top of the LNA's replica stack leaves it one VSDSAT and
+* its margin at ss_hot. The replica loop holds that node at a few hundred ohms, so it is printed
+* apart too, per copy of the reference (3.875 copies wide).
+let resistance = 3.875/abs(i(vlna))/1e3
+echo "lna_feed_rout_kohm = $&resistance"
 
 * REFERENCE STEP
 tran 1n 2u

@@ -50,11 +50,14 @@ xmpcascode_cascode pcascode_gate ncascode_gate pcascode_mid vss sg13_lv_nmos w=1
 xmpcascode_mirror pcascode_mid nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10 $ copy of the reference
 
 * SOURCED OUTPUTS
-xmlna_cascode ib_lna pcascode_gate lna_mid vdd sg13_lv_pmos w=2480u l=0.5u ng=248 $ 387.5 uA, low VDSAT for the 0.78 V lna replica node
-xmlna_mirror lna_mid pmirror_gate vdd vdd sg13_lv_pmos w=2480u l=0.5u ng=248 $ 3.875 copies of the reference, centres the LNA at 4 mA
-xmrfb_cascode ib_rfb pcascode_gate rfb_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ as the lna output
+* The LNA feed has no cascode. Its node, the top of the LNA's replica stack, hangs from vdd by the
+* M2 replica's VGS less a PMOS VSG and leaves 0.30 V at ss_hot, less than two VSDSATs and their
+* margins. The replica loop holds that node at a few hundred ohms, so the copy's 19 kohm barely
+* moves the current, and the node does not move with vdd.
+xmlna_mirror ib_lna pmirror_gate vdd vdd sg13_lv_pmos w=2480u l=0.5u ng=248 $ 3.875 copies of the reference, centres the LNA at 4 mA
+xmrfb_cascode ib_rfb pcascode_gate rfb_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ matches the reference pair
 xmrfb_mirror rfb_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ copy of the reference
-xmlob_cascode ib_lob pcascode_gate lob_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ as the lna output
+xmlob_cascode ib_lob pcascode_gate lob_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ matches the reference pair
 xmlob_mirror lob_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ copy of the reference
 * Four copies for the mixer's tail diode, whose area sets the spread of the bleed ratio
 xmmix_cascode1 ib_mix pcascode_gate mix_mid1 vdd sg13_lv_pmos w=640u l=0.5u ng=64

@@ -4,7 +4,7 @@
 * A narrow copy of an RF pair finger at the pair's own current sets the gate level. Its VGS exceeds
 * the pair's by about the tail's VDSAT plus 60 mV at every corner, so the tail keeps its margin
 * whatever the supply.
-xmgate ib_gate ib_gate vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ a fifth of a pair finger at 100 uA
+xmgate ib_gate ib_gate vss vss sg13_lv_nmos w=1.15u l=0.13u ng=1 $ under a fifth of a pair finger at 100 uA
 xrgp ib_gate rf_p vss rhigh w=0.5u l=7u        $ 23 kohm isolation
 xrgn ib_gate rf_n vss rhigh w=0.5u l=7u        $ matches xrgp
 
@@ -14,12 +14,16 @@ xm2 drain_n rf_n tail vss sg13_lv_nmos w=60u l=0.13u ng=10    $ matches xm1
 
 * TAIL MIRROR
 * The diode sits under a copy of the RF pair at the pair's density on the same gate level, so its
-* VDS equals the tail's. The copy needs the diode's VGS above the tail node by its own VDSAT.
-* At ff_hot the low threshold leaves it about 0.1 V in triode and the tail runs about 6 % high.
-* L = 0.13 um would keep it closer but doubles the spread of the bleed ratio.
-xmtr ib_tail ib_gate tail_copy vss sg13_lv_nmos w=24u l=0.13u ng=4   $ four RF pair fingers at 400 uA
-xmtd tail_copy ib_tail vss vss sg13_lv_nmos w=120u l=0.25u ng=12    $ twelve tail fingers at 400 uA
-xmt tail ib_tail vss vss sg13_lv_nmos w=600u l=0.25u ng=60          $ gm/ID 17 at 2 mA, 10 um fingers
+* VDS equals the tail's. The copy needs its drain above the tail node by its own VDSAT. The tail's
+* VGS alone leaves it in triode when hot, so the mirror gates hang from the copy's drain through a
+* resistor, and a one-finger diode at the mirror gate draws the resistor's current. Eleven diode
+* fingers and the one of the sink share the 400 uA, so the tail still runs sixty fingers' worth.
+xmtr ib_tail ib_gate tail_copy vss sg13_lv_nmos w=24u l=0.13u ng=4   $ four RF pair fingers at 367 uA
+xrts ib_tail tail_gate vss rppd w=0.5u l=18u     $ 11 kohm, lifts the copy's drain 0.3 V above the mirror gates
+xcts ib_tail tail_gate cap_cmim w=20u l=20u     $ 0.6 pF, ties the two nodes above the mirror loop's crossover
+xmts tail_gate tail_gate vss vss sg13_lv_nmos w=7.5u l=0.25u ng=1  $ 33 uA at its higher VDS, draws the lift
+xmtd tail_copy tail_gate vss vss sg13_lv_nmos w=110u l=0.25u ng=11  $ eleven tail fingers at 367 uA
+xmt tail tail_gate vss vss sg13_lv_nmos w=600u l=0.25u ng=60        $ gm/ID 17 at 2 mA, 10 um fingers
 
 * CURRENT BLEED
 xmbd ib_bleed ib_bleed vdd vdd sg13_lv_pmos w=41.4u l=0.25u ng=9   $ nine bleed fingers at 400 uA
@@ -30,8 +34,8 @@ xmbn drain_n ib_bleed vdd vdd sg13_lv_pmos w=55.2u l=0.25u ng=12   $ matches xmb
 * The LO gate level divides the span from the RF gate level to vdd. At 1.08 V it sits just under
 * vdd, and at 1.32 V it drops about 0.2 V, so the extra supply goes to the switches, which lose
 * their VDS on every LO crest, rather than to the RF pair.
-xrlt vdd lo_bias vss rhigh w=0.5u l=5.8u       $ 19 kohm, upper part of the divider
-xrlb lo_bias ib_gate vss rhigh w=0.5u l=24.6u  $ 81 kohm, lower part
+xrlt vdd lo_bias vss rhigh w=0.5u l=4.7u       $ 15.5 kohm, upper part of the divider
+xrlb lo_bias ib_gate vss rhigh w=0.5u l=25.7u  $ 84.5 kohm, lower part
 xrlop lo_bias lo_p vss rhigh w=0.5u l=7u       $ 23 kohm gate feed
 xrlon lo_bias lo_n vss rhigh w=0.5u l=7u       $ matches xrlop
 xs1 if_p lo_p drain_p vss sg13_lv_nmos w=32u l=0.13u ng=8     $ gm/ID 14 at 0.25 mA, low VDSAT on the LO crest

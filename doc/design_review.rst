@@ -103,8 +103,8 @@ covers a case yet, the table says so and the case is on the pending list.
      - The RF gate level comes from a narrow copy of an RF pair finger, which puts the tail one
        VDSAT plus about 60 mV up at every corner. The LO gate level divides the span from that
        level to vdd, so the supply above 1.08 V goes to the switches.
-     - locked corner ff_hot in the rows conv_gain and function_typ; the row stack_headroom, where
-       the tail copy stays in triode when hot (out of reach, pending)
+     - locked corner ff_hot in the rows conv_gain and function_typ; the row stack_headroom at
+       every corner, once the tail copy's drain was lifted (F12)
    * - F2
      - The rsil level shifts of the bias bank follow neither VDSAT nor the corners, and its
        reference cascodes went into triode when hot.
@@ -113,7 +113,7 @@ covers a case yet, the table says so and the case is on the pending list.
        separately fed resistor drop above the cascode's drain, since a PMOS follower leaves no room
        at ss_cold. Narrow diodes set both cascode levels.
      - the row stack_headroom at every corner, and the bias bench's reference step (row
-       bias_reference_step). The LNA's bias output stays short at ss_hot (out of reach, pending).
+       bias_reference_step). The LNA's bias output was still short at ss_hot (F12).
    * - F3
      - At ss_cold the chain's operating point converged only through ngspice's transient
        fallback in six benches, and the AC benches were linearised about that point.
@@ -155,8 +155,8 @@ covers a case yet, the table says so and the case is on the pending list.
        on the crest loses its VDS, and the bleed bounds left no b.
      - misjudged stack_headroom and the bleed ratio
      - Every device is judged as the least margin over the chain's window with the LO running. The bounds were derived again from runs at b = 0.44, 0.49, 0.54 and 0.61.
-     - the row stack_headroom (headroom bench), which also finds the LO balun's driven device in
-       triode on the LO crest (pending); the datasheet's bleed section
+     - the row stack_headroom (headroom bench), which also found the LO balun's driven device in
+       triode on the LO crest (F12); the datasheet's bleed section
    * - F9
      - The bleed ratio is a difference of mismatched currents with a sigma of about 0.016.
      - misjudged the bleed window
@@ -175,3 +175,15 @@ covers a case yet, the table says so and the case is on the pending list.
      - the main command fails
      - The chain bench no longer prints the headroom, which has its own bench.
      - ``make chain`` and ``make test`` on a clean clone
+   * - F12
+     - Read over the LO window, three devices stayed in triode: the LO balun's driven device on
+       every LO crest (-61 to -160 mV), the mixer's tail copy when hot (-114 mV at ff_hot, the tail
+       6 % high) and the cascode of the LNA's bias feed at ss_hot (-28 mV).
+     - misjudged stack_headroom
+     - LO balun: a MIM divider to the driven gate, a 60-finger pair, a tail at gm/ID 9 and a gate
+       level from a pair finger's VGS plus a poly drop. Mixer: the mirror gates hang 0.3 V under
+       the copy's drain (11 kohm, a one-finger sink, 0.6 pF across), the RF gate level diode is
+       1.15 um and the LO divider 0.845. Bias: the LNA feed is one PMOS copy with no cascode.
+     - the row stack_headroom at every corner on the extracted core (record "Stack headroom,
+       attempt 4"); the rows conv_gain, lna_bias_loop and lna_current; the bias bench
+       prints the LNA feed's output resistance apart

@@ -112,14 +112,24 @@ RF balun and mixer
   from 610 to 450 ohm. The least switch margin over the window is now 70 mV.
 - **Tail at L = 0.13 um.** It kept its copy saturated at all but ff_hot, but its small diode gave
   the tail current 6 % sigma and the bleed ratio 0.030 sigma. The tail is L = 0.25 um again, fed
-  400 uA through a twelve-finger diode, and the ratio's sigma is 0.011. The copy is then in
-  triode at most corners (see the pending list).
-- **Tail copy in triode (open).** The copy xmtr keeps the tail diode at the tail's VDS only
+  400 uA through a twelve-finger diode, and the ratio's sigma is 0.011. The copy was then in
+  triode at most corners (next entry).
+- **Tail copy in triode.** The copy xmtr keeps the tail diode at the tail's VDS only
   while the diode's VGS exceeds the tail node by the copy's own VDSAT. With the tail at one VDSAT
   plus 60 mV that leaves the tail's threshold for the copy, which is too little when hot. At
   L = 0.13 um the copy sat 29 mV into triode at ff_hot, at L = 0.18 um 91 mV, at L = 0.25 um
-  114 mV. The tail then runs about 6 % high at ff_hot and b falls to 0.51. We keep L = 0.25 um for
-  the spread of b, and the row stack_headroom lists the copy as out of reach.
+  114 mV, and the tail ran about 6 % high at ff_hot. The mirror gates now hang from the copy's
+  drain through 11 kohm with a one-finger diode drawing about 30 uA, which lifts the drain 0.3 V;
+  the copy keeps 66 mV at ff_hot (record "Stack headroom, attempt 4").
+- **Lifted mirror loop ringing.** With only the resistor between the copy's drain and the mirror
+  gates, the mirror loop had a second pole at the gates, and a 10 % step of the bank's current
+  overshot by 23 to 34 %. A 0.6 pF MIM across the resistor brings it under 6 %.
+- **A lift of 0.2 V.** The lift's current comes from a diode at the mirror gates, whose current
+  falls with the gate voltage at ff_hot, so 6 kohm left the copy at -10 mV there. 11 kohm gives
+  0.3 V.
+- **LO divider at 0.90.** Raising the LO level divider to free the RF pair at ss_hot took the
+  switches to 32 mV at ff_hot, where the span it divides is 0.5 V against 0.2 V at ss_hot. It is
+  0.845.
 - **More LO drive.** LO balun loads of 145 ohm raised the LO by 23 % and the gain by only 0.3 to
   0.6 dB, and took the least switch margin at ff_cold to 40 mV. The loads stay at 118 ohm.
 - **Gain on the extracted core.** The extracted core gave 15.35 dB at ss_hot, 1.8 dB under the
@@ -141,11 +151,16 @@ LO balun and bias bank
 - **19 mV on the LNA bias node.** 160 um PMOS cascodes left too little at the LNA replica's
   0.78 V. They are now 640 um.
 
-- **LO balun's driven device on the LO crest (open).** Once the headroom bench read every device
+- **LO balun's driven device on the LO crest.** Once the headroom bench read every device
   over the LO window, xlob.xm1 showed 61 to 160 mV into triode. On the crest its gate rises by the
   0.32 V of LO at the port and its drain falls by the whole 3 mA in 118 ohm, which leaves its VDS
   near zero with the gates biased at vdd. Lowering the gate level takes the same from the tail,
-  which keeps only 66 mV at ss_hot. No fix has been tried yet.
+  which kept only 66 mV at ss_hot. A MIM divider now passes about 0.7 of the LO to a wider pair, the
+  tail runs at gm/ID 9, and the gate level is a pair finger's VGS plus a poly drop, which falls
+  with the threshold at ff. The device keeps 109 mV at tt.
+- **LO balun gate level from a resistor divider.** A divider from vdd left the driven device
+  under 60 mV at ff while the tail kept 380 mV there, since the pair's threshold falls at ff and
+  the divider does not follow it.
 - **Reference cascodes in triode when hot.** A reference whose mirror gate is the cascode's drain
   needs the mirror VGS to span both VDSATs plus their margins. At ff_hot the NMOS mirror VGS is
   0.19 V against 0.39 V needed, so the cascode went 102 mV into triode, whatever the level shift.
@@ -154,11 +169,12 @@ LO balun and bias bank
 - **A PMOS follower for the PMOS reference.** Its VSG of 0.47 V or more at ss_cold left the feed
   node at 0.13 V, under the NMOS feed's compliance. The PMOS side keeps its rsil level shift (see
   the pending list).
-- **LNA bias output at ss_hot (open).** The LNA replica node sits about 0.78 V up, which leaves
+- **LNA bias output at ss_hot.** The LNA replica node sits about 0.78 V up, which leaves
   0.30 V at 1.08 V for the PMOS mirror and cascode, against two VSDSATs of 0.12 to 0.13 V plus
   margins when hot. A PMOS cascode level diode of 24, 28, 32 and 48 um moved the shortfall
   between the two devices (cascode -44 to mirror 12 mV) but not away. A wider level shift in the
-  LNA lowered the node by 40 mV but took the M2 replica to 17 mV at ff_hot.
+  LNA lowered the node by 40 mV but took the M2 replica to 17 mV at ff_hot. The feed is now one
+  PMOS copy with no cascode, printed apart from the row bias_output_resistance.
 - **Cascode levels fed by resistors.** A narrow diode fed from vdd by rhigh ran 15 uA at ss_cold
   and 47 uA at ff_hot, so the mirror margins spread from 20 to 145 mV. The NMOS level diode now
   takes a copy of the reference, with a 500 kohm resistor that lifts the bank out of its state
@@ -187,6 +203,9 @@ Layout and benches on the extracted core
 - **A landing past its track.** A TopMetal1 landing that slid sideways to clear a Metal5 riser
   could leave the end of its Metal4 track, and LVS found a MIM top plate on a net of its own.
   Every track now reaches the landings of its net.
+- **Two landings of one net on one spot.** A MIM placed under the mixer's tail landed its tab on
+  the track of the same net where a resistor's Metal5 riser already landed, and the two Via4
+  arrays overlapped (DRC V4.b). The caps now slide clear of every device pin of their nets.
 
 Dev benches
 -----------

@@ -35,7 +35,7 @@ PAD = {("Metal1", "Metal3"): "via_m1_m3", ("Metal2", "Metal3"): "via_m2_m3",
 # Row B starts each of its groups no further left than these row A groups, so
 # that the tracks of the mixer and the balun stay short.
 ALIGN_B = {"gate_level": ("mixer_pair", -8.0), "balun_loads": ("balun_pair", 0.0)}
-CAPS_ALIGN = {"below": ("mixer_pair", -9.0), "above": ("mixer_pair", -6.0)}
+CAPS_ALIGN = {"below": ("mixer_tail", 2.0), "above": ("mixer_pair", -6.0)}
 CAP_GAP = 4.0
 TAB_CLEARANCE = RISER["TopMetal1"] + SPACE["TopMetal1"] + 1.2
 
@@ -224,8 +224,12 @@ def build_rows():
                 x += unit.right - unit.left + gap
             placed[row].append((group, positions))
             x += GROUP_GAP - gap
-    # The caps below slide right until none of their tabs runs beside a tab from above.
+    # The caps below slide right until none of their tabs runs beside a tab from above, and
+    # no cap lands its tab beside a device pin of the same narrow net, whose vias would meet on one
+    # track (the wide rails take both).
     taken = []
+    row_pins = [(net, x + pin_x) for row in ("A", "B") for _, positions in placed[row]
+                for unit, x in positions for net, pin_x, *_ in unit.pins if net not in WIDE_NETS]
     for row in ("above", "below"):
         anchor, offset = CAPS_ALIGN[row]
         x, placed[row] = max(0.0, starts[anchor] + offset), []
@@ -233,7 +237,9 @@ def build_rows():
         positions = []
         for unit in units:
             tabs = [pin[1] for pin in unit.pins]
-            while any(abs(x - unit.left + tab - other) < TAB_CLEARANCE for tab in tabs for other in taken):
+            same_net = [(pin[1], other) for pin in unit.pins for net, other in row_pins if net == pin[0]]
+            while (any(abs(x - unit.left + tab - other) < TAB_CLEARANCE for tab in tabs for other in taken)
+                   or any(abs(x - unit.left + tab - other) < TAB_CLEARANCE for tab, other in same_net)):
                 x += 0.5
             positions.append((unit, x - unit.left))
             if row == "above":

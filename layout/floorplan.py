@@ -17,7 +17,7 @@ ROLES = {"nmos": ("d", "g", "s"), "pmos": ("d", "g", "s"), "rppd": ("a", "b"), "
 # the group's rail. Row A holds the NMOS devices under the routing channel, row B the PMOS
 # and the resistors above it (drawn mirrored, so every gate faces the channel).
 ROW_A = [
-    ("mixer_tail", ["xmixer.xmgate", "xmixer.xmtr", "xmixer.xmtd", "xmixer.xmt"]),
+    ("mixer_tail", ["xmixer.xmgate", "xmixer.xmtr", "xmixer.xmts", "xmixer.xmtd", "xmixer.xmt"]),
     ("mixer_pair", ["dummy", "xmixer.xm1", "xmixer.xm2", "xmixer.xm2", "xmixer.xm1", "dummy"]),
     ("switch_quad", ["dummy", "xmixer.xs1", "xmixer.xs2", "xmixer.xs4", "xmixer.xs3",
                      "xmixer.xs3", "xmixer.xs4", "xmixer.xs2", "xmixer.xs1", "dummy"]),
@@ -25,7 +25,7 @@ ROW_A = [
     ("balun_tail", ["xbalun.xmt", "xbalun.xmd"]),
 ]
 ROW_B = [
-    ("gate_level", ["xmixer.xrgp", "xmixer.xrgn"]),
+    ("gate_level", ["xmixer.xrgp", "xmixer.xrgn", "xmixer.xrts"]),
     ("bleed", ["ntap", "dummy", "xmixer.xmbp", "xmixer.xmbn", "xmixer.xmbd",
                "xmixer.xmbn", "xmixer.xmbp", "dummy", "ntap"]),
     ("lo_bias", ["xmixer.xrlt", "xmixer.xrlb", "xmixer.xrlop", "xmixer.xrlon"]),
@@ -33,7 +33,7 @@ ROW_B = [
     ("balun_loads", ["dummy", "xbalun.xrlp", "xbalun.xrln", "xbalun.xrln", "xbalun.xrlp", "dummy"]),
     ("balun_gate_feed", ["xbalun.xrgi", "xbalun.xrgr"]),
 ]
-CAPS_BELOW = ["xbalun.xcd", "xbalun.xcg", "xbalun.xcc"]
+CAPS_BELOW = ["xmixer.xcts", "xbalun.xcd", "xbalun.xcg", "xbalun.xcc"]
 CAPS_ABOVE = ["xcrp", "xcrn", "xclp", "xcln"]
 
 NWELL_GROUPS = {"bleed"}

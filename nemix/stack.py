@@ -155,7 +155,7 @@ def currents(devices, at_op):
     for index, (path, kind, drain, gate, source) in enumerate(devices):
         ids = abs(at_op[index][2])
         ends = {drain, source}
-        if kind == "sg13_lv_nmos" and "xcore.xmixer_tail" in ends and gate == "ib_mix":
+        if kind == "sg13_lv_nmos" and "xcore.xmixer_tail" in ends and gate == "xcore.xmixer_tail_gate":
             tail += ids
         if kind == "sg13_lv_pmos" and gate == "ib_bleed" and ends & {"xcore.xmixer_drain_p", "xcore.xmixer_drain_n"}:
             bleed += ids

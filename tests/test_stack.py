@@ -15,8 +15,8 @@ xmref iref iref vss vss sg13_lv_nmos w=10u l=0.5u ng=1
 
 EXTRACTED = """
 .subckt nemix_core vdd vss if_p if_n ib_mix ib_bleed
-X0 vss ib_mix xmixer_tail vss sg13_lv_nmos ad=1p w=10u l=0.25u
-X1 xmixer_tail ib_mix vss vss sg13_lv_nmos ad=1p w=10u l=0.25u
+X0 vss xmixer_tail_gate xmixer_tail vss sg13_lv_nmos ad=1p w=10u l=0.25u
+X1 xmixer_tail xmixer_tail_gate vss vss sg13_lv_nmos ad=1p w=10u l=0.25u
 X2 xmixer_drain_p ib_bleed vdd vdd sg13_lv_pmos w=6u l=0.25u
 X3 vss vss vss vss sg13_lv_nmos w=2u l=0.13u
 R0 if_p vdd 450
@@ -28,7 +28,7 @@ SCHEMATIC = """
 xmixer vdd vss if_p if_n ib_mix ib_bleed mixer
 .ends nemix_core
 .subckt mixer vdd vss if_p if_n ib_tail ib_bleed
-xmt tail ib_tail vss vss sg13_lv_nmos w=600u l=0.25u ng=60
+xmt tail tail_gate vss vss sg13_lv_nmos w=600u l=0.25u ng=60
 xmbp drain_p ib_bleed vdd vdd sg13_lv_pmos w=46u
 + l=0.25u ng=10
 .ends mixer
@@ -42,14 +42,14 @@ def devices(core):
 def test_extracted_fingers_keep_their_nets():
     found = {path: nets for path, *nets in devices(EXTRACTED)}
     assert found["xbias.xmref"] == ["sg13_lv_nmos", "iref", "iref", "vss"]
-    assert found["xcore.x0"] == ["sg13_lv_nmos", "vss", "ib_mix", "xcore.xmixer_tail"]
+    assert found["xcore.x0"] == ["sg13_lv_nmos", "vss", "xcore.xmixer_tail_gate", "xcore.xmixer_tail"]
     assert found["xcore.x2"] == ["sg13_lv_pmos", "xcore.xmixer_drain_p", "ib_bleed", "vdd"]
     assert len(found) == 5
 
 
 def test_schematic_nets_match_the_extracted_names():
     found = {path: nets for path, *nets in devices(SCHEMATIC)}
-    assert found["xcore.xmixer.xmt"] == ["sg13_lv_nmos", "xcore.xmixer_tail", "ib_mix", "vss"]
+    assert found["xcore.xmixer.xmt"] == ["sg13_lv_nmos", "xcore.xmixer_tail", "xcore.xmixer_tail_gate", "vss"]
     assert found["xcore.xmixer.xmbp"] == ["sg13_lv_pmos", "xcore.xmixer_drain_p", "ib_bleed", "vdd"]
 
 

@@ -23,29 +23,28 @@ real finger count.
 
 ## Results
 
-From `signoff run signoff/nemix.toml` on 2026-12-24 (about 19 minutes on 8 cores). The
-stack_headroom figures are from the headroom bench's later runs (`signoff sim signoff/nemix.toml
-headroom --corner CORNER`), which read every device over the LO window. Every chain
-bench simulates the extracted netlist of nemix_core (the RF balun, the mixer and their coupling
-MIMs), while the LNA, the LO balun and the bias bank stay schematics with estimated wire loads.
-signoff labels such a run "schematic" in its table, since part of the chain is not drawn. The LNA
-rows judge the schematic LNA loaded by the extracted core. Corners as in the specification: tt
-(1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot
-(1.32 V, 85 C, low-R resistors, high-C MIM).
+From `signoff run signoff/nemix.toml` on 2026-12-24 in the working tree (21 minutes of its
+spec check on 8 cores), after the headroom repairs of the record "Stack headroom, attempt 4".
+Every chain bench simulates the extracted netlist of nemix_core (the RF balun, the mixer and
+their coupling MIMs), while the LNA, the LO balun and the bias bank stay schematics with
+estimated wire loads. signoff labels such a run "schematic" in its table, since part of the
+chain is not drawn. The LNA rows judge the schematic LNA loaded by the extracted core. Corners as
+in the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), ff_cold
+(1.32 V, -40 C) and ff_hot (1.32 V, 85 C, low-R resistors, high-C MIM).
 
 | figure | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
-| conversion gain, RF 2.46 GHz, IF 10 MHz | at least 15 dB | 19.97 dB | 16.51 dB | ss_hot | extracted core |
-| S11, 2.4 to 2.5 GHz | at most -8 dB | -21.1 dB | -20.7 dB | ss_cold | schematic LNA, extracted core |
-| LNA noise figure, 2.4 to 2.5 GHz, .noise | at most 4 dB | 1.96 dB | 2.36 dB | ss_hot | schematic LNA, extracted core |
-| RF balun gain imbalance, 2.45 GHz | at most 1 dB | 0.67 dB | 0.80 dB | ss_hot | extracted core |
-| RF balun phase error, 2.45 GHz | at most 6 deg | 1.42 deg | 2.37 deg | ff_hot | extracted core |
-| IF DC offset sigma, 20 samples | at most 10 mV | 2.57 mV | 2.65 mV | ff_cold | extracted core |
-| input 1 dB compression | at least -30 dBm | -22.9 dBm | -24.0 dBm | ss_cold | extracted core |
-| supply power, LO running | at most 25 mW | 15.4 mW | | tt only | extracted core |
+| conversion gain, RF 2.46 GHz, IF 10 MHz | at least 15 dB | 19.81 dB | 16.30 dB | ss_hot | extracted core |
+| S11, 2.4 to 2.5 GHz | at most -8 dB | -21.6 dB | -21.2 dB | ss_cold | schematic LNA, extracted core |
+| LNA noise figure, 2.4 to 2.5 GHz, .noise | at most 4 dB | 1.94 dB | 2.34 dB | ss_hot | schematic LNA, extracted core |
+| RF balun gain imbalance, 2.45 GHz | at most 1 dB | 0.72 dB | 0.85 dB | ss_hot | extracted core |
+| RF balun phase error, 2.45 GHz | at most 6 deg | 0.18 deg | 1.18 deg | ss_hot | extracted core |
+| IF DC offset sigma, 20 samples | at most 10 mV | 3.23 mV | 3.29 mV | ff_cold | extracted core |
+| input 1 dB compression | at least -30 dBm | -23.1 dBm | -24.3 dBm | ss_cold | extracted core |
+| supply power, LO running | at most 25 mW | 15.6 mW | | tt only | extracted core |
 | LNA stability, least mu over 0.1 to 10 GHz | at least 1 | 1.41 | 1.40 | ff_cold | schematic LNA, extracted core |
-| LNA bias loop phase margin | at least 45 deg | 64.1 deg | 63.6 deg | ff_hot | schematic LNA, extracted core |
-| LNA current 2.9 us after a supply ramp from 0 V | 3.6 to 4.4 mA | 3.84 mA | 3.74 mA | ss_cold | schematic LNA, extracted core |
+| LNA bias loop phase margin | at least 45 deg | 97.4 deg | 96.3 deg | ff_cold | schematic LNA, extracted core |
+| LNA current 2.9 us after a supply ramp from 0 V | 3.6 to 4.4 mA | 3.97 mA | 3.89 mA | ss_hot | schematic LNA, extracted core |
 | model against transistors, conversion gain | at most 1 dB | not built | | | model |
 | DSB noise figure at 100 kHz (stretch) | at most 12 dB | not built | | | model |
 | IIP2 (stretch) | at least +30 dBm | not built | | | model |
@@ -54,18 +53,20 @@ The project adds rows of its own in `signoff/nemix.toml`, from the same run:
 
 | figure | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
-| least VDS - VDSAT of every tail, pair, switch, cascode, bleed and bias device over the LO window | at least 50 mV | -115 mV | -160 mV | ff_cold | extracted core; unmet |
-| bleed ratio, every sample of the 20-sample mismatch run | 0.47 to 0.61 | 0.51 to 0.55 | 0.49 to 0.57 | ff_hot, ss_cold | extracted core |
+| least VDS - VDSAT of every tail, pair, switch, cascode, bleed and bias device over the LO window | at least 50 mV | 62.7 mV | 52.4 mV | ss_cold | extracted core |
+| bleed ratio, every sample of the 20-sample mismatch run | 0.47 to 0.61 | 0.51 to 0.56 | 0.50 to 0.58 | ff_hot, ss_cold | extracted core |
 | bias mirror output resistance, each cascoded copy | at least 100 kohm | 210 kohm | 168 kohm | ss_hot | schematic bias |
-| overshoot of the bias references after a 10 % step | at most 20 % | 7.8 % | 11.6 % | ff_cold | schematic bias |
-| LNA current, chain operating point | 3.6 to 4.4 mA | 3.84 mA | 3.74 mA | ss_cold | schematic LNA, extracted core |
+| overshoot of the bias references after a 10 % step | at most 20 % | 8.3 % | 12.1 % | ff_cold | schematic bias |
+| LNA current, chain operating point | 3.6 to 4.4 mA | 3.97 mA | 3.89 mA | ss_hot | schematic LNA, extracted core |
+
+The least headroom is the bias bank's bleed sinks at ss_cold (52.4 mV); at ss_hot it is the RF
+balun's feed cascode (53.7 mV), at ff_hot the LNA's M2 replica (57.4 mV). The bias bank's two
+uncascoded feeds, printed apart from the output-resistance row, give 35 to 102 kohm (mixer gate
+level) and 41 to 110 kohm per reference copy (LNA) over the corners.
 
 `signoff run signoff/core.toml` signs the drawn core off alone and ends in `SIGNOFF PASS` (see
-Layout). The run of `signoff/nemix.toml` ends in `SIGNOFF OPEN`: what it fails is on
-`signoff/pending`, which CI prints. That is the model row, and stack_headroom, where three devices
-miss their margin: two of them by analysis and three recorded attempts (`doc/records/`), and the
-LO balun's driven device on the LO crest, which no fix has been tried on yet. Only a run whose last
-line is `SIGNOFF PASS` is signed off.
+Layout). The run of `signoff/nemix.toml` is open on the model row only, which is on
+`signoff/pending`, as CI prints. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ## Getting started
 
@@ -103,13 +104,20 @@ make test      # the measurement and rule-script tests
 
 ## Design notes
 
-**Mixer levels.** The RF gate level comes from a narrow copy of an RF pair finger (1.2 um at
+**Mixer levels.** The RF gate level comes from a narrow copy of an RF pair finger (1.15 um at
 100 uA), whose VGS exceeds the pair's by about the tail's VDSAT plus 60 mV at every corner. The
 tail therefore sits just above saturation whatever the supply, and its mirror diode sits under a
-copy of the RF pair on the same level, so its VDS follows the tail's. The LO gate level divides
-the span from the RF gate level to vdd at 0.81, so the supply above 1.08 V goes to the switches,
-which lose their VDS on every LO crest. The headroom bench reads every device of the chain over
-the LO window with the LO running.
+copy of the RF pair on the same level, so its VDS follows the tail's. The mirror gates hang 0.3 V
+under the copy's drain (11 kohm and a one-finger diode that draws its current, with 0.6 pF
+across), which keeps the copy saturated when hot. The LO gate level divides the span from the RF
+gate level to vdd at 0.845, so the supply above 1.08 V goes to the switches, which lose their VDS
+on every LO crest. The headroom bench reads every device of the chain over the LO window with the
+LO running.
+
+**LO balun.** The LO reaches the driven gate through a MIM divider that passes about 0.7 of it,
+and a 60-finger pair steers the whole 3 mA tail with that. The gate level is a pair finger's VGS
+plus a poly drop, so it falls with the threshold at ff, and the driven device keeps its VDSAT
+plus 50 mV on the LO crest, where its gate rises while its drain falls by the whole tail current.
 
 **Bleed ratio.** The mixer bleeds b = 0.53 of its 2 mA tail. Nine diode fingers and twelve
 source fingers of one size set it, and the tail and bleed diodes take 400 uA each from four
@@ -124,7 +132,8 @@ mirror gates through a source follower, and the PMOS reference sets its mirror g
 resistor drop above its cascode's drain, with a separate 20 uA through the resistor. Both cascode
 levels come from narrow diodes at the reference current, which follow VDSAT over the corners.
 Each of the two loops has a MIM at its reference node and settles with at most 12 % overshoot
-after a 10 % step (row bias_reference_step). The mixer's gate-level feed has no cascode.
+after a 10 % step (row bias_reference_step). The mixer's gate-level feed and the LNA's feed have
+no cascode: their nodes leave room for one VSDSAT and its margin only.
 
 **LNA bias loop.** The LNA's replica is four fingers of M1 and M2 fed 387.5 uA by the bias
 bank. It sits under a copy of the cascode device and a PMOS level shift, so it sees the main
@@ -132,20 +141,18 @@ device's VDS from 1.08 to 1.32 V. That loop has a second, off state. A 320 kohm 
 replica drain node to ground and a stack of three narrow NMOS devices each lift the loop out of
 it, and the startup bench shows the LNA reaching its current from a supply ramp at every corner.
 The lna_loop bench opens the loop inside the chain by two current injections, and a 1 kohm
-resistor under the 4 pF bias bypass keeps its phase margin above 60 degrees.
+resistor under the 4 pF bias bypass keeps its phase margin above 60 degrees; with the feed
+uncascoded it is 96 degrees or more.
 
 **Known weak points.**
-- The mixer gives 3.7 to 8.1 dB from its gates to the IF on the extracted core, well under the
-  10 dB budgeted. The RF pair drain nodes carry 58 fF of extracted wiring alone, about their
-  whole 60 fF budget, and the LO reaches the switch gates at 265 to 347 mV peak differential. More LO drive
-  costs switch margin at ff_cold. The chain keeps 1.5 dB of margin at ss_hot.
-- Three devices stay under 50 mV of VDS - VDSAT (row stack_headroom). The LO balun is driven
-  into limiting, and its driven device enters triode on every LO crest, -61 to -160 mV over the
-  corners. The mixer's tail copy xmtr is in triode at every corner but ss_cold, -114 mV at ff_hot,
-  where the tail then runs about 6 % high. The LNA's bias output lacks room at ss_hot, -28 mV on
-  its cascode. The last two are out of reach by three recorded attempts.
-- The crossings (doc/crossings.rst) meet every row but stack_headroom. They were run before
-  every device was read over the window, so they judge the LO balun at its operating point.
+- The mixer gives 3.4 to 7.9 dB from its gates to the IF on the extracted core, well under the
+  10 dB budgeted. The RF pair drain nodes carry 59 and 55 fF of extracted wiring alone, about
+  their whole 60 fF budget, and the LO reaches the switch gates at 255 to 332 mV peak
+  differential. More LO drive costs switch margin at ff_cold. The chain keeps 1.3 dB of margin
+  at ss_hot.
+- The least headroom is 52.4 mV against the 50 mV of the project's row, and several mirrors sit
+  near 60 mV, so little is left for a larger spread than the corners'.
+- The crossings (doc/crossings.rst) were run before the headroom repairs.
 - At ss_cold, and in some benches at ss_hot, ff_cold and tt, gmin stepping fails and ngspice
   finds the operating point by source stepping. One mismatch sample at ss_cold needed a 1 Tohm
   shunt on every node (the `rshunt` option) to converge without a transient fallback.
@@ -185,10 +192,10 @@ the same GDS, with no violation.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| RF balun gain imbalance, core alone, extracted | at most 1 dB | 0.68 dB | 0.82 dB | 0.77 dB | 0.69 dB | 0.59 dB |
+| RF balun gain imbalance, core alone, extracted | at most 1 dB | 0.73 dB | 0.87 dB | 0.83 dB | 0.74 dB | 0.64 dB |
 
-The core measures 181.5 um by 150.9 um (27,390 um2 in signoff's figure). Its extracted wiring
-capacitance is 731 fF in all, of which 58 fF and 55 fF are on the mixer's RF pair drain nodes,
+The core measures 181.5 um by 152.0 um (27,589 um2 in signoff's figure). Its extracted wiring
+capacitance is 774 fF in all, of which 58.6 fF and 55.3 fF are on the mixer's RF pair drain nodes,
 against 5 fF that the schematic estimated. The extracted netlist is flat: devices are renumbered
 finger by finger (X0, X1 and so on) and inner nets are flattened with an underscore
 (xmixer_drain_p). Net probes reach it, device probes do not, so the headroom and bleed benches
