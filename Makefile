@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup gmid chain test rules crossings signoff clean layout layout-plot plots
+.PHONY: setup gmid chain test rules crossings signoff clean layout layout-plot plots model records
 
 # The distribution's Python refuses a system-wide pip install, so the packages go into a
 # virtual environment that the benches' scripts run in too.
@@ -26,6 +26,13 @@ layout: setup
 	$(PYTHON_EXE) layout/pcells.py
 	$(PYTHON) layout/core.py
 
+# The Verilog-A model of the chain, compiled for ngspice
+model: build/model/nemix.osdi
+
+build/model/nemix.osdi: model/nemix.va
+	mkdir -p build/model
+	openvaf model/nemix.va -o $@
+
 layout-plot: layout
 	$(PYTHON) tools/plot_layout.py
 
@@ -34,7 +41,7 @@ plots: setup
 	$(PYTHON) tools/plots.py
 
 # Whole chain transient at the typical corner
-chain: setup layout
+chain: setup layout model
 	$(SIGNOFF) sim signoff/nemix.toml chain --corner tt
 
 test: setup
@@ -44,8 +51,12 @@ test: setup
 rules: setup
 	$(PYTHON) tools/rules.py build/gds/nemix_core.gds
 
+# Records too long for CI, on the model with the last signoff run's parameters, into doc/records/
+records: setup model
+	$(PYTHON) tools/records.py
+
 # Each block's shortest bench at the crossings, outside CI, into doc/crossings.rst
-crossings: setup layout
+crossings: setup layout model
 	$(PYTHON) tools/crossings.py
 
 signoff:

@@ -7,18 +7,18 @@
 xrterm in vss vss rppd w=10u l=1.65u $ 50 ohm termination
 xcpad in vss cparasitic c=80f $ estimated pad and ESD load
 xcc in gatep cap_cmim w=36.5u l=36.5u $ 2 pF series arm of the divider
-xcs gatep vss cap_cmim w=17u l=17u $ 0.44 pF shunt arm; with the gate's own load about 0.7 passes
+xcs gatep vss cap_cmim w=19u l=19u $ 0.54 pF shunt arm; with the gate's own load about 0.7 passes
 xcgnd gaten vss cap_cmim w=52u l=52u $ 4 pF, 16 ohm at the LO
 
 * GATE LEVEL
-* The gate level is the VGS of a pair finger plus the drop of a poly resistor, fed from vdd by a
-* second poly resistor. The finger tracks the pair's threshold, so at ff the level falls with it
-* and the extra supply goes to the driven device on the crest instead of the tail. The drop is a
-* resistor ratio times vdd less the level, which puts the tail about 80 mV above its VDSAT at
-* ss and about 300 mV at ff, while the driven device keeps 80 mV or more on the crest.
-xrlevel_top vdd glevel vss rppd w=0.5u l=16u $ 8.2 kohm, 28 uA at tt
-xmlevel glevel glevel level_mid vss sg13_lv_nmos w=4.6u l=0.13u ng=1 $ one pair finger
-xrlevel_drop level_mid vss vss rppd w=0.5u l=30u $ 15.4 kohm, 0.44 V at tt (level 0.97 V)
+* The gate level is the VGS of a narrow NMOS diode plus the drop of a poly resistor under it, fed
+* from vdd by a second poly resistor. With the drop at 0.55 of the feed, the level follows about
+* two thirds of the threshold and a third of vdd. At 1.08 V both ends of the window bind: the
+* tail at ss, whose VGS is high, and the driven device on the crest at ff, whose threshold is
+* low; a level that followed vdd more would starve the driven device at ff and 1.08 V.
+xrlevel_top vdd glevel vss rppd w=0.5u l=20u $ 10.3 kohm
+xmlevel glevel glevel level_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow, its VGS tracks the pair's threshold
+xrlevel_drop level_mid vss vss rppd w=0.5u l=11u $ 5.7 kohm
 xclevel glevel vss cap_cmim w=30u l=30u $ 1.3 pF holds the level against the gate feeds
 xrgp glevel gatep vss rppd w=0.5u l=20u $ 10 kohm, 200 times the source
 xrgn glevel gaten vss rppd w=0.5u l=20u $ 10 kohm, matches the driven side

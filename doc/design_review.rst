@@ -187,3 +187,20 @@ covers a case yet, the table says so and the case is on the pending list.
      - the row stack_headroom at every corner on the extracted core (record "Stack headroom,
        attempt 4"); the rows conv_gain, lna_bias_loop and lna_current; the bias bench
        prints the LNA feed's output resistance apart
+   * - F13
+     - At the crossing ff, 1.08 V, 85 C the LO balun's driven device kept 34 mV on the crest: its
+       level followed vdd more than the threshold, and at low supply with a low threshold the
+       crest had too little room.
+     - misses a row at a crossing
+     - The level is a narrow diode's VGS plus a drop at 0.55 of its feed, which follows two thirds
+       of the threshold. The mixer's switches keep 46 mV at that crossing; they are on the
+       pending list.
+     - the crossings table; the row stack_headroom at the five corners
+   * - M1
+     - The model's DSB noise figure at 100 kHz reads 18 to 22 dB over the corners, against the
+       12 dB stretch row: the switches' flicker noise dominates at that IF.
+     - stretch row, estimate
+     - None yet. The estimate holds the quad at its balanced state all the time, where the
+       switches' noise reaches the IF in full, so it overstates their share; a real quad passes it
+       only around each LO crossing. Longer switches would lower the flicker and cost LO drive.
+     - the model bench's dsb_nf_db at every corner (printed, gates nothing)

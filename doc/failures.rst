@@ -158,6 +158,11 @@ LO balun and bias bank
   which kept only 66 mV at ss_hot. A MIM divider now passes about 0.7 of the LO to a wider pair, the
   tail runs at gm/ID 9, and the gate level is a pair finger's VGS plus a poly drop, which falls
   with the threshold at ff. The device keeps 109 mV at tt.
+- **LO balun level at ff and 1.08 V.** The crossings found the driven device at 34 mV at ff,
+  1.08 V, 85 C. Its level was a pair finger's VGS plus a drop 1.9 times the feed, so it followed
+  only a third of the threshold and two thirds of vdd, and at low supply with a low threshold the
+  crest had too little room. A narrow diode with the drop at 0.55 of the feed follows two thirds
+  of the threshold; the device keeps 81 mV at that crossing and the tail 69 mV at ss_hot.
 - **LO balun gate level from a resistor divider.** A divider from vdd left the driven device
   under 60 mV at ff while the tail kept 380 mV there, since the pair's threshold falls at ff and
   the divider does not follow it.
@@ -203,9 +208,33 @@ Layout and benches on the extracted core
 - **A landing past its track.** A TopMetal1 landing that slid sideways to clear a Metal5 riser
   could leave the end of its Metal4 track, and LVS found a MIM top plate on a net of its own.
   Every track now reaches the landings of its net.
+- **Two PCell builds at once.** The kit's PCell library writes its preprocessed modules to one
+  fixed name in the temporary folder and removes them after loading. The two planted faults built
+  their layouts at the same time, and one build found the file gone. Each PCell run now has a
+  temporary folder of its own.
 - **Two landings of one net on one spot.** A MIM placed under the mixer's tail landed its tab on
   the track of the same net where a resistor's Metal5 riser already landed, and the two Via4
   arrays overlapped (DRC V4.b). The caps now slide clear of every device pin of their nets.
+
+Model
+-----
+
+- **A steering curve of a double-balanced quad.** The first model bench swept the LO slowly with
+  no RF to read the quad's tanh scale. With equal RF pair currents the quad's outputs do not move
+  with the LO at all, which is the point of double balancing. The scale now comes from the
+  mixer's gain at 0 dBm and -6 dBm LO.
+- **Model gain 6 dB high in the fit.** The first fit took the commutation's fundamental times the
+  RF current as the IF, and left out the half that the product puts at the difference frequency.
+  The model then read 5.8 dB under the transistors.
+- **Noise read as power.** ngspice's noise spectra are densities in V/sqrt(Hz); the bench squares
+  them before it refers them to the input.
+- **A one-point noise analysis.** With one frequency the spectrum is a scalar and cannot be
+  indexed; the bench runs two points and reads the first.
+- **Steps of the model alone.** On its own the model took 10 ps steps and its IF read 1.7 % low
+  against 2 ps; beside the transistor chain it takes the chain's smaller steps. The records run
+  the model at 2 ps.
+- **Fault checks on their own.** ``signoff run --only faults`` reruns the whole spec on a clean
+  copy first, which is the length of a full run; a patched copy with one bench is the quick way.
 
 Dev benches
 -----------

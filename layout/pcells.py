@@ -1,5 +1,8 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -7,6 +10,12 @@ import floorplan  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
+
+# The kit's PCell library writes its preprocessed modules under one fixed name in the temporary
+# folder and removes them again, so two builds at once (the planted faults) would race on that
+# file. Each run gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="nemix-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev

@@ -65,6 +65,42 @@ def if_plot(runs, out):
     figure.savefig(out / "if_tt.png", dpi=90)
 
 
+def figure_of(folder, name):
+    """A figure that a bench's post step printed as 'name = value' in post.log."""
+    for line in (folder / "post.log").read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise SystemExit(f"no {name} in {folder / 'post.log'}")
+
+
+def temperature_plot(runs, out):
+    """Conversion gain against temperature: slow parts at 1.08 V, fast at 1.32 V, typical between."""
+    temperature = {"tt": 27, "ss_hot": 85, "ss_cold": -40, "ff_cold": -40, "ff_hot": 85}
+    gain = {corner: figure_of(run_folder(runs, "chain", corner), "conv_gain_db") for corner in CORNERS}
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for label, corners in (("ss, 1.08 V", ["ss_cold", "ss_hot"]), ("ff, 1.32 V", ["ff_cold", "ff_hot"]),
+                           ("tt, 1.2 V", ["tt"])):
+        axes.plot([temperature[c] for c in corners], [gain[c] for c in corners], marker="o", label=label)
+    axes.axhline(15, color="grey", linestyle="--")
+    axes.set(xlabel="temperature (C)", ylabel="conversion gain (dB)")
+    save(figure, axes, out / "gain_temperature.png")
+
+
+def offset_plot(runs, out):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    values = {}
+    for corner in CORNERS:
+        folders = sorted((runs / "offset").glob(f"{corner}_sample_*"))
+        if not folders:
+            raise SystemExit(f"no offset samples at {corner} in {runs}")
+        values[corner] = [figure_of(folder, "if_offset_mv") for folder in folders]
+    edges = np.linspace(min(min(v) for v in values.values()), max(max(v) for v in values.values()), 16)
+    axes.hist([values[c] for c in CORNERS], bins=edges, label=[f"{c} ({len(values[c])})" for c in CORNERS])
+    axes.set(xlabel="IF offset, if_p - if_n (mV)", ylabel="samples")
+    save(figure, axes, out / "offset_histogram.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from the run folders of a signoff run.")
     parser.add_argument("--runs", type=Path, default=Path("build/signoff/nemix/spec"))
@@ -74,6 +110,8 @@ def main(argv=None):
     lna_plot(args.runs, args.out)
     compression_plot(args.runs, args.out)
     if_plot(args.runs, args.out)
+    temperature_plot(args.runs, args.out)
+    offset_plot(args.runs, args.out)
     return 0
 
 

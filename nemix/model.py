@@ -1,0 +1,397 @@
+"""The model bench: block runs of the transistor chain set the Verilog-A model's parameters at one
+corner, then the model and the transistor chain run side by side in one deck.
+
+Block runs, each an ngspice deck in $SIGNOFF_DIR:
+  front     AC and .noise of the whole chain at f_RF: input impedance, LNA and balun gains,
+            input-referred noise of everything up to the mixer gates
+  mixer     transient of the bias bank, the LO balun and nemix_core, driven at the core's RF port:
+            two RF levels at 0 dBm LO and one at -6 dBm LO give the mixer's gain from its gates
+            to the IF, its compression, how the gain follows the LO, the IF DC shift between the
+            RF levels (the second-order term), its IF level and offset
+  output    AC and .noise of the core with the LO still: IF output impedance and output noise
+Then:
+  compare   the transistor chain and the model in one transient at -50 dBm RF and 0 dBm LO
+  noise     .noise of the model alone with the LO held, the DSB noise figure estimate
+
+The mixer's output noise comes from the core with the LO still, where the quad sits balanced and
+passes its switches' noise in full; a switching quad passes it only around each LO crossing, so
+the estimate overstates the mixer's share. ngspice has no periodic noise analysis.
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError, column
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC_CELLS = ["coil.sp", "lna.sp", "lo_balun.sp", "bias.sp", "nemix.sp"]
+F_RF, F_LO, F_IF = 2.46e9, 2.45e9, 10e6
+RF_DBM, LO_DBM = -50.0, 0.0
+SETTLE, WINDOW = 20e-9, 100e-9                  # one whole IF period after the settle
+SOURCE_OHMS = 50.0
+# (RF EMF amplitude at the core's RF port in V, LO level in dBm) of the mixer run's segments
+MIXER_SEGMENTS = ((0.010, LO_DBM), (0.080, LO_DBM), (0.010, LO_DBM - 6.0))
+NOISE_HZ = (100e3, 10e6)
+OSDI_MODEL = "nemix_model"
+
+
+def emf_amplitude(dbm, ohms=SOURCE_OHMS):
+    return 2 * math.sqrt(2 * ohms * 1e-3 * 10 ** (dbm / 10))
+
+
+# DECKS
+
+def includes(header, netlist):
+    lines = [f".include {header}", f".include {netlist}"]
+    return lines + [f".include {ROOT / 'cells' / name}" for name in SCHEMATIC_CELLS]
+
+
+def bank_and_core(rf_net="rf"):
+    """Bias bank and core as in the chain top, with the top's estimated wire loads; the LNA's
+    feed goes into a resistor at about its replica node's level."""
+    return ["vvdd vdd 0 {vdd}", "iiref vdd iref dc 100u",
+            "xbias vdd 0 iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate bias",
+            "rlna_feed ib_lna 0 2.3k",
+            f"xcore vdd 0 {rf_net} lo_p lo_n if_p if_n ib_rfb ib_mix ib_bleed ib_gate nemix_core",
+            f"xwire_rf {rf_net} 0 cparasitic c=20f", "xwire_lop lo_p 0 cparasitic c=20f",
+            "xwire_lon lo_n 0 cparasitic c=20f",
+            f".include {ROOT / 'benches' / 'if_load.sp'}"]
+
+
+def still_lo():
+    """The LO balun's loads, about 120 ohm to a level near vdd, with no LO."""
+    return ["vlo_mid lo_mid 0 {vdd - 0.18}", "rlo_p lo_p lo_mid 120", "rlo_n lo_n lo_mid 120"]
+
+
+def front_deck(header, netlist):
+    lines = ["nemix model bench: front end at f_RF", *includes(header, netlist),
+             "vvdd vdd 0 {vdd}", "iiref vdd iref dc 100u",
+             "vrf rf_emf 0 dc 0 ac 1", "rrf rf_emf rf_in 50 noisy=0", "rlo lo_in 0 50",
+             "xdut vdd 0 iref rf_in lo_in if_p if_n nemix",
+             f".include {ROOT / 'benches' / 'if_load.sp'}",
+             ".control", "set num_threads=1",
+             f"ac lin 1 {F_RF} {F_RF}",
+             "let zin = v(rf_in)/((v(rf_emf) - v(rf_in))/50)",
+             "let zin_re = real(zin)", "let zin_im = imag(zin)",
+             "let lna_out = mag(v(xdut.rf_lna))",
+             "let gates = mag(v(xdut.xcore.mix_rf_p) - v(xdut.xcore.mix_rf_n))",
+             'echo "front zin_re $&zin_re"', 'echo "front zin_im $&zin_im"',
+             'echo "front lna_out $&lna_out"', 'echo "front gates $&gates"',
+             *input_noise("v(xdut.xcore.mix_rf_p, xdut.xcore.mix_rf_n)", "vrf", F_RF, "front")]
+    return "\n".join(lines) + "\n"
+
+
+def input_noise(output, source, frequency, block):
+    """.noise at one frequency (two points, so the spectrum stays a vector); echoes the
+    input-referred density of the first as 'block inoise VALUE'."""
+    return [f"noise {output} {source} lin 2 {frequency} {1.001 * frequency}",
+            "setplot noise1", "let inoise = inoise_spectrum[0]",
+            f'echo "{block} inoise $&inoise"', ".endc", ".end"]
+
+
+def transient(stop, name, vectors):
+    """A transient to stop with 10 ps steps that writes the vectors to name.txt."""
+    listed = " ".join(vectors)
+    return [f".tran 10p {stop:.8g} 0 10p", f".save {listed}",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata {name}.txt {listed}", ".endc", ".end"]
+
+
+def pwl(values, step):
+    """A PWL list that holds each value for one step, with 10 ps edges."""
+    points = []
+    for index, value in enumerate(values):
+        points += [f"{index * step + (1e-11 if index else 0):.8g} {value:.8g}", f"{(index + 1) * step:.8g} {value:.8g}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def mixer_deck(header, netlist):
+    step = SETTLE + WINDOW
+    rf = [level for level, _ in MIXER_SEGMENTS]
+    lo = [emf_amplitude(dbm) for _, dbm in MIXER_SEGMENTS]
+    lines = ["nemix model bench: mixer block at three RF and LO levels", *includes(header, netlist),
+             *bank_and_core(),
+             f"vlo_level lo_level 0 {pwl(lo, step)}",
+             f"blo lo_emf 0 v = v(lo_level)*sin(2*3.14159265358979*{F_LO}*time)",
+             "rlo lo_emf lo_in 50",
+             "xlob vdd 0 lo_in lo_p lo_n ib_lob lo_balun",
+             f"vrf_level rf_level 0 {pwl(rf, step)}",
+             f"brf rf_emf 0 v = v(rf_level)*sin(2*3.14159265358979*{F_RF}*time)",
+             "rrf rf_emf rf 50",
+             *transient(len(MIXER_SEGMENTS) * step, "mixer",
+                        ["v(rf_emf)", "v(if_p)", "v(if_n)", "v(xcore.mix_rf_p)", "v(xcore.mix_rf_n)",
+                         "v(xcore.mix_lo_p)", "v(xcore.mix_lo_n)"])]
+    return "\n".join(lines) + "\n"
+
+
+def output_deck(header, netlist):
+    lines = ["nemix model bench: IF output impedance and noise with the LO still",
+             *includes(header, netlist), *bank_and_core(), *still_lo(),
+             "vrf rf_emf 0 dc 0 ac 1", "rrf rf_emf rf 50 noisy=0",
+             "iinj if_n if_p dc 0 ac 0",
+             ".control", "set num_threads=1",
+             "* the noise first, so that its spectrum is the plot noise1",
+             f"noise v(if_p, if_n) vrf dec 1 {NOISE_HZ[0]} {NOISE_HZ[1]}",
+             "setplot noise1", "let n = length(onoise_spectrum)", "let last = n - 1",
+             "let low = onoise_spectrum[0]", "let high = onoise_spectrum[last]",
+             "let f_low = frequency[0]", "let f_high = frequency[last]",
+             'echo "output onoise_low $&low"', 'echo "output onoise_high $&high"',
+             'echo "output f_low $&f_low"', 'echo "output f_high $&f_high"',
+             "alter vrf acmag=0",
+             "alter iinj acmag=1",
+             f"ac lin 1 {F_IF} {F_IF}",
+             "let z_re_if = real(v(if_p) - v(if_n))", "let z_im_if = imag(v(if_p) - v(if_n))",
+             'echo "output z_re_if $&z_re_if"', 'echo "output z_im_if $&z_im_if"',
+             f"ac lin 1 {20 * F_IF} {20 * F_IF}",
+             "let z_re_hi = real(v(if_p) - v(if_n))", "let z_im_hi = imag(v(if_p) - v(if_n))",
+             'echo "output z_re_hi $&z_re_hi"', 'echo "output z_im_hi $&z_im_hi"',
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def model_card(params):
+    body = " ".join(f"{name}={value:.9g}" for name, value in params.items())
+    return f".model nemix_va {OSDI_MODEL} {body}"
+
+
+def compare_deck(header, netlist, params):
+    stop = SETTLE + WINDOW
+    lines = ["nemix model bench: transistor chain and model side by side", *includes(header, netlist),
+             f".param rf_dbm={RF_DBM} lo_dbm={LO_DBM}",
+             f".include {ROOT / 'benches' / 'chain_sources.sp'}",
+             model_card(params),
+             "rrf_model rf_emf model_rf_in 50", "rlo_model lo_emf model_lo_in 50",
+             "nmodel model_rf_in model_lo_in model_if_p model_if_n nemix_va",
+             "rload_model_p model_if_p 0 10k", "cload_model_p model_if_p 0 0.5p",
+             "rload_model_n model_if_n 0 10k", "cload_model_n model_if_n 0 0.5p",
+             *transient(stop, "compare", ["v(rf_emf)", "v(if_p)", "v(if_n)", "v(model_if_p)", "v(model_if_n)"])]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(header, params):
+    """The model alone; the LO input held where tanh is flat, so the commutation is a fixed gain."""
+    hold = 10 * params["vlo_k"]
+    lines = ["nemix model bench: DSB noise figure estimate of the model", f".include {header}",
+             model_card(params),
+             "vrf rf_emf 0 dc 0 ac 1", "rrf rf_emf model_rf_in 50 noisy=0",
+             f"vlo model_lo_in 0 dc {hold}",
+             "nmodel model_rf_in model_lo_in model_if_p model_if_n nemix_va",
+             "rload_model_p model_if_p 0 10k noisy=0", "cload_model_p model_if_p 0 0.5p",
+             "rload_model_n model_if_n 0 10k noisy=0", "cload_model_n model_if_n 0 0.5p",
+             ".control", "set num_threads=1",
+             *input_noise("v(model_if_p, model_if_n)", "vrf", NOISE_HZ[0], "noise")]
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+def run(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^Error", log, re.MULTILINE):
+        raise MeasureError(f"ngspice failed in the {name} run; see {name}.log")
+    if "Transient op started" in log:
+        raise MeasureError(f"the {name} run's operating point converged only by ngspice's transient fallback")
+    return log
+
+
+def echoed(log, block, names):
+    """{name: value} of the lines 'block name value' that a deck echoes; every name must be there."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == block:
+            try:
+                found[words[1]] = float(words[2])
+            except ValueError:
+                raise MeasureError(f"unreadable line in the {block} run: {line}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the {block} run printed no {', '.join(missing)}")
+    return found
+
+
+# MEASUREMENTS
+
+def commutation_fundamental(amplitude, vlo_k, points=4096):
+    """Fundamental of tanh(amplitude sin(x) / vlo_k) as a fraction of the sine's peak: c1."""
+    x = np.linspace(0, 2 * np.pi, points, endpoint=False)
+    return float(2 * np.mean(np.tanh(amplitude * np.sin(x) / vlo_k) * np.sin(x)))
+
+
+def lo_scale(gain_ratio, lo_port, lo_ratio):
+    """vlo_k such that c1 at the full LO over c1 at lo_ratio of it is the measured gain ratio.
+    The ratio runs from 1 (hard switching) to 1 / lo_ratio (a linear multiplier)."""
+    def ratio(vlo_k):
+        return commutation_fundamental(lo_port, vlo_k) / commutation_fundamental(lo_port * lo_ratio, vlo_k)
+    low, high = lo_port * 1e-3, lo_port * 1e3
+    if not ratio(low) < gain_ratio < ratio(high):
+        raise MeasureError(f"the mixer's gain ratio {gain_ratio:.4g} between the two LO levels lies outside what tanh commutation gives")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if ratio(middle) < gain_ratio:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def front_parameters(log):
+    values = echoed(log, "front", ["zin_re", "zin_im", "lna_out", "gates", "inoise"])
+    rin = values["zin_re"]
+    if rin <= 0:
+        raise MeasureError("the input resistance is not positive")
+    divider = rin / (rin + SOURCE_OHMS)               # v(rf_in) per EMF in the model
+    return {"rin": rin, "a_lna": values["lna_out"] / divider,
+            "a_balun": values["gates"] / values["lna_out"],
+            "inoise_front": values["inoise"] ** 2, "front_gain": values["gates"], "divider": divider}
+
+
+def mixer_parameters(folder):
+    data = measure.read_wrdata(folder / "mixer.txt")
+    time = column(data, "time")
+    gates = column(data, "v(xcore.mix_rf_p)") - column(data, "v(xcore.mix_rf_n)")
+    output = column(data, "v(if_p)") - column(data, "v(if_n)")
+    lo = column(data, "v(xcore.mix_lo_p)") - column(data, "v(xcore.mix_lo_n)")
+    step = SETTLE + WINDOW
+    levels, offsets = [], []
+    for index in range(len(MIXER_SEGMENTS)):
+        start, stop = index * step + SETTLE, (index + 1) * step
+        gate = abs(measure.tone(time, gates, F_RF, start, stop))
+        out = abs(measure.tone(time, output, F_IF, start, stop))
+        if gate <= 0 or out <= 0:
+            raise MeasureError("no tone at the mixer gates or the IF in the mixer run")
+        levels.append((gate, out / gate))
+        offsets.append(measure.mean_over(time, output, start, stop))
+    start, stop = SETTLE, step
+    common = measure.mean_over(time, (column(data, "v(if_p)") + column(data, "v(if_n)")) / 2, start, stop)
+    lo_amplitude = abs(measure.tone(time, lo, F_LO, start, stop))
+    return {"levels": levels, "offsets": offsets, "if_common": common, "lo_amplitude": lo_amplitude}
+
+
+def output_parameters(log):
+    values = echoed(log, "output", ["z_re_if", "z_im_if", "z_re_hi", "z_im_hi", "onoise_low",
+                                     "onoise_high", "f_low", "f_high"])
+    external = 1 / 10e3
+    side_if = complex(values["z_re_if"], values["z_im_if"]) / 2
+    side_hi = complex(values["z_re_hi"], values["z_im_hi"]) / 2
+    admittance_if = 1 / side_if - complex(external, 2 * math.pi * F_IF * 0.5e-12)
+    admittance_hi = 1 / side_hi - complex(external, 2 * math.pi * 20 * F_IF * 0.5e-12)
+    if admittance_if.real <= 0:
+        raise MeasureError("the IF output resistance is not positive")
+    cout = max(admittance_hi.imag / (2 * math.pi * 20 * F_IF), 0.0)
+    return {"rout": 1 / admittance_if.real, "cout": cout,
+            "onoise_low": values["onoise_low"] ** 2, "onoise_high": values["onoise_high"] ** 2,
+            "f_low": values["f_low"], "f_high": values["f_high"]}
+
+
+def side_impedance(rout, cout, frequency=F_IF):
+    """One IF side: the mixer's rout and cout beside the 10 kohm and 0.5 pF of the next stage."""
+    admittance = complex(1 / rout + 1 / 10e3, 2 * math.pi * frequency * (cout + 0.5e-12))
+    return 1 / admittance
+
+
+def transconductance(levels, c1, z_side):
+    """a1 and a3 from the gates-to-IF gain at two gate amplitudes. The RF current a1 v + a3 v^3
+    at amplitude A, times the commutation's fundamental c1, puts c1 (a1 + 0.75 a3 A^2) A / 2 at the
+    difference frequency, which flows through one side impedance each way:
+    v_if = c1 |z| (a1 + 0.75 a3 A^2) A / 2."""
+    (small, gain_small), (large, gain_large) = levels
+    if abs(large - small) < 1e-6:
+        raise MeasureError("the two mixer levels gave the same gate amplitude")
+    scale = c1 * abs(z_side) / 2
+    a3 = (gain_large - gain_small) / scale / (0.75 * (large ** 2 - small ** 2))
+    a1 = gain_small / scale - 0.75 * a3 * small ** 2
+    return a1, a3
+
+
+def parameters(front, mixer, output):
+    lo_port = emf_amplitude(LO_DBM) / 2               # the LO at lo_in behind its 50 ohm
+    full, strong, weak_lo = mixer["levels"]
+    lo_ratio = 10 ** ((MIXER_SEGMENTS[2][1] - MIXER_SEGMENTS[0][1]) / 20)
+    vlo_k = lo_scale(full[1] / weak_lo[1], lo_port, lo_ratio)
+    c1 = commutation_fundamental(lo_port, vlo_k)
+    z_side = side_impedance(output["rout"], output["cout"])
+    a1, a3 = transconductance((full, strong), c1, z_side)
+    # The IF DC: each side's open-circuit level is its loaded level times (1 + rout / 10 kohm).
+    # A DC current i_if puts i_if (rout || 10 kohm) across the IF. The DC shift between the two RF
+    # levels is the second-order term's a2 <vg^2> = a2 A^2 / 2; what is left at the low level is
+    # the offset.
+    vcm = mixer["if_common"] * (1 + output["rout"] / 10e3)
+    r_dc = output["rout"] * 10e3 / (output["rout"] + 10e3)
+    (small, _), (large, _) = full, strong
+    a2 = 2 * (mixer["offsets"][1] - mixer["offsets"][0]) / (r_dc * (large ** 2 - small ** 2))
+    ios = mixer["offsets"][0] / r_dc - a2 * small ** 2 / 2
+    emf_gain = front["front_gain"] * mixer["levels"][0][1]  # EMF to IF
+    white = output["onoise_high"] / emf_gain ** 2
+    flicker = max(output["onoise_low"] - output["onoise_high"], 0.0) * output["f_low"] / emf_gain ** 2
+    to_port = front["divider"] ** 2
+    return {"rin": front["rin"], "a_lna": front["a_lna"], "a_balun": front["a_balun"],
+            "a1": a1, "a3": a3, "a2": a2, "ios": ios, "vlo_k": vlo_k,
+            "rout": output["rout"], "cout": output["cout"], "vcm": vcm,
+            "sn": (front["inoise_front"] + white) * to_port, "kn": flicker * to_port}
+
+
+def compare(folder):
+    data = measure.read_wrdata(folder / "compare.txt")
+    time = column(data, "time")
+    start, stop = SETTLE, time[-1]
+    if stop - start < WINDOW * (1 - 1e-6):
+        raise MeasureError("the compare run is shorter than its window")
+    emf = abs(measure.tone(time, column(data, "v(rf_emf)"), F_RF, start, stop))
+    chain = abs(measure.tone(time, column(data, "v(if_p)") - column(data, "v(if_n)"), F_IF, start, stop))
+    model = abs(measure.tone(time, column(data, "v(model_if_p)") - column(data, "v(model_if_n)"), F_IF, start, stop))
+    return measure.conversion_gain_db(chain, emf), measure.conversion_gain_db(model, emf)
+
+
+def dsb_noise_figure_db(inoise):
+    """Noise figure from the model's input-referred noise density (V/sqrt(Hz)) with a noiseless
+    50 ohm source, whose noise is added at 290 K."""
+    if inoise <= 0:
+        raise MeasureError("the model gave no input noise")
+    return float(measure.noise_figure_db(inoise))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model parameters from block runs, and the model against the transistors.")
+    parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"Error: model: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        front = front_parameters(run(folder, "front", front_deck(header, netlist)))
+        run(folder, "mixer", mixer_deck(header, netlist))
+        mixer = mixer_parameters(folder)
+        output = output_parameters(run(folder, "output", output_deck(header, netlist)))
+        params = parameters(front, mixer, output)
+        lines = [f"{name} {value:.9g}" for name, value in params.items()]
+        (folder / "model_params.txt").write_text("\n".join(lines) + "\n")
+        for line in lines:
+            print(f"parameter {line}", file=sys.stderr)
+        run(folder, "compare", compare_deck(header, netlist, params))
+        chain_db, model_db = compare(folder)
+        inoise = echoed(run(folder, "noise", noise_deck(header, params)), "noise", ["inoise"])["inoise"]
+        print(f"chain_gain_db = {chain_db:.6g}")
+        print(f"model_gain_db = {model_db:.6g}")
+        print(f"gain_error_db = {abs(model_db - chain_db):.6g}")
+        print(f"dsb_nf_db = {dsb_noise_figure_db(inoise):.6g}")
+    except (MeasureError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"Error: model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

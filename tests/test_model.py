@@ -1,0 +1,120 @@
+import math
+
+import numpy as np
+import pytest
+
+from nemix import model
+from nemix.measure import MeasureError
+
+
+def test_hard_commutation_gives_four_over_pi():
+    assert model.commutation_fundamental(1.0, 1e-4) == pytest.approx(4 / math.pi, rel=1e-3)
+
+
+def test_soft_commutation_is_linear():
+    # tanh(x) ~ x for a small LO: the fundamental is amplitude / vlo_k
+    assert model.commutation_fundamental(0.01, 1.0) == pytest.approx(0.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("vlo_k", [0.05, 0.2, 0.6])
+def test_lo_scale_recovers_the_tanh_scale(vlo_k):
+    ratio = model.commutation_fundamental(0.316, vlo_k) / model.commutation_fundamental(0.158, vlo_k)
+    assert model.lo_scale(ratio, 0.316, 0.5) == pytest.approx(vlo_k, rel=1e-3)
+
+
+@pytest.mark.parametrize("ratio", [0.9, 2.5])
+def test_lo_scale_refuses_a_ratio_no_tanh_gives(ratio):
+    with pytest.raises(MeasureError):
+        model.lo_scale(ratio, 0.316, 0.5)
+
+
+def test_transconductance_known_answer():
+    a1, a3, c1, z = 10e-3, -0.1, 1.2, complex(300, -20)
+    scale = c1 * abs(z) / 2
+    levels = [(amplitude, scale * (a1 + 0.75 * a3 * amplitude ** 2)) for amplitude in (0.01, 0.08)]
+    found = model.transconductance(levels, c1, z)
+    assert found == pytest.approx((a1, a3), rel=1e-9)
+    # the same levels in the other order give the same answer
+    assert model.transconductance(levels[::-1], c1, z) == pytest.approx((a1, a3), rel=1e-9)
+
+
+def test_transconductance_needs_two_levels():
+    with pytest.raises(MeasureError):
+        model.transconductance([(0.01, 1.0), (0.01, 1.0)], 1.0, 300)
+
+
+def test_side_impedance_is_the_parallel_of_both_loads():
+    z = model.side_impedance(450.0, 0.0, frequency=1.0)
+    assert abs(z) == pytest.approx(1 / (1 / 450 + 1 / 10e3), rel=1e-6)
+
+
+def test_echoed_reads_named_values():
+    log = "noise here\nfront zin_re 44.9\nfront gates 2.5\nother zin_re 1\n"
+    assert model.echoed(log, "front", ["zin_re", "gates"]) == {"zin_re": 44.9, "gates": 2.5}
+
+
+def test_echoed_fails_on_a_missing_value():
+    with pytest.raises(MeasureError):
+        model.echoed("front zin_re 44.9\n", "front", ["zin_re", "gates"])
+
+
+def test_echoed_fails_on_a_garbled_value():
+    with pytest.raises(MeasureError):
+        model.echoed("front zin_re nope\n", "front", ["zin_re"])
+
+
+def test_output_parameters_take_the_next_stage_off():
+    rout, cout = 400.0, 0.1e-12
+    values = {}
+    for key, frequency in (("if", model.F_IF), ("hi", 20 * model.F_IF)):
+        side = model.side_impedance(rout, cout, frequency)
+        values[f"z_re_{key}"], values[f"z_im_{key}"] = 2 * side.real, 2 * side.imag
+    log = "\n".join(f"output {name} {value!r}" for name, value in values.items())
+    log += "\noutput onoise_low 2e-8\noutput onoise_high 1e-8\noutput f_low 1e5\noutput f_high 1e7\n"
+    found = model.output_parameters(log)
+    assert found["rout"] == pytest.approx(rout, rel=1e-6)
+    assert found["cout"] == pytest.approx(cout, rel=1e-3)
+    assert found["onoise_low"] == pytest.approx(4e-16)
+
+
+def test_front_parameters_refer_the_gain_to_the_port():
+    log = "front zin_re 50\nfront zin_im 0\nfront lna_out 2\nfront gates 3\nfront inoise 1e-9\n"
+    found = model.front_parameters(log)
+    # half the EMF reaches a matched port, so the LNA's gain from its port is twice that from the EMF
+    assert found["a_lna"] == pytest.approx(4.0)
+    assert found["a_balun"] == pytest.approx(1.5)
+    assert found["inoise_front"] == pytest.approx(1e-18)
+
+
+def test_noise_figure_of_a_noiseless_model_is_refused():
+    with pytest.raises(MeasureError):
+        model.dsb_noise_figure_db(0.0)
+
+
+def test_noise_figure_known_answer():
+    # input noise equal to the 290 K source's own gives 3 dB
+    source = math.sqrt(4 * 1.380649e-23 * 290 * 50)
+    assert model.dsb_noise_figure_db(source) == pytest.approx(10 * math.log10(2), abs=1e-3)
+
+
+def test_pwl_holds_each_value_for_one_step():
+    text = model.pwl([1.0, 2.0], 1e-7)
+    numbers = [float(word) for word in text[4:-1].split()]
+    times, values = numbers[0::2], numbers[1::2]
+    assert values == [1.0, 1.0, 2.0, 2.0]
+    assert np.all(np.diff(times) > 0) and times[-1] == pytest.approx(2e-7)
+
+
+def test_second_order_term_and_offset_from_the_dc_shift():
+    rout, a2, ios = 400.0, 0.05, 2e-6
+    r_dc = rout * 10e3 / (rout + 10e3)
+    small, large = 0.01, 0.08
+    offsets = [(a2 * amplitude ** 2 / 2 + ios) * r_dc for amplitude in (small, large, small)]
+    front = {"rin": 50.0, "a_lna": 4.0, "a_balun": 1.0, "inoise_front": 1e-18, "front_gain": 2.0, "divider": 0.5}
+    mixer = {"levels": [(small, 2.0), (large, 1.9), (small, 1.4)], "offsets": offsets,
+             "if_common": 0.95, "lo_amplitude": 0.3}
+    output = {"rout": rout, "cout": 0.0, "onoise_low": 2e-16, "onoise_high": 1e-16, "f_low": 1e5, "f_high": 1e7}
+    found = model.parameters(front, mixer, output)
+    assert found["a2"] == pytest.approx(a2, rel=1e-6)
+    assert found["ios"] == pytest.approx(ios, rel=1e-6)
+    assert found["vcm"] == pytest.approx(0.95 * (1 + rout / 10e3))

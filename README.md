@@ -23,30 +23,32 @@ real finger count.
 
 ## Results
 
-From `signoff run signoff/nemix.toml` on 2026-12-24 in the working tree (21 minutes of its
-spec check on 8 cores), after the headroom repairs of the record "Stack headroom, attempt 4".
-Every chain bench simulates the extracted netlist of nemix_core (the RF balun, the mixer and
-their coupling MIMs), while the LNA, the LO balun and the bias bank stay schematics with
-estimated wire loads. signoff labels such a run "schematic" in its table, since part of the
-chain is not drawn. The LNA rows judge the schematic LNA loaded by the extracted core. Corners as
-in the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), ff_cold
-(1.32 V, -40 C) and ff_hot (1.32 V, 85 C, low-R resistors, high-C MIM).
+From `signoff run signoff/nemix.toml` on 2026-12-24 in the working tree (its spec check took 19
+minutes on 8 cores). Every chain bench simulates the extracted netlist of nemix_core (the RF
+balun, the mixer and their coupling MIMs), while the LNA, the LO balun and the bias bank stay
+schematics with estimated wire loads. signoff labels such a run "schematic" in its table, since
+part of the chain is not drawn. The LNA rows judge the schematic LNA loaded by the extracted
+core. The model rows come from the Verilog-A model, whose parameters the model bench reads from
+block runs of the same netlists at the same corner. Corners as in the specification: tt (1.2 V,
+27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot
+(1.32 V, 85 C, low-R resistors, high-C MIM). The datasheet (`doc/datasheet.rst`) gives every
+row at every corner.
 
 | figure | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
-| conversion gain, RF 2.46 GHz, IF 10 MHz | at least 15 dB | 19.81 dB | 16.30 dB | ss_hot | extracted core |
+| conversion gain, RF 2.46 GHz, IF 10 MHz | at least 15 dB | 19.69 dB | 16.15 dB | ss_hot | extracted core |
 | S11, 2.4 to 2.5 GHz | at most -8 dB | -21.6 dB | -21.2 dB | ss_cold | schematic LNA, extracted core |
 | LNA noise figure, 2.4 to 2.5 GHz, .noise | at most 4 dB | 1.94 dB | 2.34 dB | ss_hot | schematic LNA, extracted core |
 | RF balun gain imbalance, 2.45 GHz | at most 1 dB | 0.72 dB | 0.85 dB | ss_hot | extracted core |
 | RF balun phase error, 2.45 GHz | at most 6 deg | 0.18 deg | 1.18 deg | ss_hot | extracted core |
-| IF DC offset sigma, 20 samples | at most 10 mV | 3.23 mV | 3.29 mV | ff_cold | extracted core |
-| input 1 dB compression | at least -30 dBm | -23.1 dBm | -24.3 dBm | ss_cold | extracted core |
+| IF DC offset sigma, 20 samples | at most 10 mV | 3.28 mV | 3.33 mV | ff_cold | extracted core |
+| input 1 dB compression | at least -30 dBm | -23.1 dBm | -24.4 dBm | ss_cold | extracted core |
 | supply power, LO running | at most 25 mW | 15.6 mW | | tt only | extracted core |
 | LNA stability, least mu over 0.1 to 10 GHz | at least 1 | 1.41 | 1.40 | ff_cold | schematic LNA, extracted core |
 | LNA bias loop phase margin | at least 45 deg | 97.4 deg | 96.3 deg | ff_cold | schematic LNA, extracted core |
 | LNA current 2.9 us after a supply ramp from 0 V | 3.6 to 4.4 mA | 3.97 mA | 3.89 mA | ss_hot | schematic LNA, extracted core |
-| model against transistors, conversion gain | at most 1 dB | not built | | | model |
-| DSB noise figure at 100 kHz (stretch) | at most 12 dB | not built | | | model |
+| model against transistors, conversion gain | at most 1 dB | 0.24 dB | 0.31 dB | ss_cold | model against extracted core |
+| DSB noise figure at 100 kHz (stretch) | at most 12 dB | 18.4 dB | 22.0 dB | ss_hot | model, an estimate; missed |
 | IIP2 (stretch) | at least +30 dBm | not built | | | model |
 
 The project adds rows of its own in `signoff/nemix.toml`, from the same run:
@@ -60,13 +62,22 @@ The project adds rows of its own in `signoff/nemix.toml`, from the same run:
 | LNA current, chain operating point | 3.6 to 4.4 mA | 3.97 mA | 3.89 mA | ss_hot | schematic LNA, extracted core |
 
 The least headroom is the bias bank's bleed sinks at ss_cold (52.4 mV); at ss_hot it is the RF
-balun's feed cascode (53.7 mV), at ff_hot the LNA's M2 replica (57.4 mV). The bias bank's two
+balun's feed cascode (53.8 mV), at ff_hot the LNA's M2 replica (57.4 mV). The bias bank's two
 uncascoded feeds, printed apart from the output-resistance row, give 35 to 102 kohm (mixer gate
 level) and 41 to 110 kohm per reference copy (LNA) over the corners.
 
 `signoff run signoff/core.toml` signs the drawn core off alone and ends in `SIGNOFF PASS` (see
-Layout). The run of `signoff/nemix.toml` is open on the model row only, which is on
-`signoff/pending`, as CI prints. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Layout). In the run of `signoff/nemix.toml` above every row passed, and the faults check failed:
+the two planted faults built their layouts at once and the kit's PCell library lost a temporary
+file between them, so the second build broke. Each PCell run now has a temporary folder of its
+own. The stretch rows are printed and gate nothing. What is still open is on `signoff/pending`,
+which CI prints. Only a run whose last line is `SIGNOFF PASS` is signed off.
+
+Planted faults, each a patch in `tests/faults/` that signoff applies to a copy: the LO gates of
+one switch pair crossed, and the width and length of both mixer loads swapped (which takes the
+model's printed gain down with the transistors': 13.3 dB at tt in a patched copy), both caught
+by the row function_typ; and, in the core's configuration, a missing gate contact on one
+switch, caught by LVS.
 
 ## Getting started
 
@@ -84,7 +95,9 @@ make test      # the measurement and rule-script tests
 |---|---|
 | `make layout` | draws the core into `build/gds/nemix_core.gds`, which both configurations need |
 | `make rules` | our own LU.b and wide-line spacing check on the drawn core |
+| `make model` | compiles the Verilog-A model into `build/model/nemix.osdi`, which the model bench loads |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
+| `make records` | the model's long records at every corner, into `doc/records/` (outside CI) |
 | `make crossings` | each block's shortest bench at the crossings, into `doc/crossings.rst` (outside CI) |
 | `make plots`, `make layout-plot` | the datasheet curves from the last run, and the layout plot |
 | `make gmid` | gm/ID tables in `build/gmid/`; `tools/gmid.py size nmos --l 0.13 --gmid 12 --id 4e-3` sizes a device from them |
@@ -95,9 +108,10 @@ make test      # the measurement and rule-script tests
 |---|---|
 | `cells/` | one block a file, and the chain top `nemix.sp` |
 | `benches/` | ngspice decks, one a bench; `netlist.sp` includes the cells |
-| `nemix/` | the measurements that turn each bench's vectors into figures, and the headroom bench |
+| `nemix/` | the measurements that turn each bench's vectors into figures, the headroom bench and the model bench |
 | `layout/` | the core layout: kit PCells, floorplan groups read against the schematic, the gdstk script |
-| `tools/` | gm/ID tables, plots, the rule script, the crossings |
+| `model/` | the Verilog-A model of the chain |
+| `tools/` | gm/ID tables, plots, the rule script, the crossings, the model's records, block currents |
 | `signoff/` | the two configurations, the copied lock and the pending list |
 | `tests/` | tests of the measurements and the rule script, cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet with its plots, design review table, failure notes, crossings, attempt records |
@@ -144,6 +158,14 @@ The lna_loop bench opens the loop inside the chain by two current injections, an
 resistor under the 4 pF bias bypass keeps its phase margin above 60 degrees; with the feed
 uncascoded it is 96 degrees or more.
 
+**Model.** `model/nemix.va` carries the input resistance, the LNA and balun gains, the mixer as
+a transconductance a1 vg + a3 vg^3 commutated by tanh(v(lo_in) / vlo_k), a second-order term and
+an offset after the commutation, the IF output resistance and capacitance, and input-referred
+white and flicker noise. The model bench (`nemix/model.py`) reads every parameter from block runs
+at the corner and runs the model beside the transistor chain; they agree within 0.31 dB. The
+datasheet gives the equations, the parameters at each corner and the records that `make records`
+runs on the model.
+
 **Known weak points.**
 - The mixer gives 3.4 to 7.9 dB from its gates to the IF on the extracted core, well under the
   10 dB budgeted. The RF pair drain nodes carry 59 and 55 fF of extracted wiring alone, about
@@ -152,7 +174,10 @@ uncascoded it is 96 degrees or more.
   at ss_hot.
 - The least headroom is 52.4 mV against the 50 mV of the project's row, and several mirrors sit
   near 60 mV, so little is left for a larger spread than the corners'.
-- The crossings (doc/crossings.rst) were run before the headroom repairs.
+- At the crossing ff, 1.08 V, 85 C the mixer's switches keep 46.4 mV on the LO crest, under the
+  50 mV of the project's headroom row (pending).
+- The DSB noise figure estimate at 100 kHz, 16 to 22 dB, misses the 12 dB stretch row: the
+  switches' flicker noise dominates there, and the estimate holds the quad balanced all the time.
 - At ss_cold, and in some benches at ss_hot, ff_cold and tt, gmin stepping fails and ngspice
   finds the operating point by source stepping. One mismatch sample at ss_cold needed a 1 Tohm
   shunt on every node (the `rshunt` option) to converge without a transient fallback.
@@ -170,7 +195,8 @@ LVS merges. A resized device needs no edit, and an added device needs its name i
 The NMOS devices sit in one row under a routing channel, with the PMOS bleed devices and the
 resistors in a mirrored row above it, so every gate faces the channel. Each net has one Metal4
 track in the channel. Row A reaches it on Metal3 and row B on Metal5, and both plates of every MIM
-come in on TopMetal1. The balun MIMs sit below row A and the coupling MIMs above row B. A substrate
+come in on TopMetal1. The balun MIMs and the mixer's 0.6 pF tail-mirror MIM sit below row A, the
+coupling MIMs above row B. A substrate
 tie runs along the outer edge of each row.
 
 | group | drawn as |
@@ -210,15 +236,17 @@ machine with the extracted core. The chain costs about 0.5 CPU-s per simulated n
 
 | bench | simulated | CPU-s a run at tt | runs in CI | CPU-min in CI |
 |---|---|---|---|---|
-| chain | 120 ns | 62 | 5, and 1 for the planted fault | 6.2 |
+| chain | 120 ns | 62 | 5, and 1 for each of the two planted faults | 7.2 |
 | compression | 1540 ns | about 900 | 5 | 75 |
 | offset | 20 ns | 17.5 | 100 | 29 |
 | bleed | operating point | 7.4 | 100 | 12 |
 | headroom | 120 ns, every finger saved | 84 | 5 | 7 |
+| model | AC, 360 ns mixer block, AC and .noise, 120 ns chain and model | about 190 (276 at ss_hot) | 5 | 19 |
 | lna, lna_stability, lna_loop, balun, startup, bias | AC, 3 us, 2 us | 2 to 16 | 30 | 4.5 |
 
-The run of `signoff/nemix.toml` took 19 minutes on 8 cores (103 CPU-minutes), and the core's
-configuration about 30 seconds. Compression on the extracted core is most of it.
+The spec check of `signoff/nemix.toml` took 19 minutes on 8 cores, and the core's configuration
+about 30 seconds. Compression on the extracted core is most of it. `make records` takes about
+15 minutes on one core, `make crossings` about 25.
 
 ## References
 
