@@ -181,7 +181,7 @@ covers a case yet, the table says so and the case is on the pending list.
        6 % high) and the cascode of the LNA's bias feed at ss_hot (-28 mV).
      - misjudged stack_headroom
      - LO balun: a MIM divider to the driven gate, a 60-finger pair, a tail at gm/ID 9 and a gate
-       level from a pair finger's VGS plus a poly drop. Mixer: the mirror gates hang 0.3 V under
+       level from a diode's VGS plus a poly drop (revised in F13). Mixer: the mirror gates hang 0.3 V under
        the copy's drain (11 kohm, a one-finger sink, 0.6 pF across), the RF gate level diode is
        1.15 um and the LO divider 0.845. Bias: the LNA feed is one PMOS copy with no cascode.
      - the row stack_headroom at every corner on the extracted core (record "Stack headroom,

@@ -68,3 +68,11 @@ Least VDS - VDSAT over the LO window on the extracted core: 62.7 mV at tt, 53.7 
 (the RF balun's bias feed cascode), 52.4 mV at ss_cold (the bleed sinks of the bias bank),
 60.1 mV at ff_cold and 57.4 mV at ff_hot (the LNA's M2 replica). The row stack_headroom is met
 at every corner.
+
+Later
+-----
+
+The crossings then found the LO balun's driven device at 34 mV at ff, 1.08 V, 85 C, since this
+level followed vdd more than the threshold. The level diode became a narrow device with its drop
+at 0.55 of the feed (review case F13); the five corners above were run again with it, and the
+row holds at each.

@@ -129,9 +129,10 @@ on every LO crest. The headroom bench reads every device of the chain over the L
 LO running.
 
 **LO balun.** The LO reaches the driven gate through a MIM divider that passes about 0.7 of it,
-and a 60-finger pair steers the whole 3 mA tail with that. The gate level is a pair finger's VGS
-plus a poly drop, so it falls with the threshold at ff, and the driven device keeps its VDSAT
-plus 50 mV on the LO crest, where its gate rises while its drain falls by the whole tail current.
+and a 60-finger pair steers the whole 3 mA tail with that. The gate level is a narrow NMOS
+diode's VGS plus a poly drop at 0.55 of its feed from vdd, so it follows about two thirds of the
+threshold and a third of vdd, and the driven device keeps its VDSAT plus 50 mV on the LO crest,
+where its gate rises while its drain falls by the whole tail current.
 
 **Bleed ratio.** The mixer bleeds b = 0.53 of its 2 mA tail. Nine diode fingers and twelve
 source fingers of one size set it, and the tail and bleed diodes take 400 uA each from four
