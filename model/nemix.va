@@ -1,16 +1,3 @@
-// nemix: behavioural model of the receive chain, rf_in and lo_in to the differential IF.
-//
-// Each parameter is read from block simulations of the transistor chain at one corner; the model
-// bench (nemix/model.py) writes them into the model card. The defaults only give the right order.
-//
-//   input        i(rf_in)  = v(rf_in) / rin
-//   front end    vg        = a_lna * a_balun * (v(rf_in) + vn)        (mixer gate voltage)
-//   mixer        i_rf      = a1 * vg + a3 * vg^3                       (RF pair, A)
-//   commutation  s         = tanh(v(lo_in) / vlo_k)                    (switch quad)
-//   after it     i_if      = s * i_rf + a2 * vg^2 + ios                (even order, offset)
-//   IF output    each side draws (v - vcm) / rout + cout * dv/dt; i_if / 2 flows into if_p
-//                and out of if_n; the load outside adds its own pole
-//   noise        vn: white sn (V^2/Hz) and flicker kn / f, referred to rf_in
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -36,19 +23,24 @@ module nemix_model(rf_in, lo_in, if_p, if_n);
     real vg, i_rf, s, i_if;
 
     analog begin
-        // input-referred noise voltage on a 1 ohm branch
+        // INPUT-REFERRED NOISE
+        // A 1 ohm branch turns the noise currents into the voltage vn at node nn.
         I(nn) <+ V(nn);
         I(nn) <+ white_noise(sn, "white");
         I(nn) <+ flicker_noise(kn, 1.0, "flicker");
 
+        // PORTS
         I(rf_in) <+ V(rf_in) / rin;
         I(lo_in) <+ V(lo_in) / rlo;
 
+        // FRONT END AND MIXER
         vg = a_lna * a_balun * (V(rf_in) + V(nn));
         i_rf = a1 * vg + a3 * vg * vg * vg;
         s = tanh(V(lo_in) / vlo_k);
+        // the even-order term and the offset come after the commutation
         i_if = s * i_rf + a2 * vg * vg + ios;
 
+        // IF OUTPUT
         I(if_p) <+ (V(if_p) - vcm) / rout + cout * ddt(V(if_p)) - 0.5 * i_if;
         I(if_n) <+ (V(if_n) - vcm) / rout + cout * ddt(V(if_n)) + 0.5 * i_if;
     end

@@ -1,22 +1,3 @@
-"""The model bench: block runs of the transistor chain set the Verilog-A model's parameters at one
-corner, then the model and the transistor chain run side by side in one deck.
-
-Block runs, each an ngspice deck in $SIGNOFF_DIR:
-  front     AC and .noise of the whole chain at f_RF: input impedance, LNA and balun gains,
-            input-referred noise of everything up to the mixer gates
-  mixer     transient of the bias bank, the LO balun and nemix_core, driven at the core's RF port:
-            two RF levels at 0 dBm LO and one at -6 dBm LO give the mixer's gain from its gates
-            to the IF, its compression, how the gain follows the LO, the IF DC shift between the
-            RF levels (the second-order term), its IF level and offset
-  output    AC and .noise of the core with the LO still: IF output impedance and output noise
-Then:
-  compare   the transistor chain and the model in one transient at -50 dBm RF and 0 dBm LO
-  noise     .noise of the model alone with the LO held, the DSB noise figure estimate
-
-The mixer's output noise comes from the core with the LO still, where the quad sits balanced and
-passes its switches' noise in full; a switching quad passes it only around each LO crossing, so
-the estimate overstates the mixer's share. ngspice has no periodic noise analysis.
-"""
 import argparse
 import math
 import os
@@ -131,6 +112,9 @@ def mixer_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
+# The quad sits balanced with the LO still and passes its switches' noise in full, where a
+# switching quad passes it only around each LO crossing, so the noise figure estimate overstates
+# the mixer's share. ngspice has no periodic noise analysis.
 def output_deck(header, netlist):
     lines = ["nemix model bench: IF output impedance and noise with the LO still",
              *includes(header, netlist), *bank_and_core(), *still_lo(),

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Block currents at each corner from the operating point of the headroom bench's last signoff run
-(stack.sp and stack.log in build/signoff/nemix/spec/headroom/CORNER), for the datasheet.
-
-Each device is found by its instance path or, in the extracted core, by the nets it sits on.
-Prints one row a corner, in mA: LNA, RF balun tail, LO balun tail, mixer tail, mixer bleed, and
-what the bias bank's PMOS devices draw from vdd.
-"""
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -43,7 +35,7 @@ def currents(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Block currents in mA at each corner, from the headroom bench's operating point.")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff" / "nemix" / "spec" / "headroom")
     args = parser.parse_args(argv)
     names = ["lna", "rf_balun", "lo_balun", "mixer_tail", "bleed", "bias"]

@@ -1,19 +1,4 @@
 #!/usr/bin/env python3
-"""Records too long for CI, run on the Verilog-A model (make records).
-
-The model's parameters at each corner come from the last signoff run's model bench
-(build/signoff/nemix/spec/model/CORNER/model_params.txt). Each record is a transient of the model
-alone with the RF and LO behind 50 ohm and the IF into 10 kohm and 0.5 pF, as in the chain bench:
-
-  if_response   conversion gain at IF from 100 kHz to 20 MHz, -50 dBm RF, 0 dBm LO
-  compression   conversion gain against RF level from -60 to -3 dBm; the 1 dB point
-  iip3          two tones 1 MHz apart at -40, -35 and -30 dBm each; IM3 at the lower side
-  iip2          the spread over 200 mismatch samples needs a transistor run of each sample,
-                about 200 CPU-minutes a corner; it is not run, and the table says so
-
-Writes doc/records/model_records.rst and the plot
-doc/plots/model_if_response.png.
-"""
 import argparse
 import math
 import subprocess
@@ -34,6 +19,8 @@ from nemix.measure import MeasureError  # noqa: E402
 from nemix.model import emf_amplitude, model_card, F_LO  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+# The IIP2 spread over 200 mismatch samples is not run: each sample needs a transistor run of the
+# core, about 200 CPU-minutes a corner.
 OSDI = ROOT / "build" / "model" / "nemix.osdi"
 RUNS = ROOT / "build" / "signoff" / "nemix" / "spec" / "model"
 IF_POINTS = [100e3, 300e3, 1e6, 3e6, 10e6, 20e6]
@@ -124,7 +111,7 @@ def one_db_point(levels, gains):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Long records on the Verilog-A model, with the parameters of the last signoff run.")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--runs", default=str(RUNS), help="the model bench's run folders, one a corner")
     args = parser.parse_args(argv)
