@@ -28,7 +28,7 @@ xm1 outn gatep tail vss sg13_lv_nmos w=276u l=0.13u ng=60 $ gm/ID 15 at 1.5 mA; 
 xm2 outp gaten tail vss sg13_lv_nmos w=276u l=0.13u ng=60 $ matches xm1
 
 * LOADS
-xrl1 vdd outn vss rppd w=5u l=2u $ 118 ohm for 0.64 V pp at the switch gates
+xrl1 vdd outn vss rppd w=5u l=2u $ 118 ohm, 0.57 V pp at the switch gates at tt
 xrl2 vdd outp vss rppd w=5u l=2u $ matches xrl1
 xcwp outp vss cparasitic c=10f $ estimated wire load
 xcwn outn vss cparasitic c=10f $ estimated wire load

@@ -296,17 +296,18 @@ ratio, and the tail and the bleed diode each take 400 uA from four copies in the
 keeps the spread of b small. b is bounded from both sides with the LO running:
 
 - Headroom. A lower b puts more current through the loads and the switches, which lowers the
-  switch sources and with them the RF pair's VDS on the LO crossing. In chain runs on the
-  schematic core at b = 0.44, 0.49 and 0.54, the RF pair's least margin over the window at
-  ss_hot went 46, 54 and 62 mV, and at b = 0.44 and 0.49 the switches' least at ff_cold went
-  52 and 70 mV. The RF pair reaches 50 mV near b = 0.47, which is the lower bound. Those runs
-  were made before the headroom repairs of the record "Stack headroom, attempt 4" moved the RF
-  gate level and the LO divider, and were not repeated; at b = 0.53 the RF pair now keeps
-  62.6 mV at ss_hot on the extracted core, against 62 mV at b = 0.54 then.
-- The quad's current. A higher b leaves the quad less current to carry the RF signal. The
-  compression runs on the schematic core gave -23.5 dBm at ff_cold for b = 0.49, -23.8 dBm for
-  b = 0.54 and -24.4 dBm for b = 0.62 (-25.1 dBm at ss_cold), the highest ratio run. The upper
-  bound is set at 0.61, below that run, and the -30 dBm limit does not bind there.
+  switch sources and with them the RF pair's VDS on the LO crossing, and takes VDS from the
+  switches on the LO crest. Headroom bench runs on the schematic core of the repaired circuit at
+  b = 0.44 and 0.49 (``signoff sim signoff/nemix.toml headroom --schematic`` with ten and eleven
+  bleed fingers, 2026-12-24) gave the RF pair 46.4 and 53.3 mV at ss_hot, and the switches 40.0
+  and 57.1 mV at ff_cold. At b = 0.53 the RF pair keeps 60.8 mV at ss_hot on the same netlists.
+  Both reach 50 mV near b = 0.47, which is the lower bound. ss_hot binds the RF pair; at ss_cold
+  it keeps 66 mV at b = 0.53.
+- The quad's current. A higher b leaves the quad less current to carry the RF signal, so the
+  mixer compresses earlier. On the repaired circuit's schematic core, b = 0.62 (fourteen bleed
+  fingers) gave -25.9 dBm at ff_cold (``signoff sim signoff/nemix.toml compression --schematic``,
+  2026-12-24), against -23.7 dBm at b = 0.53 on the extracted core. The upper bound is set at
+  0.61, below the highest ratio run, where the -30 dBm limit still does not bind.
 
 The row bleed_ratio holds every sample of the 20-sample mismatch run inside 0.47 to 0.61 at
 every corner: 0.50 to 0.58 over all 100 samples.
