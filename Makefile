@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup gmid chain test rules crossings signoff clean layout layout-plot plots model records
+.PHONY: setup gmid chain test rules crossings signoff clean layout layout-plot plots model records records-iip2
 
 # The distribution's Python refuses a system-wide pip install, so the packages go into a
 # virtual environment that the benches' scripts run in too.
@@ -54,6 +54,12 @@ rules: setup
 # Records too long for CI, on the model with the last signoff run's parameters, into doc/records/
 records: setup model
 	$(PYTHON) tools/records.py
+
+# The model's IIP2 over 200 mismatch samples at tt, each sample's second-order term from its own
+# transistor run of the core (about 25 minutes on 8 cores), into doc/records/
+records-iip2: setup layout model
+	$(SIGNOFF) sim signoff/nemix.toml model_iip2 --corner tt --samples 200 --out build/signoff/records_iip2
+	$(PYTHON) tools/records.py --iip2-runs build/signoff/records_iip2/spec/model_iip2
 
 # Each block's shortest bench at the crossings, outside CI, into doc/crossings.rst
 crossings: setup layout model

@@ -32,8 +32,8 @@ Unless a line says otherwise, the figures come from ``signoff run signoff/nemix.
 2026-12-24 in the working tree (its spec check took 19 minutes on 8 cores), which simulates the
 extracted netlist of nemix_core with the other blocks as schematics. Figures marked "model" come
 from the Verilog-A model in the same run, or from ``make records`` with that run's model
-parameters. The crossings come from ``make crossings``, and the core's own figures from
-``signoff run signoff/core.toml``, both on the same day.
+parameters, or from ``make records-iip2``. The crossings come from ``make crossings``, and the
+core's own figures from ``signoff run signoff/core.toml``, all on the same day.
 
 Ports
 -----
@@ -249,14 +249,14 @@ the chain with the other blocks as schematics.
      - 15.9
      - 20.7
      - model, an estimate; missed
-   * - iip2, stretch (dBm)
+   * - iip2, stretch, 20 samples (dBm)
      - at least 30
-     - not built
+     - 16.4 to 54.3 in the 200-sample record
      -
      -
      -
      -
-     - model
+     - model per mismatch sample; missed
    * - stack_headroom, project row (mV)
      - at least 50
      - 62.7
@@ -491,8 +491,14 @@ overstates it. The switches' flicker noise dominates at 100 kHz, and the estimat
 12 dB of the stretch row at every corner (15.9 to 22.0 dB).
 
 The second-order term a2 of the nominal core comes out at -0.18 to -0.31 mA/V^2. The model_iip2
-bench, which would give the model each mismatch sample's a2 and the two-tone IIP2 of the
-stretch row, is not built; it is on the pending list.
+bench gives the model each mismatch sample's a2, from a shorter mixer run at a 50 MHz IF, and the
+model prints the two-tone IIP2 of the stretch row (two tones 1 MHz apart at -30 dBm each). Over
+200 samples at tt (``make records-iip2``), a2 has a mean of -0.24 mA/V^2, close to the nominal
+core's, and a sigma of 0.091 mA/V^2, and the IIP2 runs from 16.4 to 54.3 dBm with a mean of
+23.7 dBm. 12 samples reach the stretch row's +30 dBm. A systematic second-order term sets the
+mean and mismatch spreads it. Part of the measured term may be the settling of the mixer's gate
+feeds (23 kohm and 0.97 pF, about 22 ns) after the RF level steps; the two were not separated.
+CI's run prints the row at every corner with 20 samples.
 
 Records on the model
 --------------------
@@ -500,8 +506,8 @@ Records on the model
 ``make records`` runs the model alone at each corner with the run's parameters, outside CI, and
 writes the document "Model records" with its tables: the conversion gain against IF from
 100 kHz to 20 MHz, the 1 dB compression point over -60 to -3 dBm, and IIP3 from two tones at
-three levels. The IIP2 spread over 200 mismatch samples was not run; each sample needs a
-transistor run of its own.
+three levels. ``make records-iip2`` runs the model_iip2 bench over 200 mismatch samples at tt and
+writes the document "Model IIP2 over mismatch samples".
 
 - The model's gain is flat from 100 kHz to 20 MHz within 0.01 dB: its one IF pole, rout beside
   the next stage's 10 kohm with cout and 0.5 pF, lies near 800 MHz.

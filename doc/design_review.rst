@@ -204,3 +204,13 @@ covers a case yet, the table says so and the case is on the pending list.
        switches' noise reaches the IF in full, so it overstates their share; a real quad passes it
        only around each LO crossing. Longer switches would lower the flicker and cost LO drive.
      - the model bench's dsb_nf_db at every corner (printed, gates nothing)
+
+   * - M2
+     - The model's IIP2 averages 23.7 dBm over 200 mismatch samples at tt against the +30 dBm
+       stretch row, and 12 samples reach it. The second-order term has a mean of -0.24 mA/V^2,
+       close to the nominal core's, and a sigma of 0.091 mA/V^2, so a systematic term sets the
+       mean.
+     - stretch row
+     - None yet. Part of the term may be the settling of the mixer's gate feeds after the RF level
+       steps in the measuring run, which was not separated from a steady second-order term.
+     - the model_iip2 bench (row iip2, printed, gates nothing) and ``make records-iip2``

@@ -45,6 +45,21 @@ def read_wrdata(path):
     return columns
 
 
+def printed(path, name):
+    """A figure that a bench printed as 'name = value' in its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            try:
+                return float(words[2])
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable {name}: {words[2]}") from None
+    raise MeasureError(f"no {name} in {path}")
+
+
 def column(columns, name):
     try:
         return columns[name.lower()]

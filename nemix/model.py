@@ -19,6 +19,10 @@ SETTLE, WINDOW = 20e-9, 100e-9                  # one whole IF period after the 
 SOURCE_OHMS = 50.0
 # (RF EMF amplitude at the core's RF port in V, LO level in dBm) of the mixer run's segments
 MIXER_SEGMENTS = ((0.010, LO_DBM), (0.080, LO_DBM), (0.010, LO_DBM - 6.0))
+# The IIP2 runs, one a mismatch sample, take the mixer at a 50 MHz IF so that each segment is
+# short, and the model's two tones 1 MHz apart at -30 dBm each.
+IIP2_IF, IIP2_SETTLE, IIP2_WINDOW = 50e6, 10e-9, 20e-9
+TWO_TONES_HZ, TWO_TONE_DBM, TWO_TONE_WINDOW = (10e6, 11e6), -30.0, 1e-6
 NOISE_HZ = (100e3, 10e6)
 OSDI_MODEL = "nemix_model"
 
@@ -93,8 +97,8 @@ def pwl(values, step):
     return "pwl(" + " ".join(points) + ")"
 
 
-def mixer_deck(header, netlist):
-    step = SETTLE + WINDOW
+def mixer_deck(header, netlist, f_if=F_IF, settle=SETTLE, window=WINDOW):
+    step = settle + window
     rf = [level for level, _ in MIXER_SEGMENTS]
     lo = [emf_amplitude(dbm) for _, dbm in MIXER_SEGMENTS]
     lines = ["nemix model bench: mixer block at three RF and LO levels", *includes(header, netlist),
@@ -104,7 +108,7 @@ def mixer_deck(header, netlist):
              "rlo lo_emf lo_in 50",
              "xlob vdd 0 lo_in lo_p lo_n ib_lob lo_balun",
              f"vrf_level rf_level 0 {pwl(rf, step)}",
-             f"brf rf_emf 0 v = v(rf_level)*sin(2*3.14159265358979*{F_RF}*time)",
+             f"brf rf_emf 0 v = v(rf_level)*sin(2*3.14159265358979*{F_LO + f_if}*time)",
              "rrf rf_emf rf 50",
              *transient(len(MIXER_SEGMENTS) * step, "mixer",
                         ["v(rf_emf)", "v(if_p)", "v(if_n)", "v(xcore.mix_rf_p)", "v(xcore.mix_rf_n)",
@@ -240,23 +244,23 @@ def front_parameters(log):
             "inoise_front": values["inoise"] ** 2, "front_gain": values["gates"], "divider": divider}
 
 
-def mixer_parameters(folder):
+def mixer_parameters(folder, f_if=F_IF, settle=SETTLE, window=WINDOW):
     data = measure.read_wrdata(folder / "mixer.txt")
     time = column(data, "time")
     gates = column(data, "v(xcore.mix_rf_p)") - column(data, "v(xcore.mix_rf_n)")
     output = column(data, "v(if_p)") - column(data, "v(if_n)")
     lo = column(data, "v(xcore.mix_lo_p)") - column(data, "v(xcore.mix_lo_n)")
-    step = SETTLE + WINDOW
+    step = settle + window
     levels, offsets = [], []
     for index in range(len(MIXER_SEGMENTS)):
-        start, stop = index * step + SETTLE, (index + 1) * step
-        gate = abs(measure.tone(time, gates, F_RF, start, stop))
-        out = abs(measure.tone(time, output, F_IF, start, stop))
+        start, stop = index * step + settle, (index + 1) * step
+        gate = abs(measure.tone(time, gates, F_LO + f_if, start, stop))
+        out = abs(measure.tone(time, output, f_if, start, stop))
         if gate <= 0 or out <= 0:
             raise MeasureError("no tone at the mixer gates or the IF in the mixer run")
         levels.append((gate, out / gate))
         offsets.append(measure.mean_over(time, output, start, stop))
-    start, stop = SETTLE, step
+    start, stop = settle, step
     common = measure.mean_over(time, (column(data, "v(if_p)") + column(data, "v(if_n)")) / 2, start, stop)
     lo_amplitude = abs(measure.tone(time, lo, F_LO, start, stop))
     return {"levels": levels, "offsets": offsets, "if_common": common, "lo_amplitude": lo_amplitude}
@@ -298,13 +302,13 @@ def transconductance(levels, c1, z_side):
     return a1, a3
 
 
-def parameters(front, mixer, output):
+def parameters(front, mixer, output, f_if=F_IF):
     lo_port = emf_amplitude(LO_DBM) / 2               # the LO at lo_in behind its 50 ohm
     full, strong, weak_lo = mixer["levels"]
     lo_ratio = 10 ** ((MIXER_SEGMENTS[2][1] - MIXER_SEGMENTS[0][1]) / 20)
     vlo_k = lo_scale(full[1] / weak_lo[1], lo_port, lo_ratio)
     c1 = commutation_fundamental(lo_port, vlo_k)
-    z_side = side_impedance(output["rout"], output["cout"])
+    z_side = side_impedance(output["rout"], output["cout"], f_if)
     a1, a3 = transconductance((full, strong), c1, z_side)
     # The IF DC: each side's open-circuit level is its loaded level times (1 + rout / 10 kohm).
     # A DC current i_if puts i_if (rout || 10 kohm) across the IF. The DC shift between the two RF
@@ -337,6 +341,40 @@ def compare(folder):
     return measure.conversion_gain_db(chain, emf), measure.conversion_gain_db(model, emf)
 
 
+def two_tone_deck(header, params):
+    """The model alone with two RF tones behind 50 ohm; 2 ps steps, as the model alone needs."""
+    amplitude = emf_amplitude(TWO_TONE_DBM)
+    low, high = (F_LO + f for f in TWO_TONES_HZ)
+    vectors = ["v(model_if_p)", "v(model_if_n)"]
+    lines = ["nemix model bench: two tones on the model", f".include {header}", model_card(params),
+             f"vrf_low rf_mid 0 dc 0 sin(0 {amplitude} {low})",
+             f"vrf_high rf_emf rf_mid dc 0 sin(0 {amplitude} {high})",
+             "rrf rf_emf model_rf_in 50",
+             f"vlo lo_emf 0 dc 0 sin(0 {emf_amplitude(LO_DBM)} {F_LO})", "rlo lo_emf model_lo_in 50",
+             "nmodel model_rf_in model_lo_in model_if_p model_if_n nemix_va",
+             "rload_model_p model_if_p 0 10k", "cload_model_p model_if_p 0 0.5p",
+             "rload_model_n model_if_n 0 10k", "cload_model_n model_if_n 0 0.5p",
+             f".tran 2p {IIP2_SETTLE + TWO_TONE_WINDOW:.8g} 0 2p", f".save {' '.join(vectors)}",
+             ".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "run",
+             f"wrdata two_tone.txt {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def iip2_dbm(folder):
+    """Two-tone IIP2 from the model's IF: each tone's output and the product at their difference,
+    which grows twice as fast; the intercept lies their dB apart above the input level."""
+    data = measure.read_wrdata(folder / "two_tone.txt")
+    time = column(data, "time")
+    output = column(data, "v(model_if_p)") - column(data, "v(model_if_n)")
+    start, stop = IIP2_SETTLE, IIP2_SETTLE + TWO_TONE_WINDOW
+    wanted = abs(measure.tone(time, output, TWO_TONES_HZ[0], start, stop))
+    product = abs(measure.tone(time, output, TWO_TONES_HZ[1] - TWO_TONES_HZ[0], start, stop))
+    # a product 140 dB under the tone is numerical noise, not a second-order term
+    if wanted <= 0 or product <= wanted * 1e-7:
+        raise MeasureError("no tone or no second-order product at the model's IF")
+    return TWO_TONE_DBM + 20 * math.log10(wanted / product)
+
+
 def dsb_noise_figure_db(inoise):
     """Noise figure from the model's input-referred noise density (V/sqrt(Hz)) with a noiseless
     50 ohm source, whose noise is added at 290 K."""
@@ -347,7 +385,8 @@ def dsb_noise_figure_db(inoise):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model parameters from block runs, and the model against the transistors.")
-    parser.parse_args(argv)
+    parser.add_argument("--iip2", action="store_true", help="only the parameters and the model's two-tone IIP2, one mismatch sample a run")
+    args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -355,15 +394,21 @@ def main(argv=None):
         print(f"Error: model: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
+        timing = (IIP2_IF, IIP2_SETTLE, IIP2_WINDOW) if args.iip2 else (F_IF, SETTLE, WINDOW)
         front = front_parameters(run(folder, "front", front_deck(header, netlist)))
-        run(folder, "mixer", mixer_deck(header, netlist))
-        mixer = mixer_parameters(folder)
+        run(folder, "mixer", mixer_deck(header, netlist, *timing))
+        mixer = mixer_parameters(folder, *timing)
         output = output_parameters(run(folder, "output", output_deck(header, netlist)))
-        params = parameters(front, mixer, output)
+        params = parameters(front, mixer, output, timing[0])
         lines = [f"{name} {value:.9g}" for name, value in params.items()]
         (folder / "model_params.txt").write_text("\n".join(lines) + "\n")
         for line in lines:
             print(f"parameter {line}", file=sys.stderr)
+        if args.iip2:
+            run(folder, "two_tone", two_tone_deck(header, params))
+            print(f"second_order_ma_per_v2 = {params['a2'] * 1e3:.6g}")
+            print(f"iip2_dbm = {iip2_dbm(folder):.6g}")
+            return 0
         run(folder, "compare", compare_deck(header, netlist, params))
         chain_db, model_db = compare(folder)
         inoise = echoed(run(folder, "noise", noise_deck(header, params)), "noise", ["inoise"])["inoise"]

@@ -226,3 +226,20 @@ def test_read_wrdata_fails_on_missing_and_garbled(tmp_path):
     short.write_text(" time v(a) v(b)\n 0 1\n")
     with pytest.raises(MeasureError):
         measure.read_wrdata(short)
+
+
+def test_printed_figure_is_read(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("conv_gain_db = 19.7\niip2_dbm = 26.5\n")
+    assert measure.printed(log, "iip2_dbm") == 26.5
+
+
+def test_printed_figure_missing_or_garbled_fails(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("iip2_dbm = nope\n")
+    with pytest.raises(MeasureError):
+        measure.printed(log, "iip2_dbm")
+    with pytest.raises(MeasureError):
+        measure.printed(log, "conv_gain_db")
+    with pytest.raises(MeasureError):
+        measure.printed(tmp_path / "absent.log", "iip2_dbm")

@@ -118,3 +118,23 @@ def test_second_order_term_and_offset_from_the_dc_shift():
     assert found["a2"] == pytest.approx(a2, rel=1e-6)
     assert found["ios"] == pytest.approx(ios, rel=1e-6)
     assert found["vcm"] == pytest.approx(0.95 * (1 + rout / 10e3))
+
+
+def write_two_tone(folder, wanted, product):
+    time = np.linspace(0, model.IIP2_SETTLE + model.TWO_TONE_WINDOW, 200001)
+    low, high = model.TWO_TONES_HZ
+    output = wanted * np.cos(2 * np.pi * low * time) + product * np.cos(2 * np.pi * (high - low) * time)
+    rows = ["time v(model_if_p) v(model_if_n)"] + [f"{t:.12e} {v / 2:.12e} {-v / 2:.12e}" for t, v in zip(time, output)]
+    (folder / "two_tone.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_iip2_known_answer(tmp_path):
+    # the product 40 dB under the tone puts the intercept 40 dB above the input level
+    write_two_tone(tmp_path, 1e-2, 1e-4)
+    assert model.iip2_dbm(tmp_path) == pytest.approx(model.TWO_TONE_DBM + 40, abs=0.01)
+
+
+def test_iip2_without_a_product_fails(tmp_path):
+    write_two_tone(tmp_path, 1e-2, 0.0)
+    with pytest.raises(MeasureError):
+        model.iip2_dbm(tmp_path)

@@ -66,12 +66,10 @@ def if_plot(runs, out):
 
 
 def figure_of(folder, name):
-    """A figure that a bench's post step printed as 'name = value' in post.log."""
-    for line in (folder / "post.log").read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
-    raise SystemExit(f"no {name} in {folder / 'post.log'}")
+    try:
+        return measure.printed(folder / "post.log", name)
+    except measure.MeasureError as error:
+        raise SystemExit(str(error)) from None
 
 
 def temperature_plot(runs, out):

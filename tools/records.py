@@ -110,11 +110,43 @@ def one_db_point(levels, gains):
         return float("nan")
 
 
+def iip2_spread(runs):
+    """The model_iip2 bench's samples: each sample's second-order term and the model's IIP2."""
+    folders = sorted(Path(runs).glob("*_sample_*"), key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
+    if not folders:
+        raise SystemExit(f"no samples in {runs}")
+    iip2 = np.array([measure.printed(folder / "command.log", "iip2_dbm") for folder in folders])
+    second = np.array([measure.printed(folder / "command.log", "second_order_ma_per_v2") for folder in folders])
+    corner = folders[0].name.rsplit("_sample_", 1)[0]
+    lines = ["Model IIP2 over mismatch samples",
+             "================================",
+             "",
+             "Written by ``tools/records.py --iip2-runs`` (``make records-iip2``), outside CI. Each sample's",
+             "mixer block, a transistor run of the extracted core with the kit's mismatch, gives the model its",
+             "second-order term, and the model prints the two-tone IIP2 (tones 1 MHz apart at -30 dBm each).",
+             "",
+             ".. list-table::",
+             "   :header-rows: 1",
+             "",
+             "   * - corner", "     - samples", "     - IIP2 mean (dBm)", "     - IIP2 sigma (dB)",
+             "     - IIP2 least (dBm)", "     - samples at +30 dBm or more",
+             "     - second-order term, mean and sigma (mA/V^2)",
+             f"   * - {corner}", f"     - {len(iip2)}", f"     - {iip2.mean():.1f}", f"     - {iip2.std(ddof=1):.2f}",
+             f"     - {iip2.min():.1f}", f"     - {int(np.sum(iip2 >= 30))}",
+             f"     - {second.mean():.4f} and {second.std(ddof=1):.4f}", ""]
+    (ROOT / "doc" / "records" / "model_iip2.rst").write_text("\n".join(lines))
+    print(f"{corner}: {len(iip2)} samples, IIP2 {iip2.mean():.1f} dBm mean, {iip2.std(ddof=1):.2f} dB sigma, least {iip2.min():.1f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Long records on the Verilog-A model, with the parameters of the last signoff run.")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--runs", default=str(RUNS), help="the model bench's run folders, one a corner")
+    parser.add_argument("--iip2-runs", help="the model_iip2 bench's sample folders: tabulate them and stop")
     args = parser.parse_args(argv)
+    if args.iip2_runs:
+        iip2_spread(args.iip2_runs)
+        return 0
     if not OSDI.is_file():
         raise SystemExit(f"{OSDI} is missing; run make model")
     corners = args.corners.split(",")

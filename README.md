@@ -49,7 +49,7 @@ row at every corner.
 | LNA current 2.9 us after a supply ramp from 0 V | 3.6 to 4.4 mA | 3.97 mA | 3.89 mA | ss_hot | schematic LNA, extracted core |
 | model against transistors, conversion gain | at most 1 dB | 0.24 dB | 0.31 dB | ss_cold | model against extracted core |
 | DSB noise figure at 100 kHz (stretch) | at most 12 dB | 18.4 dB | 22.0 dB | ss_hot | model, an estimate; missed |
-| IIP2 (stretch) | at least +30 dBm | not built | | | model |
+| IIP2 (stretch), 20 samples | at least +30 dBm | 16.4 to 54.3 dBm, mean 23.7 (200-sample record) | | | model per mismatch sample; missed |
 
 The project adds rows of its own in `signoff/nemix.toml`, from the same run:
 
@@ -98,6 +98,7 @@ make test      # the measurement and rule-script tests
 | `make model` | compiles the Verilog-A model into `build/model/nemix.osdi`, which the model bench loads |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make records` | the model's long records at every corner, into `doc/records/` (outside CI) |
+| `make records-iip2` | the model's IIP2 over 200 mismatch samples at tt, into `doc/records/` (outside CI) |
 | `make crossings` | each block's shortest bench at the crossings, into `doc/crossings.rst` (outside CI) |
 | `make plots`, `make layout-plot` | the datasheet curves from the last run, and the layout plot |
 | `make gmid` | gm/ID tables in `build/gmid/`; `tools/gmid.py size nmos --l 0.13 --gmid 12 --id 4e-3` sizes a device from them |
@@ -179,6 +180,9 @@ runs on the model.
   50 mV of the project's headroom row (pending).
 - The DSB noise figure estimate at 100 kHz, 16 to 22 dB, misses the 12 dB stretch row: the
   switches' flicker noise dominates there, and the estimate holds the quad balanced all the time.
+- The model's IIP2 reads 23.7 dBm on average over 200 mismatch samples against the +30 dBm
+  stretch row, and 12 samples reach it. A systematic second-order term of about -0.24 mA/V^2 sets
+  the mean.
 - At ss_cold, and in some benches at ss_hot, ff_cold and tt, gmin stepping fails and ngspice
   finds the operating point by source stepping. One mismatch sample at ss_cold needed a 1 Tohm
   shunt on every node (the `rshunt` option) to converge without a transient fallback.
@@ -243,11 +247,12 @@ machine with the extracted core. The chain costs about 0.5 CPU-s per simulated n
 | bleed | operating point | 7.4 | 100 | 12 |
 | headroom | 120 ns, every finger saved | 84 | 5 | 7 |
 | model | AC, 360 ns mixer block, AC and .noise, 120 ns chain and model | about 190 (276 at ss_hot) | 5 | 19 |
+| model_iip2 | AC, 90 ns mixer block, AC and .noise, 1 us of the model | about 50 | 100 | 85 |
 | lna, lna_stability, lna_loop, balun, startup, bias | AC, 3 us, 2 us | 2 to 16 | 30 | 4.5 |
 
 The spec check of `signoff/nemix.toml` took 19 minutes on 8 cores, and the core's configuration
 about 30 seconds. Compression on the extracted core is most of it. `make records` takes about
-15 minutes on one core, `make crossings` about 25.
+15 minutes on one core, `make crossings` about 25, and `make records-iip2` about 25 on 8 cores.
 
 ## References
 
