@@ -251,7 +251,7 @@ the chain with the other blocks as schematics.
      - model, an estimate; missed
    * - iip2, stretch, 20 samples (dBm)
      - at least 30
-     - 16.4 to 54.3 in the 200-sample record
+     - 17.8 to 38.4, mean 24.2 (CI's run)
      -
      -
      -
@@ -498,7 +498,8 @@ core's, and a sigma of 0.091 mA/V^2, and the IIP2 runs from 16.4 to 54.3 dBm wit
 23.7 dBm. 12 samples reach the stretch row's +30 dBm. A systematic second-order term sets the
 mean and mismatch spreads it. Part of the measured term may be the settling of the mixer's gate
 feeds (23 kohm and 0.97 pF, about 22 ns) after the RF level steps; the two were not separated.
-CI's run prints the row at every corner with 20 samples.
+The row runs 20 samples at tt; in CI's run on a clean clone they gave 17.8 to 38.4 dBm with a
+mean of 24.2 dBm.
 
 Records on the model
 --------------------

@@ -233,6 +233,9 @@ Model
 - **Steps of the model alone.** On its own the model took 10 ps steps and its IF read 1.7 % low
   against 2 ps; beside the transistor chain it takes the chain's smaller steps. The records run
   the model at 2 ps.
+- **Two samples read as a trend.** The first two IIP2 samples gave nearly the same second-order
+  term, which looked like a systematic term with no mismatch spread. The 200-sample record shows
+  a sigma of 0.091 mA/V^2 about a mean of -0.24 mA/V^2; the two were a coincidence.
 - **Fault checks on their own.** ``signoff run --only faults`` reruns the whole spec on a clean
   copy first, which is the length of a full run; a patched copy with one bench is the quick way.
 

@@ -49,7 +49,7 @@ row at every corner.
 | LNA current 2.9 us after a supply ramp from 0 V | 3.6 to 4.4 mA | 3.97 mA | 3.89 mA | ss_hot | schematic LNA, extracted core |
 | model against transistors, conversion gain | at most 1 dB | 0.24 dB | 0.31 dB | ss_cold | model against extracted core |
 | DSB noise figure at 100 kHz (stretch) | at most 12 dB | 18.4 dB | 22.0 dB | ss_hot | model, an estimate; missed |
-| IIP2 (stretch), 20 samples | at least +30 dBm | 16.4 to 54.3 dBm, mean 23.7 (200-sample record) | | | model per mismatch sample; missed |
+| IIP2 (stretch), 20 samples at tt | at least +30 dBm | 17.8 to 38.4 dBm, mean 24.2 | 17.8 dBm | tt | model per mismatch sample, from CI's run on a clean clone; missed |
 
 The project adds rows of its own in `signoff/nemix.toml`, from the same run:
 
@@ -247,7 +247,7 @@ machine with the extracted core. The chain costs about 0.5 CPU-s per simulated n
 | bleed | operating point | 7.4 | 100 | 12 |
 | headroom | 120 ns, every finger saved | 84 | 5 | 7 |
 | model | AC, 360 ns mixer block, AC and .noise, 120 ns chain and model | about 190 (276 at ss_hot) | 5 | 19 |
-| model_iip2 | AC, 90 ns mixer block, AC and .noise, 1 us of the model | about 50 | 100 | 85 |
+| model_iip2 | AC, 90 ns mixer block, AC and .noise, 1 us of the model | about 50 | 20 | 17 |
 | lna, lna_stability, lna_loop, balun, startup, bias | AC, 3 us, 2 us | 2 to 16 | 30 | 4.5 |
 
 The spec check of `signoff/nemix.toml` took 19 minutes on 8 cores, and the core's configuration
