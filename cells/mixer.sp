@@ -27,15 +27,15 @@ xmt tail tail_gate vss vss sg13_lv_nmos w=600u l=0.25u ng=60        $ gm/ID 17 a
 
 * CURRENT BLEED
 xmbd ib_bleed ib_bleed vdd vdd sg13_lv_pmos w=41.4u l=0.25u ng=9   $ nine bleed fingers at 400 uA
-xmbp drain_p ib_bleed vdd vdd sg13_lv_pmos w=55.2u l=0.25u ng=12   $ twelve fingers at 0.53 mA, b = 0.53
-xmbn drain_n ib_bleed vdd vdd sg13_lv_pmos w=55.2u l=0.25u ng=12   $ matches xmbp
+xmbp drain_p ib_bleed vdd vdd sg13_lv_pmos w=57u l=0.25u ng=12     $ twelve fingers 3 % wider than the diode's, b = 0.55
+xmbn drain_n ib_bleed vdd vdd sg13_lv_pmos w=57u l=0.25u ng=12     $ matches xmbp
 
 * SWITCH QUAD
-* The LO gate level divides the span from the RF gate level to vdd. At 1.08 V it sits just under
-* vdd, and at 1.32 V it drops about 0.2 V, so the extra supply goes to the switches, which lose
-* their VDS on every LO crest, rather than to the RF pair.
-xrlt vdd lo_bias vss rhigh w=0.5u l=4.7u       $ 15.5 kohm, upper part of the divider
-xrlb lo_bias ib_gate vss rhigh w=0.5u l=25.7u  $ 84.5 kohm, lower part
+* The LO gate level divides the span from the RF gate level to vdd. Its share of the RF gate level
+* moves it with the threshold: at 1.08 V and 85 C the switches bind on the LO crest at ff and the
+* RF pair at ss.
+xrlt vdd lo_bias vss rhigh w=0.5u l=5.15u      $ 17.0 kohm, upper part of the divider
+xrlb lo_bias ib_gate vss rhigh w=0.5u l=25.25u $ 83.0 kohm, lower part; 0.83 of the span
 xrlop lo_bias lo_p vss rhigh w=0.5u l=7u       $ 23 kohm gate feed
 xrlon lo_bias lo_n vss rhigh w=0.5u l=7u       $ matches xrlop
 xs1 if_p lo_p drain_p vss sg13_lv_nmos w=32u l=0.13u ng=8     $ gm/ID 14 at 0.25 mA, low VDSAT on the LO crest

@@ -51,19 +51,19 @@ Run on 2026-12-24, on the extracted core with the LNA, LO balun and bias bank as
    * - rf_balun
      - gain_imbalance_db
      - at most 1 dB
-     - 0.771
-     - 0.724
-     - 0.836
-     - 0.863
-     - 0.706
+     - 0.789
+     - 0.742
+     - 0.857
+     - 0.882
+     - 0.728
    * - rf_balun
      - phase_error_deg
      - at most 6 deg
-     - 0.915
-     - 0.773
-     - 0.816
-     - 1.1
-     - 0.662
+     - 0.981
+     - 0.736
+     - 0.881
+     - 1.13
+     - 0.59
    * - bias
      - rout_kohm
      - at least 100 kohm
@@ -84,31 +84,31 @@ Run on 2026-12-24, on the extracted core with the LNA, LO balun and bias bank as
      - headroom_mv
      - at least 50 mV
      - 53
-     - 46.4 (missed)
-     - 52.4
+     - 54.5
+     - 52.5
      - 53.7
      - 60.1
    * - all blocks
      - least margin at
      - 
      - xbias.xmbleed_mirror1
-     - core mos d/s if_p xcore.xmixer_drain_n, g xcore.mix_lo_n
+     - core mos d/s vss xcore.xmixer_tail, g xcore.xmixer_tail_gate
      - xbias.xmbleed_mirror1
      - xbias.xmrfb_cascode
      - xbias.xmpref_mirror
    * - chain
      - conv_gain_db
      - at least 15 dB
-     - 17.2
-     - 16
-     - 21.8
-     - 15.7
-     - 22.5
+     - 17.3
+     - 16.1
+     - 21.9
+     - 15.8
+     - 22.6
    * - chain
      - lo_amplitude_mv
      - printed
      - 256
      - 254
      - 291
-     - 242
-     - 328
+     - 241
+     - 327

@@ -35,6 +35,14 @@ from the Verilog-A model in the same run, or from ``make records`` with that run
 parameters, or from ``make records-iip2``. The crossings come from ``make crossings``, and the
 core's own figures from ``signoff run signoff/core.toml``, all on the same day.
 
+That signoff run was made before three late changes: the mixer's LO divider went from 0.845 to
+0.83 of its span, b from 0.53 to 0.55, and the RF pair drain nets moved to the lowest tracks of
+the core's channel. The row tables below were not run again in full with them. The sections Bleed
+ratio, Crossings and Layout give figures of the present design, each with its run, and the CI run
+of this design prints every row again. Shorter runs with the present design
+read 19.76 dB of conversion gain at tt, 16.23 dB at ss_hot and -23.8 dBm of IP1dB at ff_cold
+(``signoff sim signoff/nemix.toml chain`` and ``compression``).
+
 Ports
 -----
 
@@ -290,49 +298,52 @@ uncascoded feeds give 35 to 102 kohm (mixer gate level) and 41 to 110 kohm per r
 Bleed ratio
 -----------
 
-The mixer bleeds b = 0.53 of its 2 mA tail through two PMOS sources, so each switch pair and
-load carries about 0.47 mA. Nine diode fingers and twelve source fingers of one size set the
-ratio, and the tail and the bleed diode each take 400 uA from four copies in the bias bank, which
-keeps the spread of b small. b is bounded from both sides with the LO running:
+The mixer bleeds b = 0.55 of its 2 mA tail through two PMOS sources, so each switch pair and
+load carries about 0.45 mA. Nine diode fingers and twelve source fingers, 3 % wider than the
+diode's, set the ratio, and the tail and the bleed diode each take 400 uA from four copies in the
+bias bank, which keeps the spread of b small. b is bounded from both sides with the LO running:
 
 - Headroom. A lower b puts more current through the loads and the switches, which lowers the
   switch sources and with them the RF pair's VDS on the LO crossing, and takes VDS from the
-  switches on the LO crest. Headroom bench runs on the schematic core of the repaired circuit at
-  b = 0.44 and 0.49 (``signoff sim signoff/nemix.toml headroom --schematic`` with ten and eleven
-  bleed fingers, 2026-12-24) gave the RF pair 46.4 and 53.3 mV at ss_hot, and the switches 40.0
-  and 57.1 mV at ff_cold. At b = 0.53 the RF pair keeps 60.8 mV at ss_hot on the same netlists.
-  Both reach 50 mV near b = 0.47, which is the lower bound. ss_hot binds the RF pair; at ss_cold
-  it keeps 66 mV at b = 0.53.
+  switches on the LO crest. Headroom bench runs on the schematic core with the LO divider at
+  0.83 and ten and eleven bleed fingers (``signoff sim signoff/nemix.toml headroom --schematic``,
+  2026-12-24) gave the RF pair 45.7 mV at b = 0.46 and 53.0 mV at b = 0.50 at ss_hot, and the
+  switches 52.9 and 70.7 mV at ff_cold. The RF pair reaches 50 mV near b = 0.485, and the lower
+  bound is 0.49. At b = 0.55 the RF pair keeps 62.3 mV at ss_hot on the extracted core.
 - The quad's current. A higher b leaves the quad less current to carry the RF signal, so the
-  mixer compresses earlier. On the repaired circuit's schematic core, b = 0.62 (fourteen bleed
-  fingers) gave -25.9 dBm at ff_cold (``signoff sim signoff/nemix.toml compression --schematic``,
-  2026-12-24), against -23.7 dBm at b = 0.53 on the extracted core. The upper bound is set at
-  0.61, below the highest ratio run, where the -30 dBm limit still does not bind.
+  mixer compresses earlier. On the schematic core, fourteen bleed fingers (b = 0.65 at ff_cold)
+  gave -26.1 dBm at ff_cold (``signoff sim signoff/nemix.toml compression --schematic``,
+  2026-12-24). The upper bound is set at 0.61, below the highest ratio run, where the -30 dBm
+  limit still does not bind.
 
-The row bleed_ratio holds every sample of the 20-sample mismatch run inside 0.47 to 0.61 at
-every corner: 0.50 to 0.58 over all 100 samples.
+The row bleed_ratio holds every sample of the 20-sample mismatch run inside 0.49 to 0.61 at
+every corner. Development runs of the bleed bench at the two extreme corners (``signoff sim
+signoff/nemix.toml bleed --samples 20``, 2026-12-24) read 0.522 to 0.557 at ff_hot and 0.542 to
+0.597 at ss_cold.
 
 Crossings
 ---------
 
 Each block's shortest bench at the crossings that the specification's ranges allow, beyond the
 locked corners, is in the document "Crossings" (``make crossings``). At ff, 1.08 V, 85 C with
-bcs resistors and wcs MIM the mixer's switches keep 46.4 mV on the LO crest, under the 50 mV of
-the row stack_headroom; that crossing is on the pending list. Every other row holds at every
-crossing.
+bcs resistors and wcs MIM the mixer keeps 54.5 mV (its tail), and the switches 56.4 mV on the LO
+crest, since the LO divider went to 0.83 and b to 0.55 (record "Crossing at ff, 1.08 V, 85 C").
 
 Layout
 ------
 
-nemix_core measures 181.5 um by 152.0 um. The README, section Layout, gives its floorplan and
+nemix_core measures 181.5 um by 153.9 um. The README, section Layout, gives its floorplan and
 matching: the RF pair and the switch quad common-centroid, the loads and the bleed sources
-interleaved, dummies at every edge. Its extracted wiring capacitance is 774 fF, of which 58.6 fF
-and 55.3 fF sit on the mixer's RF pair drain nodes, against 5 fF that the schematic estimated
-and 60 fF budgeted for the whole node; that row is on the pending list.
+interleaved, dummies at every edge. Its extracted wiring capacitance is 771 fF, of which 44.0 fF
+and 42.5 fF sit on the mixer's RF pair drain nodes, against 5 fF that the schematic estimated.
+The devices there hold about 111 fF of their own, against 60 fF budgeted for the whole node, so
+the node's pole lies at 9.05 to 9.79 GHz rather than above 4 f_LO (9.8 GHz), and costs 0.28 to
+0.32 dB at f_LO (``signoff sim signoff/nemix.toml drain_node``, record "RF pair drain node"). That
+row is on the pending list as out of reach.
 
 .. figure:: plots/core_layout.png
 
-   nemix_core as drawn by ``layout/core.py``, 181.5 um by 152.0 um.
+   nemix_core as drawn by ``layout/core.py``, 181.5 um by 153.9 um.
 
 The model
 ---------

@@ -56,20 +56,22 @@ covers a case yet, the table says so and the case is on the pending list.
      - Long bleed devices load the RF pair drains and cost gain at ss_hot.
      - minor
      - Shortest L that gives gm/ID of 6 or less, drain node under 60 fF.
-     - chain at ss_hot. Not met yet: the schematic estimate is about 108 fF, with its pole near
-       10.4 GHz, and the extracted value waits for the layout (pending)
+     - the drain_node bench at every corner on the extracted core and the record "RF pair drain
+       node". The devices alone hold about 111 fF, so the 60 fF budget is out of reach (pending);
+       the pole sits at 9.3 to 10.2 GHz against 4 f_LO at 9.8 GHz
    * - R7
      - A configuration of kind models runs no DRC, LVS or extraction, so a drawn core would pass
        with layout errors.
      - blocking, for the layout
      - The drawn core gets its own configuration of kind analog.
-     - not yet: the core is not drawn (pending)
+     - signoff/core.toml in CI: DRC, LVS, extraction and the planted open switch gate
    * - R8
      - A second-order term ahead of a symmetric commutation never reaches the IF, so the model
        would print an unbounded IIP2.
      - stretch row meaningless
      - The IF-referred second-order coefficient is applied after the commutation.
-     - not yet: the model is not built (pending)
+     - the model_iip2 bench, whose samples give finite and different figures, and the model
+       test with a known coefficient
    * - R9
      - A diode replica at the wrong VDS biases M1 20 to 40 % low at ss_cold.
      - minor
@@ -80,7 +82,7 @@ covers a case yet, the table says so and the case is on the pending list.
      - The planned crossings never set the MIM corner against the MOS corner.
      - minor
      - Crossings of ss with bcs MIM and ff with wcs MIM at both temperatures, plus two more.
-     - not yet: the crossing runs have not been made (pending)
+     - the document "Crossings" (``make crossings``)
    * - R11
      - The balun tail capacitance budget of 32 fF could not be reached, and the phase error
        expression left out Cgd and gmb.
@@ -193,16 +195,31 @@ covers a case yet, the table says so and the case is on the pending list.
        crest had too little room.
      - misses a row at a crossing
      - The level is a narrow diode's VGS plus a drop at 0.55 of its feed, which follows two thirds
-       of the threshold. The mixer's switches keep 46 mV at that crossing; they are on the
-       pending list.
+       of the threshold. The mixer's switches then kept 46 mV at that crossing (F14).
      - the crossings table; the row stack_headroom at the five corners
+   * - F14
+     - At ff, 1.08 V, 85 C the switches driven by lo_n kept 46.4 mV on the LO crest. The LO
+       balun's driven output swings 1.1 to 1.4 dB more than the other, and the LO level took too
+       little of the threshold to keep the switches clear at ff and the RF pair clear at ss.
+     - misses a row at a crossing
+     - The LO divider is 0.815 of the span instead of 0.845. A MIM from the LO balun's driven gate
+       to its tail balanced the two outputs but cost the RF pair 23 mV at ss_hot, and was taken
+       out.
+     - record "Crossing at ff, 1.08 V, 85 C"; the crossings table; the row stack_headroom at the
+       five corners
    * - M1
      - The model's DSB noise figure at 100 kHz reads 18 to 22 dB over the corners, against the
        12 dB stretch row: the switches' flicker noise dominates at that IF.
      - stretch row, estimate
-     - None yet. The estimate holds the quad at its balanced state all the time, where the
-       switches' noise reaches the IF in full, so it overstates their share; a real quad passes it
-       only around each LO crossing. Longer switches would lower the flicker and cost LO drive.
+     - None. The estimate holds the quad at its balanced state all the time. A development noise
+       run of the model bench's output deck at ss_hot (not kept) put 98.5 % of the IF noise at
+       100 kHz and 76 % at 10 MHz in the switches, while the RF pair's and the bleed sources'
+       white noise cancels between the two switches of each side. With about 0.25 V of
+       differential LO at the switch gates the quad is only just switched: the time average of
+       the switches' slow-noise transfer, 2 I / (pi A) with 0.47 mA a side, is 1.2 mS against
+       1.6 mS at balance, so the estimate overstates their flicker by about 3 dB and the
+       row stays out of reach. A larger LO swing at the gates is what would close it, and the
+       switches' crest margin at 1.08 V (F14) holds the swing where it is.
      - the model bench's dsb_nf_db at every corner (printed, gates nothing)
 
    * - M2

@@ -135,6 +135,13 @@ RF balun and mixer
 - **Gain on the extracted core.** The extracted core gave 15.35 dB at ss_hot, 1.8 dB under the
   schematic. The RF balun loads went from 160 to 200 ohm, which gives 16.6 dB.
 
+- **Switches short at ff, 1.08 V, 85 C.** With the LO divider at 0.845 the switches driven by
+  lo_n kept 46.4 mV on the crest at that crossing, because the divider took too little of the
+  threshold. The divider is 0.83 and b is 0.55 now, and the crossing keeps 54.5 mV.
+- **Bleed bound moved by the divider.** The divider at 0.815 met the crossing but lowered the RF
+  pair at ss_hot, so its 50 mV bound rose to about b = 0.50, where the ff_hot samples already
+  were. b went to 0.55 with the divider at 0.83, and the bound is 0.49.
+
 LO balun and bias bank
 ----------------------
 
@@ -190,6 +197,10 @@ LO balun and bias bank
   room for a PMOS cascode, so this output is a plain copy of 34 to 100 kohm. It drives a diode
   of about 1 kohm and is printed apart from the row bias_output_resistance.
 
+- **Tail MIM in the LO balun.** A 0.6 pF MIM from the driven gate to the tail balanced the two
+  LO crests, but it put the LO on the output common mode, and the RF pair at ss_hot lost 23 mV
+  on the LO crossing. It was taken out.
+
 Layout and benches on the extracted core
 ----------------------------------------
 
@@ -215,6 +226,10 @@ Layout and benches on the extracted core
 - **Two landings of one net on one spot.** A MIM placed under the mixer's tail landed its tab on
   the track of the same net where a resistor's Metal5 riser already landed, and the two Via4
   arrays overlapped (DRC V4.b). The caps now slide clear of every device pin of their nets.
+
+- **Half-overlapping Via4.** A MIM net's TopMetal1 landing slid only clear of other nets' Metal5
+  risers and once landed 0.1 um beside a riser of its own net, which broke V4.b. It now clears
+  those too.
 
 Model
 -----

@@ -23,7 +23,9 @@ RESISTOR_GAP = 1.2
 RISER = {"Metal3": 0.28, "Metal5": 0.3, "TopMetal1": 2.0}
 SPACE = {"Metal3": 0.22, "Metal4": 0.6, "Metal5": 0.25, "TopMetal1": 1.7}
 WIDE_NETS = {"vdd", "vss"}
-TRACK = {"wide": 1.2, "narrow": 0.5}
+TRACK = {"wide": 1.2, "narrow": 0.5, "low": 0.3}
+LOW_NETS = {"xmixer.drain_p", "xmixer.drain_n"}
+LOW_SPACE = 2.0                 # above a track of LOW_NETS, against the coupling of the two
 LANDING = {"Metal3": "via_m3_m4", "Metal5": "via_m4_m5", "TopMetal1": "via_m4_tm1"}
 
 # Row A rises to the channel on Metal3 and row B comes down on Metal5, so the two rows
@@ -122,7 +124,13 @@ def mos_unit(label, kind, parameters, nets, riser):
             slots["s"].append(strips[index])
             if index + 3 <= ng:
                 slots["d"].append(strips[index + 3])
-        slots["g"].append(strips[0] + 1.5 * pitch)
+        # A drain of LOW_NETS that comes down from row B crosses the whole channel. It then keeps
+        # one source riser, at the first strip, and its gate riser stands past the last strip.
+        if nets["d"] in LOW_NETS and riser == "Metal5":
+            slots["s"] = slots["s"][:1]
+            slots["g"].append(strips[-1] + 1.5 * pitch)
+        else:
+            slots["g"].append(strips[0] + 1.5 * pitch)
     else:
         for index, x in enumerate(strips):
             role = ("s", "d", "g", None)[index % 4]
@@ -254,26 +262,29 @@ def group_span(positions):
 
 
 def assign_tracks(nets, base, first):
-    """{net: (y, width)} with nets whose spans do not overlap sharing a track, nets of `first` lowest."""
-    order = sorted(nets, key=lambda net: (net not in first, nets[net][0], net))
+    """{net: (y, width)} with nets whose spans do not overlap sharing a track, the nets of each set
+    in `first` below those of the next and below all others."""
+    def rank(net):
+        return next((index for index, group in enumerate(first) if net in group), len(first))
+    order = sorted(nets, key=lambda net: (rank(net), nets[net][0], net))
     lanes, tracks = [], {}
     for net in order:
         low, high = nets[net]
-        width = TRACK["wide"] if net in WIDE_NETS else TRACK["narrow"]
+        width = TRACK["wide"] if net in WIDE_NETS else TRACK["low"] if net in LOW_NETS else TRACK["narrow"]
         for lane in lanes:
             if lane["end"] + 1.5 < low and lane["width"] >= width:
                 lane["end"] = high
                 tracks[net] = lane
                 break
         else:
-            lane = {"end": high, "width": width}
+            lane = {"end": high, "width": width, "quiet": net in LOW_NETS}
             lanes.append(lane)
             tracks[net] = lane
     y = base
     for lane in lanes:
         y += lane["width"] / 2
         lane["y"] = round(y, 3)
-        y += lane["width"] / 2 + SPACE["Metal4"]
+        y += lane["width"] / 2 + (LOW_SPACE if lane["quiet"] else SPACE["Metal4"])
     return {net: (lane["y"], lane["width"]) for net, lane in tracks.items()}, y
 
 
@@ -333,9 +344,11 @@ def main():
         spans["vss"] = (min(low, x), max(high, x))
 
     # CHANNEL
-    # Nets that land from a MIM take the lowest tracks, which few Metal5 risers cross.
+    # The RF pair drain nodes take the lowest tracks, so the six row A risers of each stay short
+    # and only the two bleed risers cross the channel. Nets that land from a MIM come next, low
+    # in the channel, which few Metal5 risers cross.
     cap_nets = {net for net, _, _, _, _, layer in pins if layer == "TopMetal1"}
-    tracks, channel_top = assign_tracks(spans, top_a + 1.2, cap_nets)
+    tracks, channel_top = assign_tracks(spans, top_a + 1.2, [LOW_NETS, cap_nets])
     base_b = channel_top + 1.0 + max(unit.top for unit, _ in row_b)
     tie_b = (base_b + 1.4, base_b + 2.4)
 
@@ -389,7 +402,8 @@ def main():
     risers = [(net, layer, x, min(y, track), max(y, track)) for net, layer, x, y, track in risers]
 
     # A TopMetal1 landing holds a Metal5 pad, so it slides along its track, on a TopMetal1
-    # stub, to a place that no Metal5 riser crosses.
+    # stub, to a place that no Metal5 riser crosses or lands on, of its own net either: two
+    # landings that half overlap break the via spacing.
     landing_x, landings = {}, []
     metal5 = [(net, x, low, high) for net, layer, x, low, high in risers if layer == "Metal5"]
     for index, (net, layer, x, low, high) in enumerate(risers):
@@ -398,7 +412,7 @@ def main():
             continue
         y = tracks[net][0]
         crossing = [other_x for other, other_x, other_low, other_high in metal5
-                    if other != net and other_low - 0.6 < y < other_high + 0.6]
+                    if other_low - 0.6 < y < other_high + 0.6]
         for step in range(0, 17):
             shift = (step + 1) // 2 * 0.5 * (1 if step % 2 else -1)
             if all(abs(x + shift - other_x) > 0.35 + 0.15 + SPACE["Metal5"] for other_x in crossing):

@@ -117,8 +117,9 @@ def mixer_deck(header, netlist, f_if=F_IF, settle=SETTLE, window=WINDOW):
 
 
 # The quad sits balanced with the LO still and passes its switches' noise in full, where a
-# switching quad passes it only around each LO crossing, so the noise figure estimate overstates
-# the mixer's share. ngspice has no periodic noise analysis.
+# switching quad passes it only around each LO crossing. The RF pair's and bleed sources' white
+# noise, which a switching quad passes, cancels between the two switches of each side. ngspice
+# has no periodic noise analysis.
 def output_deck(header, netlist):
     lines = ["nemix model bench: IF output impedance and noise with the LO still",
              *includes(header, netlist), *bank_and_core(), *still_lo(),

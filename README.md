@@ -125,8 +125,8 @@ tail therefore sits just above saturation whatever the supply, and its mirror di
 copy of the RF pair on the same level, so its VDS follows the tail's. The mirror gates hang 0.3 V
 under the copy's drain (11 kohm and a one-finger diode that draws its current, with 0.6 pF
 across), which keeps the copy saturated when hot. The LO gate level divides the span from the RF
-gate level to vdd at 0.845, so the supply above 1.08 V goes to the switches, which lose their VDS
-on every LO crest. The headroom bench reads every device of the chain over the LO window with the
+gate level to vdd at 0.83, which keeps the switches clear on the LO crest at ff and the RF pair
+clear at ss (record "Crossing at ff, 1.08 V, 85 C"). The headroom bench reads every device of the chain over the LO window with the
 LO running.
 
 **LO balun.** The LO reaches the driven gate through a MIM divider that passes about 0.7 of it,
@@ -170,14 +170,15 @@ runs on the model.
 
 **Known weak points.**
 - The mixer gives 3.4 to 7.9 dB from its gates to the IF on the extracted core, well under the
-  10 dB budgeted. The RF pair drain nodes carry 59 and 55 fF of extracted wiring alone, about
-  their whole 60 fF budget, and the LO reaches the switch gates at 255 to 332 mV peak
+  10 dB budgeted. The RF pair drain nodes carry 44 and 43 fF of extracted wiring on top of
+  about 111 fF of the devices' own, against 60 fF budgeted for the whole node, so their pole sits
+  at 9.05 to 9.79 GHz instead of above 9.8 GHz (pending, record "RF pair drain node"), and the LO reaches the switch gates at 255 to 332 mV peak
   differential. More LO drive costs switch margin at ff_cold. The chain keeps 1.3 dB of margin
   at ss_hot.
 - The least headroom is 52.4 mV against the 50 mV of the project's row, and several mirrors sit
   near 60 mV, so little is left for a larger spread than the corners'.
-- At the crossing ff, 1.08 V, 85 C the mixer's switches keep 46.4 mV on the LO crest, under the
-  50 mV of the project's headroom row (pending).
+- At the crossing ff, 1.08 V, 85 C the mixer keeps 54.5 mV (its tail) after the LO divider went
+  to 0.83 and b to 0.55.
 - The DSB noise figure estimate at 100 kHz, 16 to 22 dB, misses the 12 dB stretch row: the
   switches' flicker noise dominates there, and the estimate holds the quad balanced all the time.
 - The model's IIP2 reads 23.7 dBm on average over 200 mismatch samples against the +30 dBm
@@ -225,9 +226,10 @@ the same GDS, with no violation.
 |---|---|---|---|---|---|---|
 | RF balun gain imbalance, core alone, extracted | at most 1 dB | 0.73 dB | 0.87 dB | 0.83 dB | 0.74 dB | 0.64 dB |
 
-The core measures 181.5 um by 152.0 um (27,589 um2 in signoff's figure). Its extracted wiring
-capacitance is 774 fF in all, of which 58.6 fF and 55.3 fF are on the mixer's RF pair drain nodes,
-against 5 fF that the schematic estimated. The extracted netlist is flat: devices are renumbered
+The core measures 181.5 um by 153.9 um (27,943 um2 in signoff's figure). Its extracted wiring
+capacitance is 771 fF in all, of which 44.0 fF and 42.5 fF are on the mixer's RF pair drain nodes,
+against 5 fF that the schematic estimated. The drain nets take the lowest tracks of the channel
+with clear space above them (record "RF pair drain node"). The extracted netlist is flat: devices are renumbered
 finger by finger (X0, X1 and so on) and inner nets are flattened with an underscore
 (xmixer_drain_p). Net probes reach it, device probes do not, so the headroom and bleed benches
 (`nemix/stack.py`) read the extracted netlist and find each finger by the nets it sits on.
