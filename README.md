@@ -34,6 +34,12 @@ block runs of the same netlists at the same corner. Corners as in the specificat
 (1.32 V, 85 C, low-R resistors, high-C MIM). The datasheet (`doc/datasheet.rst`) gives every
 row at every corner.
 
+That run was made before three late changes: the mixer's LO divider went from 0.845 to 0.83, b
+from 0.53 to 0.55, and the RF pair drain nets moved to the lowest tracks of the core's channel.
+The tables below were not made again with them. The CI run of the changed design passed every
+row, and shorter runs read 19.76 dB of conversion gain at tt, 16.23 dB at ss_hot and -23.8 dBm of
+IP1dB at ff_cold (`signoff sim signoff/nemix.toml chain` and `compression`, extracted core).
+
 | figure | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
 | conversion gain, RF 2.46 GHz, IF 10 MHz | at least 15 dB | 19.69 dB | 16.15 dB | ss_hot | extracted core |
