@@ -35,7 +35,7 @@ xmbn drain_n ib_bleed vdd vdd sg13_lv_pmos w=57u l=0.25u ng=12     $ matches xmb
 * moves it with the threshold: at 1.08 V and 85 C the switches bind on the LO crest at ff and the
 * RF pair at ss.
 xrlt vdd lo_bias vss rhigh w=0.5u l=5.15u      $ 17.0 kohm, upper part of the divider
-xrlb lo_bias ib_gate vss rhigh w=0.5u l=25.25u $ 83.0 kohm, lower part; 0.83 of the span
+xrlb lo_bias ib_gate vss rhigh w=0.5u l=25.25u $ 83.0 kohm, lower part, 0.83 of the span
 xrlop lo_bias lo_p vss rhigh w=0.5u l=7u       $ 23 kohm gate feed
 xrlon lo_bias lo_n vss rhigh w=0.5u l=7u       $ matches xrlop
 xs1 if_p lo_p drain_p vss sg13_lv_nmos w=32u l=0.13u ng=8     $ gm/ID 14 at 0.25 mA, low VDSAT on the LO crest
