@@ -10,6 +10,7 @@ import numpy as np
 
 from . import measure
 from .measure import MeasureError, column
+from .stack import read_subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC_CELLS = ["coil.sp", "lna.sp", "lo_balun.sp", "bias.sp", "nemix.sp"]
@@ -25,6 +26,15 @@ IIP2_IF, IIP2_SETTLE, IIP2_WINDOW = 50e6, 10e-9, 20e-9
 TWO_TONES_HZ, TWO_TONE_DBM, TWO_TONE_WINDOW = (10e6, 11e6), -30.0, 1e-6
 NOISE_HZ = (100e3, 10e6)
 OSDI_MODEL = "nemix_model"
+# The second-order term comes from two RF tones whose IF products beat at 10 MHz, read after five
+# time constants of the mixer's RF gate feeds (23 kohm and about 1.1 pF).
+BEAT_OFFSETS_HZ, BEAT_EMF, BEAT_SETTLE, BEAT_WINDOW = (50e6, 60e6), 0.040, 130e-9, 100e-9
+# One switch's gate is stepped by a series source with the LO running, in three segments of 30 LO
+# periods (0, step, 0) after 60 periods of settling; each is read over its last 20 periods.
+PROBE_STEP, PROBE_SETTLE_PERIODS, PROBE_SEGMENT_PERIODS, PROBE_WINDOW_PERIODS = 0.01, 60, 30, 20
+SWITCH = ("if_p", "mix_lo_p", "xmixer_drain_p")        # drain, gate and source of the probed switch
+MOS_NOISE = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
+RESISTORS = ("rppd", "rhigh", "rsil")
 
 
 def emf_amplitude(dbm, ohms=SOURCE_OHMS):
@@ -117,22 +127,29 @@ def mixer_deck(header, netlist, f_if=F_IF, settle=SETTLE, window=WINDOW):
 
 
 # The quad sits balanced with the LO still and passes its switches' noise in full, where a
-# switching quad passes it only around each LO crossing. The RF pair's and bleed sources' white
-# noise, which a switching quad passes, cancels between the two switches of each side. ngspice
-# has no periodic noise analysis.
-def output_deck(header, netlist):
+# switching quad passes it only around each LO crossing; the RF pair's and bleed sources' noise
+# cancels between the two switches of each side, where a switching quad passes their white part.
+# ngspice has no periodic noise analysis, so each part is weighted afterwards (running_noise).
+def output_deck(header, netlist, groups, probe):
+    differential = " ".join(name for names in groups.values() for name in names)
+    under = " ".join(groups["rf_pair"] + groups["bleed"])
     lines = ["nemix model bench: IF output impedance and noise with the LO still",
-             *includes(header, netlist), *bank_and_core(), *still_lo(),
+             *includes(header, netlist), ".param probe_ac=0", *bank_and_core(), *still_lo(),
              "vrf rf_emf 0 dc 0 ac 1", "rrf rf_emf rf 50 noisy=0",
              "iinj if_n if_p dc 0 ac 0",
-             ".control", "set num_threads=1",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "* the noise first, so that its spectrum is the plot noise1",
-             f"noise v(if_p, if_n) vrf dec 1 {NOISE_HZ[0]} {NOISE_HZ[1]}",
+             f"noise v(if_p, if_n) vrf dec 1 {NOISE_HZ[0]} {NOISE_HZ[1]} 1",
              "setplot noise1", "let n = length(onoise_spectrum)", "let last = n - 1",
              "let low = onoise_spectrum[0]", "let high = onoise_spectrum[last]",
              "let f_low = frequency[0]", "let f_high = frequency[last]",
              'echo "output onoise_low $&low"', 'echo "output onoise_high $&high"',
              'echo "output f_low $&f_low"', 'echo "output f_high $&f_high"',
+             f"wrdata noise_parts.txt onoise_spectrum {differential}",
+             "* one side alone, where half of each drain's noise current appears",
+             f"noise v(if_p) vrf dec 1 {NOISE_HZ[0]} {NOISE_HZ[1]} 1",
+             "setplot noise3",
+             f"wrdata noise_single.txt onoise_spectrum {under}",
              "alter vrf acmag=0",
              "alter iinj acmag=1",
              f"ac lin 1 {F_IF} {F_IF}",
@@ -141,8 +158,132 @@ def output_deck(header, netlist):
              f"ac lin 1 {20 * F_IF} {20 * F_IF}",
              "let z_re_hi = real(v(if_p) - v(if_n))", "let z_im_hi = imag(v(if_p) - v(if_n))",
              'echo "output z_re_hi $&z_re_hi"', 'echo "output z_im_hi $&z_im_hi"',
+             "alter iinj acmag=0",
+             f"alter {probe} acmag=1",
+             f"ac lin 1 {NOISE_HZ[0]} {NOISE_HZ[0]}",
+             "let switch_ac = mag(v(if_p) - v(if_n))",
+             'echo "output switch_ac $&switch_ac"',
              ".endc", ".end"]
+    return "\n".join(line for line in lines if line) + "\n"
+
+
+def probe_times():
+    """(step on, step off, stop) of the switch probe's transient, s."""
+    period = 1 / F_LO
+    start = PROBE_SETTLE_PERIODS * period
+    segment = PROBE_SEGMENT_PERIODS * period
+    return start + segment, start + 2 * segment, start + 3 * segment
+
+
+def switch_deck(header, netlist):
+    """Bank, LO balun and core with the LO running and the RF port terminated; the probed
+    switch's gate steps by PROBE_STEP for the middle segment."""
+    lines = ["nemix model bench: one switch gate stepped with the LO running", *includes(header, netlist),
+             ".param probe_ac=0", *bank_and_core(), "rrf rf 0 50",
+             f"vlo lo_emf 0 dc 0 sin(0 {emf_amplitude(LO_DBM)} {F_LO})", "rlo lo_emf lo_in 50",
+             "xlob vdd 0 lo_in lo_p lo_n ib_lob lo_balun",
+             *transient(probe_times()[2], "switch", ["v(if_p)", "v(if_n)"])]
     return "\n".join(lines) + "\n"
+
+
+def beat_deck(header, netlist):
+    """Bank, LO balun and core with the LO running and two RF tones whose IF products beat at
+    the difference of BEAT_OFFSETS_HZ."""
+    low, high = (F_LO + offset for offset in BEAT_OFFSETS_HZ)
+    lines = ["nemix model bench: two RF tones beating at the IF", *includes(header, netlist), *bank_and_core(),
+             f"vlo lo_emf 0 dc 0 sin(0 {emf_amplitude(LO_DBM)} {F_LO})", "rlo lo_emf lo_in 50",
+             "xlob vdd 0 lo_in lo_p lo_n ib_lob lo_balun",
+             f"vrf_low rf_mid 0 dc 0 sin(0 {BEAT_EMF} {low})",
+             f"vrf_high rf_emf rf_mid dc 0 sin(0 {BEAT_EMF} {high})", "rrf rf_emf rf 50",
+             *transient(BEAT_SETTLE + BEAT_WINDOW, "beat",
+                        ["v(if_p)", "v(if_n)", "v(xcore.mix_rf_p)", "v(xcore.mix_rf_n)"])]
+    return "\n".join(lines) + "\n"
+
+
+# CORE PARTS
+
+def core_parts(text):
+    """[(path, model, nets, owner, local nets)] of every MOS and poly resistor in nemix_core. Nets
+    below the core's own are flattened as the extraction names them (xmixer_drain_p), paths start
+    at the model decks' instance xcore, and owner is the subcircuit whose line holds the part."""
+    subcircuits = read_subcircuits([text])
+    if "nemix_core" not in subcircuits:
+        raise MeasureError("the netlist holds no nemix_core")
+    parts = []
+
+    def walk(name, path, prefix, mapping):
+        for child, nets, model in subcircuits[name][1]:
+            flat = [mapping.get(net, prefix + net) for net in nets]
+            if model in MOS_NOISE or model in RESISTORS:
+                parts.append((f"{path}.{child}", model, flat, name, nets))
+            elif model in subcircuits:
+                walk(model, f"{path}.{child}", f"{prefix}{child}_", dict(zip(subcircuits[model][0], flat)))
+
+    walk("nemix_core", "xcore", "", {port: port for port in subcircuits["nemix_core"][0]})
+    return parts
+
+
+def noise_vector(path, model):
+    return f"onoise_n.{path}.{MOS_NOISE.get(model, 'nr1')}"
+
+
+def noise_groups(parts):
+    """Noise vectors of the parts that a running LO treats apart: the switches, their gate feeds
+    (the LO gate level and its divider), and the RF pair and bleed sources under the quad."""
+    lo_gates, drains = {"mix_lo_p", "mix_lo_n"}, {"xmixer_drain_p", "xmixer_drain_n"}
+    groups = {"switches": [], "feeds": [], "rf_pair": [], "bleed": []}
+    for path, model, nets, _, _ in parts:
+        name = noise_vector(path, model)
+        if model in MOS_NOISE:
+            drain, gate, source = nets[:3]
+            if gate in lo_gates:
+                groups["switches"].append(name)
+            elif gate in {"mix_rf_p", "mix_rf_n"} and {drain, source} & drains:
+                groups["rf_pair"].append(name)
+            elif model == "sg13_lv_pmos" and gate == "ib_bleed" and {drain, source} & drains:
+                groups["bleed"].append(name)
+        elif set(nets[:2]) & (lo_gates | {"xmixer_lo_bias"}):
+            groups["feeds"].append(name)
+    empty = [group for group, names in groups.items() if not names]
+    if empty:
+        raise MeasureError(f"no core part found for {', '.join(empty)}")
+    return groups
+
+
+def probed_netlist(text, parts):
+    """The netlist with every finger of one switch (SWITCH) gated through a series source
+    vswitch_probe: PROBE_STEP for the middle segment of the switch deck, and an AC magnitude
+    set by the parameter probe_ac. Returns the text and the source's instance path."""
+    fingers = [(owner, local) for path, model, nets, owner, local in parts
+               if model == "sg13_lv_nmos" and nets[1] == SWITCH[1] and {nets[0], nets[2]} == {SWITCH[0], SWITCH[2]}]
+    owners = {(owner, local[1]) for owner, local in fingers}
+    if len(owners) != 1:
+        raise MeasureError(f"the probed switch was found in {len(owners)} places, not one")
+    (owner, gate), = owners
+    heads = {path.rsplit(".", 1)[1] for path, model, nets, part_owner, local in parts
+             if part_owner == owner and model == "sg13_lv_nmos" and nets[1] == SWITCH[1]
+             and {nets[0], nets[2]} == {SWITCH[0], SWITCH[2]}}
+    on, off, _ = probe_times()
+    source = (f"vswitch_probe {gate}_probe {gate} dc 0 ac {{probe_ac}} "
+              f"pwl(0 0 {on:.9g} 0 {on + 1e-11:.9g} {PROBE_STEP} {off:.9g} {PROBE_STEP} {off + 1e-11:.9g} 0)")
+    lines, current, owner_path = [], None, None
+    for raw in text.replace("\n+", " ").splitlines():
+        words = raw.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            current = words[1].lower()
+            lines.append(raw)
+            if current == owner:
+                lines.append(source)
+            continue
+        if head == ".ends":
+            current = None
+        if current == owner and head in heads and len(words) > 2 and words[2].lower() == gate:
+            words[2] = f"{gate}_probe"
+            raw = " ".join(words)
+        lines.append(raw)
+    owner_path = next(path for path, model, nets, part_owner, local in parts if part_owner == owner).rsplit(".", 1)[0]
+    return "\n".join(lines) + "\n", f"v.{owner_path}.vswitch_probe"
 
 
 def model_card(params):
@@ -269,7 +410,7 @@ def mixer_parameters(folder, f_if=F_IF, settle=SETTLE, window=WINDOW):
 
 def output_parameters(log):
     values = echoed(log, "output", ["z_re_if", "z_im_if", "z_re_hi", "z_im_hi", "onoise_low",
-                                     "onoise_high", "f_low", "f_high"])
+                                     "onoise_high", "f_low", "f_high", "switch_ac"])
     external = 1 / 10e3
     side_if = complex(values["z_re_if"], values["z_im_if"]) / 2
     side_hi = complex(values["z_re_hi"], values["z_im_hi"]) / 2
@@ -280,7 +421,7 @@ def output_parameters(log):
     cout = max(admittance_hi.imag / (2 * math.pi * 20 * F_IF), 0.0)
     return {"rout": 1 / admittance_if.real, "cout": cout,
             "onoise_low": values["onoise_low"] ** 2, "onoise_high": values["onoise_high"] ** 2,
-            "f_low": values["f_low"], "f_high": values["f_high"]}
+            "f_low": values["f_low"], "f_high": values["f_high"], "switch_ac": values["switch_ac"]}
 
 
 def side_impedance(rout, cout, frequency=F_IF):
@@ -303,7 +444,12 @@ def transconductance(levels, c1, z_side):
     return a1, a3
 
 
-def parameters(front, mixer, output, f_if=F_IF):
+def dc_resistance(rout):
+    """Differential IF DC per unit of IF current: one side's rout beside the next stage's 10 kohm."""
+    return rout * 10e3 / (rout + 10e3)
+
+
+def parameters(front, mixer, output, a2, f_if=F_IF):
     lo_port = emf_amplitude(LO_DBM) / 2               # the LO at lo_in behind its 50 ohm
     full, strong, weak_lo = mixer["levels"]
     lo_ratio = 10 ** ((MIXER_SEGMENTS[2][1] - MIXER_SEGMENTS[0][1]) / 20)
@@ -312,14 +458,9 @@ def parameters(front, mixer, output, f_if=F_IF):
     z_side = side_impedance(output["rout"], output["cout"], f_if)
     a1, a3 = transconductance((full, strong), c1, z_side)
     # The IF DC: each side's open-circuit level is its loaded level times (1 + rout / 10 kohm).
-    # A DC current i_if puts i_if (rout || 10 kohm) across the IF. The DC shift between the two RF
-    # levels is the second-order term's a2 <vg^2> = a2 A^2 / 2; what is left at the low level is
-    # the offset.
+    # What the second-order term does not explain of the DC at the low RF level is the offset.
     vcm = mixer["if_common"] * (1 + output["rout"] / 10e3)
-    r_dc = output["rout"] * 10e3 / (output["rout"] + 10e3)
-    (small, _), (large, _) = full, strong
-    a2 = 2 * (mixer["offsets"][1] - mixer["offsets"][0]) / (r_dc * (large ** 2 - small ** 2))
-    ios = mixer["offsets"][0] / r_dc - a2 * small ** 2 / 2
+    ios = mixer["offsets"][0] / dc_resistance(output["rout"]) - a2 * full[0] ** 2 / 2
     emf_gain = front["front_gain"] * mixer["levels"][0][1]  # EMF to IF
     white = output["onoise_high"] / emf_gain ** 2
     flicker = max(output["onoise_low"] - output["onoise_high"], 0.0) * output["f_low"] / emf_gain ** 2
@@ -328,6 +469,94 @@ def parameters(front, mixer, output, f_if=F_IF):
             "a1": a1, "a3": a3, "a2": a2, "ios": ios, "vlo_k": vlo_k,
             "rout": output["rout"], "cout": output["cout"], "vcm": vcm,
             "sn": (front["inoise_front"] + white) * to_port, "kn": flicker * to_port}
+
+
+def step_second_order(mixer, output):
+    """The second-order term as the DC shift between the mixer run's two RF levels, a2 <vg^2> =
+    a2 A^2 / 2, read 10 ns after the level step. Printed beside the beat's reading, since the
+    gate feeds settle with about 26 ns."""
+    (small, _), (large, _) = mixer["levels"][:2]
+    shift = mixer["offsets"][1] - mixer["offsets"][0]
+    return 2 * shift / (dc_resistance(output["rout"]) * (large ** 2 - small ** 2))
+
+
+def second_order_term(folder, z_beat):
+    """a2 from the beat run: the gates carry G_low and G_high at the two RF tones, a2 vg^2 holds
+    a2 Re(G_high conj(G_low) exp(j dw t)), and that current flows through one side impedance
+    each way, so the IF beat is a2 G_high conj(G_low) z_beat. Its sign is that of the real part."""
+    data = measure.read_wrdata(folder / "beat.txt")
+    time = column(data, "time")
+    gates = column(data, "v(xcore.mix_rf_p)") - column(data, "v(xcore.mix_rf_n)")
+    output = column(data, "v(if_p)") - column(data, "v(if_n)")
+    start, stop = BEAT_SETTLE, BEAT_SETTLE + BEAT_WINDOW
+    low, high = (F_LO + offset for offset in BEAT_OFFSETS_HZ)
+    gate_low = measure.tone(time, gates, low, start, stop)
+    gate_high = measure.tone(time, gates, high, start, stop)
+    beat = measure.tone(time, output, high - low, start, stop)
+    if abs(gate_low) <= 0 or abs(gate_high) <= 0:
+        raise MeasureError("no RF tones at the mixer gates in the beat run")
+    ratio = beat / (gate_high * np.conj(gate_low) * z_beat)
+    return math.copysign(abs(ratio), ratio.real)
+
+
+def switch_gain(folder):
+    """IF DC shift per volt at the probed switch's gate with the LO running: the stepped segment
+    against the mean of the two around it, which takes out a linear drift."""
+    data = measure.read_wrdata(folder / "switch.txt")
+    time = column(data, "time")
+    output = column(data, "v(if_p)") - column(data, "v(if_n)")
+    period = 1 / F_LO
+    ends = probe_times()
+    means = [measure.mean_over(time, output, end - PROBE_WINDOW_PERIODS * period, end) for end in ends]
+    return (means[1] - (means[0] + means[2]) / 2) / PROBE_STEP
+
+
+def weighted_noise(total, parts, single, ratio):
+    """Output noise density squared with the LO running, from the still-LO .noise at one frequency.
+
+    total is the whole differential density squared; parts holds each group's part of it, and
+    single the RF pair's and bleed sources' parts of one IF side alone at a frequency where they are
+    white. ratio is the switches' transfer with the LO running over that at balance. A tanh pair
+    passes a slow gate voltage by the mean of sech^2 over the LO period, which is ratio, and a
+    drain current by tanh, whose mean square is 1 - ratio. At balance half of a drain's current
+    reaches each side in phase, so the running quad gives 4 (1 - ratio) times the one-side part."""
+    if not 0 < ratio <= 1.05:
+        raise MeasureError(f"the switches' running transfer ratio {ratio:.3g} lies outside 0 to 1")
+    steered = parts["switches"] + parts["feeds"]
+    under = parts["rf_pair"] + parts["bleed"]
+    passed = 4 * (1 - min(ratio, 1.0)) * (single["rf_pair"] + single["bleed"])
+    result = total - steered - under + ratio ** 2 * steered + passed
+    if not result > 0:
+        raise MeasureError("the weighted output noise is not positive")
+    return result
+
+
+def noise_columns(path, groups):
+    """(frequencies, total, {group: squared density}) of a wrdata file of .noise parts."""
+    data = measure.read_wrdata(path)
+    frequency = column(data, "frequency")
+    total = column(data, "onoise_spectrum") ** 2
+    summed = {group: sum(column(data, name) ** 2 for name in names) for group, names in groups.items()}
+    return frequency, total, summed
+
+
+def running_noise(folder, groups, output, running_gain):
+    """output with onoise_low and onoise_high weighted for a running LO, and the figures used."""
+    frequency, total, parts = noise_columns(folder / "noise_parts.txt", groups)
+    under = {group: groups[group] for group in ("rf_pair", "bleed")}
+    single_frequency, _, single = noise_columns(folder / "noise_single.txt", under)
+    if len(frequency) < 2 or len(single_frequency) != len(frequency):
+        raise MeasureError("the noise runs do not cover the same frequencies")
+    if output["switch_ac"] <= 0:
+        raise MeasureError("the probed switch gives no IF at balance")
+    ratio = abs(running_gain) / output["switch_ac"]
+    white = {group: values[-1] for group, values in single.items()}
+    weighted = dict(output)
+    for key, index in (("onoise_low", 0), ("onoise_high", -1)):
+        at = {group: values[index] for group, values in parts.items()}
+        weighted[key] = weighted_noise(total[index], at, white, ratio)
+    shares = {group: values[0] / total[0] for group, values in parts.items()}
+    return weighted, ratio, shares
 
 
 def compare(folder):
@@ -396,18 +625,37 @@ def main(argv=None):
         return 1
     try:
         timing = (IIP2_IF, IIP2_SETTLE, IIP2_WINDOW) if args.iip2 else (F_IF, SETTLE, WINDOW)
+        text = Path(netlist).read_text()
+        parts = core_parts(text)
+        groups = noise_groups(parts)
+        probed, probe = probed_netlist(text, parts)
+        probed_path = folder / "probed.spice"
+        probed_path.write_text(probed)
+
         front = front_parameters(run(folder, "front", front_deck(header, netlist)))
         run(folder, "mixer", mixer_deck(header, netlist, *timing))
         mixer = mixer_parameters(folder, *timing)
-        output = output_parameters(run(folder, "output", output_deck(header, netlist)))
-        params = parameters(front, mixer, output, timing[0])
+        output = output_parameters(run(folder, "output", output_deck(header, probed_path, groups, probe)))
+        run(folder, "beat", beat_deck(header, netlist))
+        z_beat = side_impedance(output["rout"], output["cout"], BEAT_OFFSETS_HZ[1] - BEAT_OFFSETS_HZ[0])
+        a2 = second_order_term(folder, z_beat)
+
+        # The IIP2 runs print no noise figure, so they skip the switch probe and keep the
+        # still-LO noise in the parameters.
+        if not args.iip2:
+            run(folder, "switch", switch_deck(header, probed_path))
+            output, ratio, shares = running_noise(folder, groups, output, switch_gain(folder))
+            for group, share in shares.items():
+                print(f"still-LO share of the IF noise at {NOISE_HZ[0]:.3g} Hz: {group} {share:.4f}", file=sys.stderr)
+        params = parameters(front, mixer, output, a2, timing[0])
         lines = [f"{name} {value:.9g}" for name, value in params.items()]
         (folder / "model_params.txt").write_text("\n".join(lines) + "\n")
         for line in lines:
             print(f"parameter {line}", file=sys.stderr)
         if args.iip2:
             run(folder, "two_tone", two_tone_deck(header, params))
-            print(f"second_order_ma_per_v2 = {params['a2'] * 1e3:.6g}")
+            print(f"second_order_ma_per_v2 = {a2 * 1e3:.6g}")
+            print(f"step_second_order_ma_per_v2 = {step_second_order(mixer, output) * 1e3:.6g}")
             print(f"iip2_dbm = {iip2_dbm(folder):.6g}")
             return 0
         run(folder, "compare", compare_deck(header, netlist, params))
@@ -416,6 +664,7 @@ def main(argv=None):
         print(f"chain_gain_db = {chain_db:.6g}")
         print(f"model_gain_db = {model_db:.6g}")
         print(f"gain_error_db = {abs(model_db - chain_db):.6g}")
+        print(f"switch_transfer_ratio = {ratio:.6g}")
         print(f"dsb_nf_db = {dsb_noise_figure_db(inoise):.6g}")
     except (MeasureError, subprocess.TimeoutExpired, OSError) as error:
         print(f"Error: model: {error}", file=sys.stderr)

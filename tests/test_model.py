@@ -1,10 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from nemix import model
 from nemix.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_hard_commutation_gives_four_over_pi():
@@ -70,7 +73,7 @@ def test_output_parameters_take_the_next_stage_off():
         side = model.side_impedance(rout, cout, frequency)
         values[f"z_re_{key}"], values[f"z_im_{key}"] = 2 * side.real, 2 * side.imag
     log = "\n".join(f"output {name} {value!r}" for name, value in values.items())
-    log += "\noutput onoise_low 2e-8\noutput onoise_high 1e-8\noutput f_low 1e5\noutput f_high 1e7\n"
+    log += "\noutput onoise_low 2e-8\noutput onoise_high 1e-8\noutput f_low 1e5\noutput f_high 1e7\noutput switch_ac 1.5\n"
     found = model.output_parameters(log)
     assert found["rout"] == pytest.approx(rout, rel=1e-6)
     assert found["cout"] == pytest.approx(cout, rel=1e-3)
@@ -105,7 +108,7 @@ def test_pwl_holds_each_value_for_one_step():
     assert np.all(np.diff(times) > 0) and times[-1] == pytest.approx(2e-7)
 
 
-def test_second_order_term_and_offset_from_the_dc_shift():
+def test_offset_and_step_second_order_term_from_the_dc():
     rout, a2, ios = 400.0, 0.05, 2e-6
     r_dc = rout * 10e3 / (rout + 10e3)
     small, large = 0.01, 0.08
@@ -114,10 +117,115 @@ def test_second_order_term_and_offset_from_the_dc_shift():
     mixer = {"levels": [(small, 2.0), (large, 1.9), (small, 1.4)], "offsets": offsets,
              "if_common": 0.95, "lo_amplitude": 0.3}
     output = {"rout": rout, "cout": 0.0, "onoise_low": 2e-16, "onoise_high": 1e-16, "f_low": 1e5, "f_high": 1e7}
-    found = model.parameters(front, mixer, output)
-    assert found["a2"] == pytest.approx(a2, rel=1e-6)
+    found = model.parameters(front, mixer, output, a2)
+    assert found["a2"] == a2
     assert found["ios"] == pytest.approx(ios, rel=1e-6)
     assert found["vcm"] == pytest.approx(0.95 * (1 + rout / 10e3))
+    assert model.step_second_order(mixer, output) == pytest.approx(a2, rel=1e-6)
+
+
+def write_beat(folder, a2, z_beat, phases=(0.4, -1.1)):
+    start, stop = model.BEAT_SETTLE, model.BEAT_SETTLE + model.BEAT_WINDOW
+    time = np.linspace(0, stop, 400001)
+    low, high = (model.F_LO + offset for offset in model.BEAT_OFFSETS_HZ)
+    gate_low, gate_high = 0.03 * np.exp(1j * phases[0]), 0.02 * np.exp(1j * phases[1])
+    gates = (gate_low * np.exp(2j * np.pi * low * time) + gate_high * np.exp(2j * np.pi * high * time)).real
+    beat = a2 * gate_high * np.conj(gate_low) * z_beat
+    output = (beat * np.exp(2j * np.pi * (high - low) * time)).real + 0.01 * np.sin(2 * np.pi * 50e6 * time)
+    rows = ["time v(if_p) v(if_n) v(xcore.mix_rf_p) v(xcore.mix_rf_n)"]
+    rows += [f"{t:.12e} {0.9 + o / 2:.12e} {0.9 - o / 2:.12e} {0.8 + g / 2:.12e} {0.8 - g / 2:.12e}"
+             for t, o, g in zip(time, output, gates)]
+    (folder / "beat.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("a2", [-0.24e-3, 0.5e-3])
+def test_second_order_term_from_the_beat(tmp_path, a2):
+    z_beat = complex(380, -25)
+    write_beat(tmp_path, a2, z_beat)
+    assert model.second_order_term(tmp_path, z_beat) == pytest.approx(a2, rel=1e-3)
+
+
+def test_second_order_term_needs_the_beat_run(tmp_path):
+    with pytest.raises(MeasureError):
+        model.second_order_term(tmp_path, complex(380, 0))
+
+
+def write_switch(folder, gain, drift=2e-3):
+    on, off, stop = model.probe_times()
+    time = np.linspace(0, stop, 60001)
+    step = np.where((time > on) & (time <= off), model.PROBE_STEP, 0.0)
+    output = gain * step + drift * time / stop + 1e-3 * np.sin(2 * np.pi * 2 * model.F_LO * time)
+    rows = ["time v(if_p) v(if_n)"] + [f"{t:.12e} {0.9 + o / 2:.12e} {0.9 - o / 2:.12e}" for t, o in zip(time, output)]
+    (folder / "switch.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("gain", [-0.9, 1.7])
+def test_switch_gain_takes_out_a_drift(tmp_path, gain):
+    write_switch(tmp_path, gain)
+    assert model.switch_gain(tmp_path) == pytest.approx(gain, rel=1e-3)
+
+
+def test_switch_gain_needs_its_run(tmp_path):
+    with pytest.raises(MeasureError):
+        model.switch_gain(tmp_path)
+
+
+def test_weighted_noise_known_answer():
+    parts = {"switches": 4.0, "feeds": 1.0, "rf_pair": 0.1, "bleed": 0.1}
+    single = {"rf_pair": 0.5, "bleed": 0.25}
+    # 10 - 5 - 0.2 + 0.25 * 5 + 4 * 0.5 * 0.75
+    assert model.weighted_noise(10.0, parts, single, 0.5) == pytest.approx(7.55)
+    # a quad held at balance keeps the still-LO noise but for the cancelled drain parts
+    assert model.weighted_noise(10.0, parts, single, 1.0) == pytest.approx(9.8)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -0.3, 1.3])
+def test_weighted_noise_refuses_a_ratio_outside_its_range(ratio):
+    parts = {"switches": 4.0, "feeds": 1.0, "rf_pair": 0.1, "bleed": 0.1}
+    with pytest.raises(MeasureError):
+        model.weighted_noise(10.0, parts, {"rf_pair": 0.5, "bleed": 0.25}, ratio)
+
+
+@pytest.mark.parametrize("case, switch", [("core_flat.sp", "onoise_n.xcore.x2.nsg13_lv_nmos"),
+                                          ("core_hier.sp", "onoise_n.xcore.xmixer.xs1.nsg13_lv_nmos")])
+def test_noise_groups_of_both_netlists(case, switch):
+    groups = model.noise_groups(model.core_parts((CASES / case).read_text()))
+    assert switch in groups["switches"]
+    assert len(groups["switches"]) == (5 if case == "core_flat.sp" else 4)
+    assert len(groups["rf_pair"]) == 2 and len(groups["bleed"]) == 2
+    assert all(name.endswith(".nr1") for name in groups["feeds"])
+
+
+def test_noise_groups_fail_without_a_bleed_source():
+    text = (CASES / "core_flat.sp").read_text().replace("ib_bleed vdd vdd sg13_lv_pmos", "vdd vdd vdd sg13_lv_pmos")
+    with pytest.raises(MeasureError):
+        model.noise_groups(model.core_parts(text))
+
+
+def test_probe_on_the_flat_netlist_takes_both_fingers_of_one_switch():
+    text = (CASES / "core_flat.sp").read_text()
+    probed, source = model.probed_netlist(text, model.core_parts(text))
+    lines = probed.splitlines()
+    assert source == "v.xcore.vswitch_probe"
+    assert any(line.startswith("vswitch_probe mix_lo_p_probe mix_lo_p ") for line in lines)
+    assert "X2 if_p mix_lo_p_probe xmixer_drain_p" in probed and "X3 xmixer_drain_p mix_lo_p_probe if_p" in probed
+    # the other switch on the same LO net stays on it
+    assert "X5 if_n mix_lo_p xmixer_drain_n" in probed
+
+
+def test_probe_on_the_hierarchical_netlist():
+    text = (CASES / "core_hier.sp").read_text()
+    probed, source = model.probed_netlist(text, model.core_parts(text))
+    assert source == "v.xcore.xmixer.vswitch_probe"
+    assert "xs1 if_p lo_p_probe drain_p vss sg13_lv_nmos w=64u l=0.13u ng=16" in probed
+    assert "xs3 if_n lo_p drain_n" in probed
+
+
+def test_probe_fails_without_the_switch():
+    text = (CASES / "core_flat.sp").read_text().replace("mix_lo_p xmixer_drain_p", "mix_lo_n xmixer_drain_p")
+    text = text.replace("X3 xmixer_drain_p mix_lo_p", "X3 xmixer_drain_p mix_lo_n")
+    with pytest.raises(MeasureError):
+        model.probed_netlist(text, model.core_parts(text))
 
 
 def write_two_tone(folder, wanted, product):
