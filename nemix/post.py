@@ -51,13 +51,16 @@ def stability(folder, args):
 
 
 def loop(folder, args):
-    into_bias = measure.read_wrdata(folder / "loop_bias.txt")
-    into_middle = measure.read_wrdata(folder / "loop_middle.txt")
-    frequency = column(into_bias, "frequency")
-    if len(frequency) != len(column(into_middle, "frequency")) or np.any(frequency != column(into_middle, "frequency")):
+    """Loop gain from two injection runs: loop_NODE.txt for a unit current into each node, each
+    holding both node voltages under the node names of --nodes."""
+    first, second = args.nodes
+    into_first = measure.read_wrdata(folder / f"loop_{first}.txt")
+    into_second = measure.read_wrdata(folder / f"loop_{second}.txt")
+    frequency = column(into_first, "frequency")
+    if len(frequency) != len(column(into_second, "frequency")) or np.any(frequency != column(into_second, "frequency")):
         raise MeasureError("the two injections were swept over different frequencies")
-    gain = measure.two_node_loop_gain(column(into_bias, "bias"), column(into_middle, "bias"),
-                                      column(into_bias, "middle"), column(into_middle, "middle"))
+    gain = measure.two_node_loop_gain(column(into_first, first), column(into_second, first),
+                                      column(into_first, second), column(into_second, second))
     margin, crossing = measure.phase_margin(frequency, gain)
     return {"phase_margin_deg": margin, "crossing_mhz": crossing / 1e6, "low_gain_db": measure.db20(gain[0])}
 
@@ -124,6 +127,8 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=1, help="whole periods in the measurement window")
     parser.add_argument("--settle", type=float, default=5e-9, help="least time before the window, s")
     parser.add_argument("--hold", type=float, default=100e-9, help="least time an RF level is held, s")
+    parser.add_argument("--nodes", nargs=2, default=["bias", "middle"], metavar=("FIRST", "SECOND"),
+                        help="the loop bench's two injected nodes, each run in loop_NODE.txt (default: bias middle)")
     args = parser.parse_args(argv)
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:

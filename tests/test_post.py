@@ -117,14 +117,14 @@ def test_compression_from_a_stepped_run(tmp_path, capsys):
     assert figures(capsys)["ip1db_dbm"] == pytest.approx(known, abs=0.3)
 
 
-def loop_run(folder, frequency, admittance, other=None):
-    """Both injection files of the loop bench for a two-node admittance matrix at each frequency."""
+def loop_run(folder, frequency, admittance, other=None, nodes=("bias", "middle")):
+    """Both injection files of a loop bench for a two-node admittance matrix at each frequency."""
     impedance = np.linalg.inv(admittance)
-    for name, index in (("loop_bias.txt", 0), ("loop_middle.txt", 1)):
+    for index, node in enumerate(nodes):
         sweep = frequency if other is None or index == 0 else other
-        bias, middle = impedance[:, 0, index], impedance[:, 1, index]
-        write(folder / name, ["frequency", "bias", "bias", "middle", "middle"],
-              np.column_stack([sweep, bias.real, bias.imag, middle.real, middle.imag]))
+        first, second = impedance[:, 0, index], impedance[:, 1, index]
+        write(folder / f"loop_{node}.txt", ["frequency", nodes[0], nodes[0], nodes[1], nodes[1]],
+              np.column_stack([sweep, first.real, first.imag, second.real, second.imag]))
 
 
 def one_pole_loop(frequency):
@@ -158,3 +158,21 @@ def test_loop_with_a_missing_injection_fails(tmp_path):
     loop_run(tmp_path, frequency, one_pole_loop(frequency))
     (tmp_path / "loop_middle.txt").unlink()
     assert post.main(["loop", "--dir", str(tmp_path)]) == 1
+
+
+def test_loop_reads_the_nodes_it_is_given(tmp_path, capsys):
+    frequency = np.logspace(3, 10, 281)
+    loop_run(tmp_path, frequency, one_pole_loop(frequency), nodes=("ib_tail", "tail_gate"))
+    assert post.main(["loop", "--dir", str(tmp_path), "--nodes", "ib_tail", "tail_gate"]) == 0
+    found = figures(capsys)
+    assert found["phase_margin_deg"] == pytest.approx(90.6, abs=0.1)
+    assert found["crossing_mhz"] == pytest.approx(math.sqrt(100 ** 2 - 1) / (2 * math.pi * 1e-6) / 1e6, rel=0.01)
+    assert found["low_gain_db"] == pytest.approx(40.0, abs=0.01)
+    assert post.main(["loop", "--dir", str(tmp_path)]) == 1
+
+
+def test_loop_of_given_nodes_with_a_missing_injection_fails(tmp_path):
+    frequency = np.logspace(3, 10, 281)
+    loop_run(tmp_path, frequency, one_pole_loop(frequency), nodes=("ib_tail", "tail_gate"))
+    (tmp_path / "loop_tail_gate.txt").unlink()
+    assert post.main(["loop", "--dir", str(tmp_path), "--nodes", "ib_tail", "tail_gate"]) == 1

@@ -113,3 +113,15 @@ def test_window_margin_missing_for_a_device_fails():
     lines += [f"least{index} = 1.0e-02" for index in range(len(found) - 1)]
     with pytest.raises(MeasureError):
         stack.parse_log("\n".join(lines), found, window=True)
+
+
+def test_startup_tail_copy_keeps_the_size_of_the_mixer_tail():
+    """The startup bench reads the mixer tail current from a copy of xmt on the tail's voltages."""
+    def size(path, name):
+        for line in path.read_text().splitlines():
+            words = line.split("$")[0].split()
+            if words and words[0] == name:
+                return words[5:]
+        pytest.fail(f"no {name} in {path}")
+
+    assert size(stack.ROOT / "benches" / "startup.sp", "xmt_copy") == size(stack.ROOT / "cells" / "mixer.sp", "xmt")

@@ -256,7 +256,7 @@ machine with the extracted core. The chain costs about 0.5 CPU-s per simulated n
 | headroom | 120 ns, every finger saved | 84 | 5 | 7 |
 | model | AC, 360 ns mixer block, AC and .noise, 120 ns chain and model | about 190 (276 at ss_hot) | 5 | 19 |
 | model_iip2 | AC, 90 ns mixer block, AC and .noise, 1 us of the model | about 50 | 20 | 17 |
-| lna, lna_stability, lna_loop, balun, startup, bias | AC, 3 us, 2 us | 2 to 16 | 30 | 4.5 |
+| lna, lna_stability, lna_loop, mixer_tail_loop, balun, startup, bias | AC, 3 us, 2 us | 2 to 16 | 35 | 5.3 |
 
 The spec check of `signoff/nemix.toml` took 19 minutes on 8 cores, and the core's configuration
 about 30 seconds. Compression on the extracted core is most of it. `make records` takes about
