@@ -26,6 +26,10 @@ WIDE_NETS = {"vdd", "vss"}
 TRACK = {"wide": 1.2, "narrow": 0.5, "low": 0.3}
 LOW_NETS = {"xmixer.drain_p", "xmixer.drain_n"}
 LOW_SPACE = 2.0                 # above a track of LOW_NETS, against the coupling of the two
+# The LO nets keep tracks of their own at the top of the channel, LOW_SPACE clear of the rest:
+# LO coupled into the RF path meets the RF pair's third-order term and reads as a second-order
+# term at the IF.
+LO_NETS = {"mix_lo_p", "mix_lo_n", "lo_p", "lo_n", "xmixer.lo_bias"}
 LANDING = {"Metal3": "via_m3_m4", "Metal5": "via_m4_m5", "TopMetal1": "via_m4_tm1"}
 
 # Row A rises to the channel on Metal3 and row B comes down on Metal5, so the two rows
@@ -263,8 +267,11 @@ def group_span(positions):
 
 def assign_tracks(nets, base, first):
     """{net: (y, width)} with nets whose spans do not overlap sharing a track, the nets of each set
-    in `first` below those of the next and below all others."""
+    in `first` below those of the next and below all others, and LO_NETS on lanes of their own
+    above everything."""
     def rank(net):
+        if net in LO_NETS:
+            return len(first) + 1
         return next((index for index, group in enumerate(first) if net in group), len(first))
     order = sorted(nets, key=lambda net: (rank(net), nets[net][0], net))
     lanes, tracks = [], {}
@@ -272,19 +279,21 @@ def assign_tracks(nets, base, first):
         low, high = nets[net]
         width = TRACK["wide"] if net in WIDE_NETS else TRACK["low"] if net in LOW_NETS else TRACK["narrow"]
         for lane in lanes:
-            if lane["end"] + 1.5 < low and lane["width"] >= width:
+            if lane["end"] + 1.5 < low and lane["width"] >= width and lane["lo"] == (net in LO_NETS):
                 lane["end"] = high
                 tracks[net] = lane
                 break
         else:
-            lane = {"end": high, "width": width, "quiet": net in LOW_NETS}
+            lane = {"end": high, "width": width, "quiet": net in LOW_NETS, "lo": net in LO_NETS}
             lanes.append(lane)
             tracks[net] = lane
     y = base
-    for lane in lanes:
+    for index, lane in enumerate(lanes):
+        if lane["lo"] and index and not lanes[index - 1]["lo"]:
+            y += LOW_SPACE - SPACE["Metal4"]
         y += lane["width"] / 2
         lane["y"] = round(y, 3)
-        y += lane["width"] / 2 + (LOW_SPACE if lane["quiet"] else SPACE["Metal4"])
+        y += lane["width"] / 2 + (LOW_SPACE if lane["quiet"] or lane["lo"] else SPACE["Metal4"])
     return {net: (lane["y"], lane["width"]) for net, lane in tracks.items()}, y
 
 
