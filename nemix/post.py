@@ -10,17 +10,29 @@ from . import measure
 from .measure import MeasureError, column
 
 
-def chain(folder, args):
-    data = measure.read_wrdata(folder / "chain.txt")
-    time = column(data, "time")
-    if_period = 1 / args.if_hz
+def if_window(time, args):
+    """(start, stop) of the last args.periods IF periods of a run, which must begin after the settle."""
     stop = time[-1]
-    start = stop - args.periods * if_period
+    start = stop - args.periods / args.if_hz
     if start < args.settle * (1 - 1e-6):
         raise MeasureError(f"the run ends at {stop:.4g} s, too early for a {args.settle:.3g} s settle and {args.periods} IF periods")
+    return start, stop
+
+
+def conversion(data, args, start, stop):
+    """(RF emf amplitude, differential IF amplitude, conversion gain in dB) of a chain run over the window."""
+    time = column(data, "time")
     differential = column(data, "v(if_p)") - column(data, "v(if_n)")
     emf = abs(measure.tone(time, column(data, "v(rf_emf)"), args.rf_hz, start, stop))
     output = abs(measure.tone(time, differential, args.if_hz, start, stop))
+    return emf, output, measure.conversion_gain_db(output, emf)
+
+
+def chain(folder, args):
+    data = measure.read_wrdata(folder / "chain.txt")
+    time = column(data, "time")
+    start, stop = if_window(time, args)
+    emf, output, gain = conversion(data, args, start, stop)
     power = -measure.mean_over(time, column(data, "i(vvdd)") * column(data, "v(vdd)"), start, stop)
     common = measure.mean_over(time, (column(data, "v(if_p)") + column(data, "v(if_n)")) / 2, start, stop)
     gates = column(data, "v(xdut.xcore.mix_rf_p)") - column(data, "v(xdut.xcore.mix_rf_n)")
@@ -30,8 +42,38 @@ def chain(folder, args):
     if gate_rf <= 0:
         raise MeasureError("no RF tone at the mixer gates")
     return {"rf_available_dbm": measure.available_dbm(emf), "if_amplitude_mv": output * 1e3,
-            "conv_gain_db": measure.conversion_gain_db(output, emf), "supply_mw": power * 1e3, "if_common_mode_v": common,
+            "conv_gain_db": gain, "supply_mw": power * 1e3, "if_common_mode_v": common,
             "lo_amplitude_mv": lo_amplitude * 1e3, "mixer_gain_db": 20 * math.log10(output / gate_rf)}
+
+
+CARRIER_RUNS = {"no_carrier": "carrier_none.txt", "in_phase": "carrier_in_phase.txt", "quadrature": "carrier_quadrature.txt"}
+
+
+def carrier(folder, args):
+    """Conversion gain with the reader's own carrier at f_LO, in phase and in quadrature with the LO.
+
+    Each run is measured as the chain bench's. The window holds whole periods of f_LO as well as of
+    the RF, so the carrier's tone stays out of the RF tone; the LO tone at the switch gates fails
+    on any other window. if_dc_shift_mv is the larger magnitude of the carrier's change of the
+    differential IF mean, lo_amplitude_mv the least LO amplitude at the switch gates of the three.
+    """
+    gains, means, lo = {}, {}, []
+    for run, name in CARRIER_RUNS.items():
+        data = measure.read_wrdata(folder / name)
+        time = column(data, "time")
+        start, stop = if_window(time, args)
+        gains[run] = conversion(data, args, start, stop)[2]
+        means[run] = measure.mean_over(time, column(data, "v(if_p)") - column(data, "v(if_n)"), start, stop)
+        gates = column(data, "v(xdut.xcore.mix_lo_p)") - column(data, "v(xdut.xcore.mix_lo_n)")
+        lo.append(abs(measure.tone(time, gates, args.lo_hz, start, stop)))
+    worse = min(gains["in_phase"], gains["quadrature"])
+    shift = max(abs(means[run] - means["no_carrier"]) for run in ("in_phase", "quadrature"))
+    # desense_db is the larger drop, signed. A carrier that raises both gains gives a negative
+    # desense, the smaller rise, rather than 0: no desense, which the row passes, but the figure
+    # shows the expansion.
+    return {"gain_no_carrier_db": gains["no_carrier"], "gain_in_phase_db": gains["in_phase"],
+            "gain_quadrature_db": gains["quadrature"], "gain_with_carrier_db": worse,
+            "desense_db": gains["no_carrier"] - worse, "if_dc_shift_mv": shift * 1e3, "lo_amplitude_mv": min(lo) * 1e3}
 
 
 def lna(folder, args):
@@ -108,7 +150,7 @@ def compression(folder, args):
     return {"ip1db_dbm": measure.compression_point(levels, gains), "small_signal_gain_db": gains[0]}
 
 
-BENCHES = {"chain": chain, "lna": lna, "stability": stability, "balun": balun, "loop": loop, "offset": offset, "compression": compression}
+BENCHES = {"chain": chain, "carrier": carrier, "lna": lna, "stability": stability, "balun": balun, "loop": loop, "offset": offset, "compression": compression}
 
 
 def main(argv=None):

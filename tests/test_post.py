@@ -53,6 +53,59 @@ def test_chain_run_too_short_fails(tmp_path, capsys):
     assert post.main(["chain", "--dir", str(tmp_path), "--settle", "40e-9"]) == 1
 
 
+def carrier_file(path, gain_db, dc_mv, stop=130e-9, carrier=0.0):
+    """One run of the carrier bench: a known gain and differential IF mean, and a carrier tone at f_LO in the emf."""
+    time = np.linspace(0, stop, int(round(stop / 2e-12)) + 1)
+    emf = 2e-3 * np.sin(2 * math.pi * 2.46e9 * time) + carrier * np.cos(2 * math.pi * 2.45e9 * time)
+    amplitude = 1e-3 * 10 ** (gain_db / 20)
+    half = (dc_mv * 1e-3 + amplitude * np.sin(2 * math.pi * 10e6 * time)) / 2
+    lo = 0.15 * np.sin(2 * math.pi * 2.45e9 * time)
+    names = ["time", "v(rf_emf)", "v(if_p)", "v(if_n)", "v(xdut.xcore.mix_lo_p)", "v(xdut.xcore.mix_lo_n)"]
+    write(path, names, np.column_stack([time, emf, 0.7 + half, 0.7 - half, 1.0 + lo, 1.0 - lo]))
+
+
+def carrier_runs(folder, none, in_phase, quadrature):
+    """The three files of the carrier bench, each a (gain in dB, IF mean in mV) pair."""
+    for name, (gain_db, dc_mv), carrier in (("carrier_none.txt", none, 0.0), ("carrier_in_phase.txt", in_phase, 0.02),
+                                            ("carrier_quadrature.txt", quadrature, 0.02)):
+        carrier_file(folder / name, gain_db, dc_mv, carrier=carrier)
+
+
+@pytest.mark.parametrize("worse", ["in_phase", "quadrature"])
+def test_carrier_takes_the_worse_phase_in_either_order(tmp_path, capsys, worse):
+    low, high = (17.5, 19.0) if worse == "in_phase" else (19.0, 17.5)
+    carrier_runs(tmp_path, (20.0, 3.0), (low, 83.0), (high, -117.0))
+    assert post.main(["carrier", "--dir", str(tmp_path), "--settle", "20e-9"]) == 0
+    found = figures(capsys)
+    assert found["gain_no_carrier_db"] == pytest.approx(20.0, abs=0.01)
+    assert found["gain_in_phase_db"] == pytest.approx(low, abs=0.01)
+    assert found["gain_quadrature_db"] == pytest.approx(high, abs=0.01)
+    assert found["gain_with_carrier_db"] == pytest.approx(17.5, abs=0.01)
+    assert found["desense_db"] == pytest.approx(2.5, abs=0.01)
+    assert found["if_dc_shift_mv"] == pytest.approx(120.0, abs=1e-3)
+    assert found["lo_amplitude_mv"] == pytest.approx(300.0, rel=1e-3)
+
+
+def test_carrier_that_raises_the_gain_gives_a_negative_desense(tmp_path, capsys):
+    carrier_runs(tmp_path, (20.0, 0.0), (20.5, 60.0), (21.0, 60.0))
+    assert post.main(["carrier", "--dir", str(tmp_path), "--settle", "20e-9"]) == 0
+    found = figures(capsys)
+    assert found["desense_db"] == pytest.approx(-0.5, abs=0.01)
+    assert found["if_dc_shift_mv"] == pytest.approx(60.0, abs=1e-3)
+
+
+def test_carrier_with_a_missing_run_fails(tmp_path):
+    carrier_runs(tmp_path, (20.0, 0.0), (18.0, 80.0), (18.0, 80.0))
+    (tmp_path / "carrier_quadrature.txt").unlink()
+    assert post.main(["carrier", "--dir", str(tmp_path), "--settle", "20e-9"]) == 1
+
+
+def test_carrier_with_a_short_run_fails(tmp_path):
+    carrier_runs(tmp_path, (20.0, 0.0), (18.0, 80.0), (18.0, 80.0))
+    carrier_file(tmp_path / "carrier_in_phase.txt", 18.0, 80.0, stop=110e-9, carrier=0.02)
+    assert post.main(["carrier", "--dir", str(tmp_path), "--settle", "20e-9"]) == 1
+
+
 def test_missing_run_fails(tmp_path):
     for bench in post.BENCHES:
         assert post.main([bench, "--dir", str(tmp_path)]) == 1

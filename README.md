@@ -250,6 +250,7 @@ machine with the extracted core. The chain costs about 0.5 CPU-s per simulated n
 | bench | simulated | CPU-s a run at tt | runs in CI | CPU-min in CI |
 |---|---|---|---|---|
 | chain | 120 ns | 62 | 5, and 1 for each of the two planted faults | 7.2 |
+| chain_carrier | three runs of 300 ns: no carrier, carrier in phase and in quadrature | 475 | 5 | 40 |
 | compression | 1540 ns | about 900 | 5 | 75 |
 | offset | 20 ns | 17.5 | 100 | 29 |
 | bleed | operating point | 7.4 | 100 | 12 |
