@@ -18,8 +18,8 @@ icarrier 0 rf_in dc 0 sin(0 {carrier_on*emf(carrier_dbm)/50} 2.45e9 0 0 {carrier
 * supply current by 0.3 mA, and ib_lna settles over about 400 ns. With the chain's 20 ns settle the
 * quadrature gain reads 2.0 to 2.5 dB low at the five corners, a desense of 2.5 to 3.2 dB instead
 * of 0.3 to 0.7 dB. At ss_hot it reads 13.75 dB after 20 ns, 15.92 after 100 ns and 15.81 after
-* 200 ns, against 15.79 after 520 ns (development runs), so the runs settle 200 ns.
-.tran 10p 300n 0 10p
+* 200 ns, against 15.79 after 520 ns (development runs), so the carrier runs settle 200 ns. The run
+* without the carrier settles 20 ns, as the chain bench does.
 .save v(rf_emf) v(if_p) v(if_n) v(xdut.xcore.mix_lo_p) v(xdut.xcore.mix_lo_n)
 
 .control
@@ -28,19 +28,19 @@ set wr_singlescale
 set wr_vecnames
 
 * NO CARRIER
-run
+tran 10p 120n 0 10p
 wrdata carrier_none.txt v(rf_emf) v(if_p) v(if_n) v(xdut.xcore.mix_lo_p) v(xdut.xcore.mix_lo_n)
 
 * CARRIER IN PHASE WITH THE LO SOURCE
 alterparam carrier_on=1
 reset
-run
+tran 10p 300n 0 10p
 wrdata carrier_in_phase.txt v(rf_emf) v(if_p) v(if_n) v(xdut.xcore.mix_lo_p) v(xdut.xcore.mix_lo_n)
 
 * CARRIER IN QUADRATURE
 alterparam carrier_deg=90
 reset
-run
+tran 10p 300n 0 10p
 wrdata carrier_quadrature.txt v(rf_emf) v(if_p) v(if_n) v(xdut.xcore.mix_lo_p) v(xdut.xcore.mix_lo_n)
 .endc
 .end

@@ -9,8 +9,8 @@ xrgp ib_gate rf_p vss rhigh w=0.5u l=7u        $ 23 kohm isolation
 xrgn ib_gate rf_n vss rhigh w=0.5u l=7u        $ matches xrgp
 
 * RF PAIR
-xm1 drain_p rf_p tail vss sg13_lv_nmos w=60u l=0.13u ng=10    $ gm/ID 11 at 1 mA, VDSAT 0.17 V
-xm2 drain_n rf_n tail vss sg13_lv_nmos w=60u l=0.13u ng=10    $ matches xm1
+xm1 drain_p rf_p tail vss sg13_lv_nmos w=72u l=0.13u ng=12    $ gm/ID 12 at 1 mA, VDSAT 0.17 V
+xm2 drain_n rf_n tail vss sg13_lv_nmos w=72u l=0.13u ng=12    $ matches xm1
 
 * TAIL MIRROR
 * The diode sits under a copy of the RF pair at the pair's density on the same gate level, so its
@@ -33,18 +33,19 @@ xmbn drain_n ib_bleed vdd vdd sg13_lv_pmos w=57u l=0.25u ng=12     $ matches xmb
 * SWITCH QUAD
 * The LO gate level divides the span from the RF gate level to vdd. Its share of the RF gate level
 * moves it with the threshold: at 1.08 V and 85 C the switches bind on the LO crest at ff and the
-* RF pair at ss.
-xrlt vdd lo_bias vss rhigh w=0.5u l=5.15u      $ 17.0 kohm, upper part of the divider
-xrlb lo_bias ib_gate vss rhigh w=0.5u l=25.25u $ 83.0 kohm, lower part, 0.83 of the span
+* RF pair at ss. The wide switches run at a low VGS, which leaves room over the RF pair, and the
+* 0.68 share hands that room to the switches where the span is large, at ff and at high supply.
+xrlt vdd lo_bias vss rhigh w=0.5u l=9.72u      $ 32 kohm, upper part of the divider
+xrlb lo_bias ib_gate vss rhigh w=0.5u l=20.68u $ 68 kohm, lower part, 0.68 of the span
 xrlop lo_bias lo_p vss rhigh w=0.5u l=7u       $ 23 kohm gate feed
 xrlon lo_bias lo_n vss rhigh w=0.5u l=7u       $ matches xrlop
-xs1 if_p lo_p drain_p vss sg13_lv_nmos w=32u l=0.13u ng=8     $ gm/ID 14 at 0.25 mA, low VDSAT on the LO crest
-xs2 if_n lo_n drain_p vss sg13_lv_nmos w=32u l=0.13u ng=8     $ matches xs1
-xs3 if_n lo_p drain_n vss sg13_lv_nmos w=32u l=0.13u ng=8     $ matches xs1
-xs4 if_p lo_n drain_n vss sg13_lv_nmos w=32u l=0.13u ng=8     $ matches xs1
+xs1 if_p lo_p drain_p vss sg13_lv_nmos w=64u l=0.13u ng=16    $ gm/ID 16 to 20 at the LO crossing, a window of 100 to 125 mV
+xs2 if_n lo_n drain_p vss sg13_lv_nmos w=64u l=0.13u ng=16    $ matches xs1
+xs3 if_n lo_p drain_n vss sg13_lv_nmos w=64u l=0.13u ng=16    $ matches xs1
+xs4 if_p lo_n drain_n vss sg13_lv_nmos w=64u l=0.13u ng=16    $ matches xs1
 
 * LOADS
-xrlp vdd if_p vss rppd w=2u l=3.15u            $ 450 ohm, 0.23 V drop at 0.5 mA
-xrln vdd if_n vss rppd w=2u l=3.15u             $ matches xrlp
+xrlp vdd if_p vss rppd w=2u l=3.54u            $ 500 ohm, 0.23 V drop at 0.45 mA
+xrln vdd if_n vss rppd w=2u l=3.54u            $ matches xrlp
 
 .ends mixer

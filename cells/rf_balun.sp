@@ -13,8 +13,8 @@ xm1 outn gate_in tail vss sg13_lv_nmos w=80u l=0.13u ng=16    $ gm/ID 12 at 1 mA
 xm2 outp gate_ref tail vss sg13_lv_nmos w=80u l=0.13u ng=16   $ matches xm1
 
 * LOADS
-xrlp vdd outp vss rppd w=4u l=2.8u             $ 200 ohm for about 4 dB into the mixer gates
-xrln vdd outn vss rppd w=4u l=2.8u             $ matches xrlp
+xrlp vdd outp vss rppd w=4u l=3.57u            $ 250 ohm, 4 to 5 dB into the mixer gates
+xrln vdd outn vss rppd w=4u l=3.57u            $ matches xrlp
 
 * TAIL MIRROR
 xmd ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1           $ one tail finger at 100 uA

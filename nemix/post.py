@@ -10,12 +10,14 @@ from . import measure
 from .measure import MeasureError, column
 
 
-def if_window(time, args):
-    """(start, stop) of the last args.periods IF periods of a run, which must begin after the settle."""
+def if_window(time, args, settle=None):
+    """(start, stop) of the last args.periods IF periods of a run, which must begin after the settle
+    (args.settle unless given)."""
+    settle = args.settle if settle is None else settle
     stop = time[-1]
     start = stop - args.periods / args.if_hz
-    if start < args.settle * (1 - 1e-6):
-        raise MeasureError(f"the run ends at {stop:.4g} s, too early for a {args.settle:.3g} s settle and {args.periods} IF periods")
+    if start < settle * (1 - 1e-6):
+        raise MeasureError(f"the run ends at {stop:.4g} s, too early for a {settle:.3g} s settle and {args.periods} IF periods")
     return start, stop
 
 
@@ -61,7 +63,7 @@ def carrier(folder, args):
     for run, name in CARRIER_RUNS.items():
         data = measure.read_wrdata(folder / name)
         time = column(data, "time")
-        start, stop = if_window(time, args)
+        start, stop = if_window(time, args, args.reference_settle if run == "no_carrier" else None)
         gains[run] = conversion(data, args, start, stop)[2]
         means[run] = measure.mean_over(time, column(data, "v(if_p)") - column(data, "v(if_n)"), start, stop)
         gates = column(data, "v(xdut.xcore.mix_lo_p)") - column(data, "v(xdut.xcore.mix_lo_n)")
@@ -168,6 +170,8 @@ def main(argv=None):
     parser.add_argument("--high", type=float, default=2.5e9, help="band stop, Hz")
     parser.add_argument("--periods", type=int, default=1, help="whole periods in the measurement window")
     parser.add_argument("--settle", type=float, default=5e-9, help="least time before the window, s")
+    parser.add_argument("--reference-settle", type=float, default=20e-9,
+                        help="least time before the window of the carrier bench's run without the carrier, s")
     parser.add_argument("--hold", type=float, default=100e-9, help="least time an RF level is held, s")
     parser.add_argument("--nodes", nargs=2, default=["bias", "middle"], metavar=("FIRST", "SECOND"),
                         help="the loop bench's two injected nodes, each run in loop_NODE.txt (default: bias middle)")
