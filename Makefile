@@ -63,7 +63,7 @@ records-iip2: setup layout model
 
 # Each block's shortest bench at the crossings, outside CI, into doc/crossings.rst
 crossings: setup layout model
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) tools/crossings.py --jobs 8
 
 signoff:
 	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done

@@ -10,6 +10,8 @@ iiref vdd iref dc 100u
 
 * RF LEVEL STEPS
 * Each level is held 110 ns: a 10 ns settle, then one whole IF period that the measurement reads.
+* The steps stop at -16 dBm, over 6 dB above the highest 1 dB point of the five corners
+* (-22.7 dBm at ff_hot); the measurement fails where no step brackets the point.
 vlevel rf_level 0 pwl(0.00n {emf(-50)}
 + 110.00n {emf(-50)}
 + 110.01n {emf(-38)}
@@ -31,12 +33,7 @@ vlevel rf_level 0 pwl(0.00n {emf(-50)}
 + 990.09n {emf(-18)}
 + 1100.09n {emf(-18)}
 + 1100.10n {emf(-16)}
-+ 1210.10n {emf(-16)}
-+ 1210.11n {emf(-14)}
-+ 1320.11n {emf(-14)}
-+ 1320.12n {emf(-12)}
-+ 1430.12n {emf(-12)}
-+ 1430.13n {emf(-10)})
++ 1210.10n {emf(-16)})
 brf rf_emf 0 v = v(rf_level)*sin(2*3.14159265358979*2.46e9*time)
 rrf rf_emf rf_in 50
 vlo lo_emf 0 dc 0 sin(0 {emf(lo_dbm)} 2.45e9)
@@ -46,7 +43,7 @@ xdut vdd 0 iref rf_in lo_in if_p if_n nemix
 
 .include if_load.sp
 
-.tran 10p 1540.13n 0 10p
+.tran 10p 1210.10n 0 10p
 .save v(rf_level) v(rf_emf) v(if_p) v(if_n)
 
 .control

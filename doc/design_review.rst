@@ -228,6 +228,147 @@ covers a case yet, the table says so and the case is on the pending list.
        close to the nominal core's, and a sigma of 0.091 mA/V^2, so a systematic term sets the
        mean.
      - stretch row
-     - None yet. Part of the term may be the settling of the mixer's gate feeds after the RF level
-       steps in the measuring run, which was not separated from a steady second-order term.
-     - the model_iip2 bench (row iip2, printed, gates nothing) and ``make records-iip2``
+     - The term was read from a two-tone beat after five gate-feed time constants, which moved
+       the nominal term at tt from -0.24 (step) to -0.33 mA/V^2, so settling was not its cause.
+       Runs that separate the drawn core from the LO balun put it in LO coupled into the RF path
+       of the drawn core (case Q5). The channel now keeps the LO nets on lanes of their own.
+     - the model_iip2 bench (row iip2, printed, gates nothing), the record "Second-order term of
+       the core" and ``make records-iip2``
+
+Review of the commutation change
+--------------------------------
+
+The design after the corner fixes was read again and run at conditions outside the lock (cases
+Q1 to Q6). The plan for a harder-switching quad (record "Commutation plan") was then given, with
+the specification and the project, to one reader who had no part in it. The reader ran twelve
+transients and five AC runs on the planned cells with the extracted core (cases P1 to P10). Each
+finding was checked against a run or the netlist, and the plan was fixed before the design
+changed. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The quad switched softly: 241 to 332 mV of LO at the gates against a window of about
+       +-143 mV at gm/ID 14, so the mixer gave 3.2 to 7.9 dB from its gates and the chain kept
+       1.15 dB over the conversion gain row at ss_hot.
+     - erodes the main row's margin
+     - Switches twice as wide (gm/ID 16 to 20 at the crossing), RF pair of twelve fingers, 500 ohm
+       mixer loads, LO divider at 0.68, RF balun loads of 250 ohm. The chain gives 18.8 dB at
+       ss_hot on the extracted core.
+     - project row conv_gain_margin (at least 18 dB at every corner); the chain bench's
+       lo_amplitude_mv and mixer_gain_db at every corner; the crossings table (at least 17 dB)
+   * - Q2
+     - With a -30 dBm carrier at f_LO the chain read 16.87 dB at tt and 14.08 dB at ss_hot.
+     - fails the main figure in reader use
+     - Those figures were read 20 ns after the carrier started, while the LNA's bias settles over
+       about 400 ns (P1). Settled, the carrier costs 0.3 to 0.7 dB. The carrier bench settles
+       200 ns.
+     - bench chain_carrier; project rows carrier_gain and carrier_desense at every corner
+   * - Q3
+     - The DSB noise estimate held the quad at balance and overstated the switches' flicker by
+       5.3 to 6.7 dB; it also dropped the drain white noise that a running quad passes.
+     - misjudges a stretch row
+     - Each core part of the .noise result is weighted by the switches' running-LO transfer,
+       measured per corner with a series step at one switch gate; the RF pair's and bleed
+       sources' white noise is added through the running quad (datasheet, section Noise).
+     - the model bench's dsb_nf_db and switch_transfer_ratio at every corner;
+       ``test_weighted_noise_known_answer``
+   * - Q4
+     - The mixer's tail-mirror loop had no stability row.
+     - a required row was missing
+     - The mixer_tail_loop bench opens the loop at the mirror gate inside the chain by two current
+       injections. It reads about 18 degrees under a break that keeps the gate load, so it errs
+       on the safe side.
+     - project row mixer_tail_loop at every corner; the crossings table
+   * - Q5
+     - The IIP2 run read the IF DC 10 ns after each RF level step, against gate feeds that settle
+       with about 26 ns.
+     - may misjudge a stretch row
+     - a2 comes from a two-tone beat read after 130 ns. The systematic term stayed (-0.33 mA/V^2
+       at tt); runs that separate the causes put 0.31 of it in LO coupled into the RF path of the
+       drawn core. The LO nets now run on their own lanes, and the nominal term at tt is
+       -0.078 mA/V^2.
+     - record "Second-order term of the core"; the model_iip2 bench, which prints both readings;
+       ``make records-iip2``
+   * - Q6
+     - The README and the datasheet gave tables from a run made before the last three changes.
+     - documents disagree with the design
+     - Both take their tables from one signoff run of the final design and name it.
+     - README and datasheet
+   * - P1
+     - The plan's 2.6 dB carrier loss was the measurement: with a 20 ns settle the IF DC and the
+       LNA bias were still moving in the window. Read after 140 ns or more, the loss is about
+       0.5 dB at ss_hot and 0.8 dB at ss_cold, and the plan's three attempts on the front end's
+       linearity were aimed at a loss the circuit does not have.
+     - blocking, for the plan's carrier work
+     - The carrier runs settle 200 ns (0.05 dB from a 520 ns run at ss_hot); no linearity
+       attempt was made.
+     - bench chain_carrier; rows carrier_gain and carrier_desense
+   * - P2
+     - With the carrier in quadrature with the LO at the switches, the RF pair keeps 25 to 35 mV
+       at the LO crossing at ss_hot and ss_cold, and 42 to 47 mV in phase.
+     - a stack margin under 50 mV in reader use
+     - None in the stack. The RF pair is in triode for part of each LO period only with the
+       carrier; its effect on the function is what the carrier rows hold (0.3 to 0.7 dB). P4
+       shows that the divider cannot give both devices 50 mV at ss_cold with the carrier.
+     - rows carrier_gain and carrier_desense; the reader's runs (not kept). Listed in the
+       README's weak points
+   * - P3
+     - With the carrier in phase, its IF DC (up to 149 mV differential at ff_cold) takes half its
+       value off one side's switches, which keep 40 to 45 mV on the crest.
+     - as P2
+     - As P2. The 500 ohm loads (not the planned 540) leave the switches 10 mV more.
+     - as P2
+   * - P4
+     - With the carrier, the RF pair at ss_cold needs 25 mV more and the switches can give 6.5 mV,
+       so no divider setting meets 50 mV; the bleed window would need b near 0.66.
+     - as P2
+     - None. The stack row stays as written (LO running, no carrier).
+     - as P2
+   * - P5
+     - The planned design put the switches at 34 mV on the crest at the crossing ff, 1.08 V,
+       85 C (extracted core), reopening case F14.
+     - misses a row at a crossing
+     - Loads of 500 ohm instead of 540 and the LO balun's loads kept at 118 ohm; the gain comes
+       back from 250 ohm RF balun loads. The least margin at that crossing is 54.7 mV.
+     - the crossings table (headroom at least 50 mV, gain at least 17 dB)
+   * - P6
+     - The carrier's phases are set at the sources, while its worst effect lies where it is in
+       phase or in quadrature with the LO at the switches, 105 to 126 degrees from the sources at
+       ss_hot and ss_cold.
+     - may misjudge the carrier rows by about 0.1 dB
+     - The bench keeps the rows' phases at the sources. On the design before the change, the
+       reader's settled runs near the worst phases read 0.5 dB at ss_hot and 0.8 dB at ss_cold,
+       against 0.43 and 0.72 dB from the bench's two phases, still under 1 dB.
+     - bench chain_carrier; the reader's runs (not kept)
+   * - P7
+     - The plan's carrier attempts could not reach 1 dB if the loss were real.
+     - wastes the recorded attempts
+     - Moot after P1.
+     - none needed
+   * - P8
+     - The wider switches and RF pair put 56.5 and 54.5 fF of wiring on the RF pair drain nodes
+       and their pole at 7.7 to 8.4 GHz, 0.37 to 0.43 dB at f_LO.
+     - minor
+     - Stated; the row rf-drain-cap on the pending list and its record give the new figures.
+     - the drain_node bench; record "RF pair drain node"
+   * - P9
+     - The 130 ohm LO balun loads did not raise the LO at the gates, which the doubled switch
+       gates load.
+     - minor
+     - The LO balun keeps its 118 ohm loads. The LO at the gates is 227 to 287 mV peak
+       differential on the extracted core.
+     - the chain bench's lo_amplitude_mv at every corner
+   * - P10
+     - The plan named rows the project did not have, with no bench, settle or CPU cost.
+     - minor
+     - The rows conv_gain_margin, carrier_gain, carrier_desense and mixer_tail_loop are in
+       signoff/nemix.toml, and their benches are in the README's CPU table.
+     - signoff/nemix.toml; README, CPU cost

@@ -142,6 +142,17 @@ RF balun and mixer
   pair at ss_hot, so its 50 mV bound rose to about b = 0.50, where the ff_hot samples already
   were. b went to 0.55 with the divider at 0.83, and the bound is 0.49.
 
+- **A carrier read in an unsettled window.** The first chain_carrier runs, and the commutation
+  plan, read the gain 20 ns after the carrier started. The carrier lifts the LNA's gate behind its
+  4 pF input MIM and its supply current, and the LNA bias settles over about 400 ns, so the
+  quadrature gain read 2.0 to 2.5 dB low and the desense 2.5 to 3.2 dB. Settled for 200 ns it is
+  0.3 to 0.7 dB. The bench settles its carrier runs 200 ns.
+- **Wider loads reopened a crossing.** The planned 540 ohm mixer loads and 130 ohm LO balun loads
+  left the switches 34 mV on the LO crest at ff, 1.08 V, 85 C on the extracted core. The loads went
+  to 500 ohm, the LO balun kept 118 ohm, and 250 ohm RF balun loads made up the gain.
+- **More LO from the LO balun's loads.** 130 ohm loads raised the LO balun's output, but the
+  doubled switch gates took it back; the LO at the gates stayed near 240 mV at ss_hot.
+
 LO balun and bias bank
 ----------------------
 
@@ -231,6 +242,16 @@ Layout and benches on the extracted core
   risers and once landed 0.1 um beside a riser of its own net, which broke V4.b. It now clears
   those too.
 
+- **LO beside the RF path.** The channel put the LO nets on tracks next to the RF balun's outputs
+  and driven gate (5.1 fF from balun_p to mix_lo_p, 4.3 fF from mix_lo_n to the driven gate). The
+  leaked LO met the RF pair's third-order term and gave the core a systematic second-order term
+  of -0.33 mA/V^2 at tt, which set the mean IIP2. The LO nets now have lanes of their own at the
+  top of the channel, and the term is -0.078 mA/V^2 (record "Second-order term of the core").
+- **A schematic net name on the extracted core.** The tail-loop bench first probed
+  v(xdut.xcore.xmixer.tail_gate). On the extracted core that name is a new, unconnected node:
+  ngspice gave no error, the shunt option put it at about 1e12 V, and the loop read nothing. The
+  bench names the net as the extraction does (xcore.xmixer_tail_gate).
+
 Model
 -----
 
@@ -251,6 +272,10 @@ Model
 - **Two samples read as a trend.** The first two IIP2 samples gave nearly the same second-order
   term, which looked like a systematic term with no mismatch spread. The 200-sample record shows
   a sigma of 0.091 mA/V^2 about a mean of -0.24 mA/V^2; the two were a coincidence.
+- **A second-order term read before it settled.** The IIP2 runs read the IF DC 10 ns after each
+  RF level step, against gate feeds that settle with about 26 ns. The term now comes from a
+  two-tone beat read after 130 ns. The nominal term moved from -0.24 to -0.33 mA/V^2, so the
+  settling was not what set its mean (see "LO beside the RF path").
 - **Fault checks on their own.** ``signoff run --only faults`` reruns the whole spec on a clean
   copy first, which is the length of a full run; a patched copy with one bench is the quick way.
 

@@ -20,9 +20,10 @@ SETTLE, WINDOW = 20e-9, 100e-9                  # one whole IF period after the 
 SOURCE_OHMS = 50.0
 # (RF EMF amplitude at the core's RF port in V, LO level in dBm) of the mixer run's segments
 MIXER_SEGMENTS = ((0.010, LO_DBM), (0.080, LO_DBM), (0.010, LO_DBM - 6.0))
-# The IIP2 runs, one a mismatch sample, take the mixer at a 50 MHz IF so that each segment is
-# short, and the model's two tones 1 MHz apart at -30 dBm each.
-IIP2_IF, IIP2_SETTLE, IIP2_WINDOW = 50e6, 10e-9, 20e-9
+# The mixer run takes a 50 MHz IF so that each segment is short. The model's IIP2 takes two tones
+# 1 MHz apart at -30 dBm each.
+MIXER_IF, MIXER_SETTLE, MIXER_WINDOW = 50e6, 10e-9, 20e-9
+IIP2_SETTLE = 10e-9
 TWO_TONES_HZ, TWO_TONE_DBM, TWO_TONE_WINDOW = (10e6, 11e6), -30.0, 1e-6
 NOISE_HZ = (100e3, 10e6)
 OSDI_MODEL = "nemix_model"
@@ -107,7 +108,7 @@ def pwl(values, step):
     return "pwl(" + " ".join(points) + ")"
 
 
-def mixer_deck(header, netlist, f_if=F_IF, settle=SETTLE, window=WINDOW):
+def mixer_deck(header, netlist, f_if=MIXER_IF, settle=MIXER_SETTLE, window=MIXER_WINDOW):
     step = settle + window
     rf = [level for level, _ in MIXER_SEGMENTS]
     lo = [emf_amplitude(dbm) for _, dbm in MIXER_SEGMENTS]
@@ -386,7 +387,7 @@ def front_parameters(log):
             "inoise_front": values["inoise"] ** 2, "front_gain": values["gates"], "divider": divider}
 
 
-def mixer_parameters(folder, f_if=F_IF, settle=SETTLE, window=WINDOW):
+def mixer_parameters(folder, f_if=MIXER_IF, settle=MIXER_SETTLE, window=MIXER_WINDOW):
     data = measure.read_wrdata(folder / "mixer.txt")
     time = column(data, "time")
     gates = column(data, "v(xcore.mix_rf_p)") - column(data, "v(xcore.mix_rf_n)")
@@ -449,7 +450,7 @@ def dc_resistance(rout):
     return rout * 10e3 / (rout + 10e3)
 
 
-def parameters(front, mixer, output, a2, f_if=F_IF):
+def parameters(front, mixer, output, a2, f_if=MIXER_IF):
     lo_port = emf_amplitude(LO_DBM) / 2               # the LO at lo_in behind its 50 ohm
     full, strong, weak_lo = mixer["levels"]
     lo_ratio = 10 ** ((MIXER_SEGMENTS[2][1] - MIXER_SEGMENTS[0][1]) / 20)
@@ -473,8 +474,8 @@ def parameters(front, mixer, output, a2, f_if=F_IF):
 
 def step_second_order(mixer, output):
     """The second-order term as the DC shift between the mixer run's two RF levels, a2 <vg^2> =
-    a2 A^2 / 2, read 10 ns after the level step. Printed beside the beat's reading, since the
-    gate feeds settle with about 26 ns."""
+    a2 A^2 / 2, read 10 ns after the level step, while the gate feeds settle with about 26 ns. The
+    model bench's own figures do not depend on it; the IIP2 runs print it beside the beat's."""
     (small, _), (large, _) = mixer["levels"][:2]
     shift = mixer["offsets"][1] - mixer["offsets"][0]
     return 2 * shift / (dc_resistance(output["rout"]) * (large ** 2 - small ** 2))
@@ -624,7 +625,6 @@ def main(argv=None):
         print(f"Error: model: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        timing = (IIP2_IF, IIP2_SETTLE, IIP2_WINDOW) if args.iip2 else (F_IF, SETTLE, WINDOW)
         text = Path(netlist).read_text()
         parts = core_parts(text)
         groups = noise_groups(parts)
@@ -633,21 +633,24 @@ def main(argv=None):
         probed_path.write_text(probed)
 
         front = front_parameters(run(folder, "front", front_deck(header, netlist)))
-        run(folder, "mixer", mixer_deck(header, netlist, *timing))
-        mixer = mixer_parameters(folder, *timing)
+        run(folder, "mixer", mixer_deck(header, netlist))
+        mixer = mixer_parameters(folder)
         output = output_parameters(run(folder, "output", output_deck(header, probed_path, groups, probe)))
-        run(folder, "beat", beat_deck(header, netlist))
-        z_beat = side_impedance(output["rout"], output["cout"], BEAT_OFFSETS_HZ[1] - BEAT_OFFSETS_HZ[0])
-        a2 = second_order_term(folder, z_beat)
 
-        # The IIP2 runs print no noise figure, so they skip the switch probe and keep the
-        # still-LO noise in the parameters.
-        if not args.iip2:
+        # Only the IIP2 runs depend on a2, and only they pay for the beat; the model bench takes
+        # the step reading. The IIP2 runs print no noise figure, so they skip the switch probe
+        # and keep the still-LO noise in the parameters.
+        if args.iip2:
+            run(folder, "beat", beat_deck(header, netlist))
+            z_beat = side_impedance(output["rout"], output["cout"], BEAT_OFFSETS_HZ[1] - BEAT_OFFSETS_HZ[0])
+            a2 = second_order_term(folder, z_beat)
+        else:
+            a2 = step_second_order(mixer, output)
             run(folder, "switch", switch_deck(header, probed_path))
             output, ratio, shares = running_noise(folder, groups, output, switch_gain(folder))
             for group, share in shares.items():
                 print(f"still-LO share of the IF noise at {NOISE_HZ[0]:.3g} Hz: {group} {share:.4f}", file=sys.stderr)
-        params = parameters(front, mixer, output, a2, timing[0])
+        params = parameters(front, mixer, output, a2)
         lines = [f"{name} {value:.9g}" for name, value in params.items()]
         (folder / "model_params.txt").write_text("\n".join(lines) + "\n")
         for line in lines:

@@ -1,7 +1,9 @@
+import argparse
 import datetime
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,14 +21,19 @@ FIGURES = [
     ("bias", "bias", "rout_kohm", "at least 100 kohm", lambda low, high: low >= 100),
     ("bias", "bias", "reference_overshoot_pct", "at most 20 %", lambda low, high: high <= 20),
     ("all blocks", "headroom", "headroom_mv", "at least 50 mV", lambda low, high: low >= 50),
-    ("chain", "chain", "conv_gain_db", "at least 15 dB", lambda low, high: low >= 15),
+    ("mixer", "mixer_tail_loop", "phase_margin_deg", "at least 45 deg", lambda low, high: low >= 45),
+    ("chain", "chain", "conv_gain_db", "at least 17 dB", lambda low, high: low >= 17),
     ("chain", "chain", "lo_amplitude_mv", "printed", None),
 ]
 
 
+def out_folder(bench, corner):
+    return ROOT / "build" / "signoff" / "crossings" / f"{bench}_{corner}"
+
+
 def run(bench, corner):
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
-                          cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+                           "--out", str(out_folder(bench, corner))], cwd=ROOT, capture_output=True, text=True)
     line = next((line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner}:")), None)
     if line is None:
         return None, (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
@@ -39,7 +46,7 @@ def run(bench, corner):
 
 def worst_device(corner):
     """The first line of the headroom bench's ranked list, as the device's label."""
-    log = ROOT / "build" / "signoff" / "crossings.sim.headroom" / "spec" / "headroom" / corner / "command.log"
+    log = out_folder("headroom", corner) / "spec" / "headroom" / corner / "command.log"
     for line in log.read_text().splitlines() if log.is_file() else []:
         match = re.match(r"VDS - VDSAT\s+\S+ mV\s+(.*) \(\d+\)$", line)
         if match:
@@ -48,13 +55,16 @@ def worst_device(corner):
 
 
 def main():
-    results, worst = {}, {}
-    for corner in CORNERS:
-        for bench in sorted({bench for _, bench, *_ in FIGURES}):
-            results[bench, corner] = run(bench, corner)
-            if bench == "headroom":
-                worst[corner] = worst_device(corner)
-            print(f"{bench} {corner}: {results[bench, corner][0] or results[bench, corner][1]}", flush=True)
+    parser = argparse.ArgumentParser(description="Each block's shortest bench at the crossings.")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="signoff runs at once, one ngspice thread each")
+    args = parser.parse_args()
+    runs = [(bench, corner) for corner in CORNERS for bench in sorted({bench for _, bench, *_ in FIGURES})]
+    # Each run has an output folder of its own, so several can go at once.
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = dict(zip(runs, pool.map(lambda job: run(*job), runs)))
+    worst = {corner: worst_device(corner) for corner in CORNERS}
+    for bench, corner in runs:
+        print(f"{bench} {corner}: {results[bench, corner][0] or results[bench, corner][1]}", flush=True)
 
     rows = []
     for block, bench, figure, limit, test in FIGURES:
