@@ -51,19 +51,19 @@ Run on 2026-12-24, on the extracted core with the LNA, LO balun and bias bank as
    * - rf_balun
      - gain_imbalance_db
      - at most 1 dB
-     - 0.789
-     - 0.742
-     - 0.857
-     - 0.882
-     - 0.728
+     - 0.817
+     - 0.762
+     - 0.883
+     - 0.915
+     - 0.74
    * - rf_balun
      - phase_error_deg
      - at most 6 deg
-     - 0.981
-     - 0.736
-     - 0.881
-     - 1.13
-     - 0.59
+     - 0.334
+     - 1.75
+     - 0.157
+     - 0.314
+     - 1.44
    * - bias
      - rout_kohm
      - at least 100 kohm
@@ -84,31 +84,39 @@ Run on 2026-12-24, on the extracted core with the LNA, LO balun and bias bank as
      - headroom_mv
      - at least 50 mV
      - 53
-     - 54.5
+     - 54.7
      - 52.5
-     - 53.7
+     - 53.9
      - 60.1
    * - all blocks
      - least margin at
      - 
      - xbias.xmbleed_mirror1
-     - core mos d/s vss xcore.xmixer_tail, g xcore.xmixer_tail_gate
+     - core mos d/s if_n xcore.xmixer_drain_p, g xcore.mix_lo_n
      - xbias.xmbleed_mirror1
      - xbias.xmrfb_cascode
      - xbias.xmpref_mirror
+   * - mixer
+     - phase_margin_deg
+     - at least 45 deg
+     - 101
+     - 98.4
+     - 104
+     - 99.4
+     - 100
    * - chain
      - conv_gain_db
-     - at least 15 dB
-     - 17.3
-     - 16.1
-     - 21.9
-     - 15.8
-     - 22.6
+     - at least 17 dB
+     - 19.8
+     - 18.5
+     - 24.1
+     - 18.4
+     - 24.6
    * - chain
      - lo_amplitude_mv
      - printed
-     - 256
-     - 254
-     - 291
-     - 241
-     - 327
+     - 233
+     - 232
+     - 261
+     - 220
+     - 296
