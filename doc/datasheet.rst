@@ -11,13 +11,14 @@ make it:
 - lna: a cascode (M1 common source, M2 common gate with its gate at vdd) with inductive source
   degeneration, a gate coil and an extra gate-source MIM, sized for noise and input match at
   4 mA. Its bias comes from a four-finger replica of M1 under a copy of M2 in a loop.
-- rf_balun: an NMOS pair with 200 ohm poly loads; one gate takes the LNA, the other sits at AC
+- rf_balun: an NMOS pair with 250 ohm poly loads; one gate takes the LNA, the other sits at AC
   ground through 4 pF.
 - lo_balun: the same topology driven into limiting by a 0 dBm LO through a 50 ohm termination and
   a MIM divider; its gate level follows the pair's threshold.
-- mixer: a Gilbert cell whose RF pair takes b = 0.53 of its 2 mA tail from PMOS bleed sources,
-  so the switch quad and the 450 ohm loads carry less than half of it. That leaves the stack its
-  headroom at 1.08 V.
+- mixer: a Gilbert cell whose RF pair takes b = 0.55 of its 2 mA tail from PMOS bleed sources,
+  so the switch quad and the 500 ohm loads carry less than half of it. That leaves the stack its
+  headroom at 1.08 V. The switches are wide enough to sit at gm/ID 16 to 20 at the LO crossing,
+  so they commutate over about +-100 to +-125 mV of the LO.
 - bias: a cascode mirror bank from the 100 uA bench reference, with two uncascoded feeds (the
   mixer's gate level and the LNA's replica).
 
@@ -28,20 +29,12 @@ Q of 12, outside the core.
 Where the figures come from
 ---------------------------
 
-Unless a line says otherwise, the figures come from ``signoff run signoff/nemix.toml`` on
-2026-12-24 in the working tree (its spec check took 19 minutes on 8 cores), which simulates the
-extracted netlist of nemix_core with the other blocks as schematics. Figures marked "model" come
-from the Verilog-A model in the same run, or from ``make records`` with that run's model
-parameters, or from ``make records-iip2``. The crossings come from ``make crossings``, and the
-core's own figures from ``signoff run signoff/core.toml``, all on the same day.
-
-That signoff run was made before three late changes: the mixer's LO divider went from 0.845 to
-0.83 of its span, b from 0.53 to 0.55, and the RF pair drain nets moved to the lowest tracks of
-the core's channel. The row tables below were not run again in full with them. The sections Bleed
-ratio, Crossings and Layout give figures of the present design, each with its run, and the CI run
-of this design prints every row again. Shorter runs with the present design
-read 19.76 dB of conversion gain at tt, 16.23 dB at ss_hot and -23.8 dBm of IP1dB at ff_cold
-(``signoff sim signoff/nemix.toml chain`` and ``compression``).
+Unless a line says otherwise, the figures come from the CI run (``bash .ci/run``) on a clean
+clone of commit 0c13510 with an empty HOME on 2026-12-24, whose ``signoff run signoff/nemix.toml``
+simulates the extracted netlist of nemix_core with the other blocks as schematics. Figures
+marked "model" come from the Verilog-A model in the same run. The crossings come from
+``make crossings``, the core's own figures from ``signoff run signoff/core.toml``, and the
+records on the model from ``make records``, each on the same day and the same design.
 
 Ports
 -----
@@ -95,52 +88,53 @@ running, supply and reference together.
      - 3.97
      - 1.95
      - 2.88
-     - 1.97
-     - 1.05
+     - 2.00
+     - 1.09
      - 1.41
      - 15.6 mW
    * - ss_hot (1.08 V, 85 C)
      - 3.89
      - 1.86
      - 2.76
-     - 1.94
-     - 1.03
+     - 1.97
+     - 1.06
      - 1.38
      - 13.6 mW
    * - ss_cold (1.08 V, -40 C)
      - 3.94
      - 1.82
      - 2.59
-     - 1.89
-     - 1.04
+     - 1.92
+     - 1.07
      - 1.39
      - 13.4 mW
    * - ff_cold (1.32 V, -40 C)
      - 4.07
      - 2.03
      - 3.00
-     - 1.99
-     - 1.07
+     - 2.02
+     - 1.12
      - 1.43
      - 17.6 mW
    * - ff_hot (1.32 V, 85 C)
      - 4.05
      - 2.05
      - 3.14
-     - 2.07
-     - 1.07
+     - 2.10
+     - 1.11
      - 1.43
      - 17.9 mW
 
 The bank's figure counts the currents it feeds to the blocks' reference diodes. The LO reaches
-the switch gates at 248 to 320 mV peak differential over the corners (283 mV at tt), and the IF
-common mode sits at 0.83 V (ss_cold) to 1.07 V (ff_hot).
+the switch gates at 227 to 287 mV peak differential over the corners (257 mV at tt), and the IF
+common mode sits at 0.81 V (ss_cold) to 1.05 V (ff_hot).
 
 Results
 -------
 
-Every row at the five corners, from the run above. "Extracted" means the extracted core inside
-the chain with the other blocks as schematics.
+Every row at the five corners, from the run above, typed out by ``tools/tables.py`` from its
+``spec/values.csv``. "Extracted" means the extracted core inside the chain with the other blocks
+as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -155,11 +149,11 @@ the chain with the other blocks as schematics.
      - Source
    * - conv_gain (dB)
      - at least 15
-     - 19.69
-     - 16.15
-     - 22.22
-     - 22.11
-     - 16.83
+     - 21.96
+     - 18.83
+     - 24.45
+     - 24.14
+     - 19.30
      - extracted
    * - s11 (dB)
      - at most -8
@@ -179,35 +173,35 @@ the chain with the other blocks as schematics.
      - schematic LNA, extracted load
    * - balun_gain_imbalance (dB)
      - at most 1
-     - 0.72
-     - 0.85
-     - 0.82
-     - 0.73
-     - 0.63
+     - 0.76
+     - 0.90
+     - 0.87
+     - 0.75
+     - 0.66
      - extracted
    * - balun_phase_error (deg)
      - at most 6
-     - 0.18
-     - 1.18
-     - 0.88
-     - 0.72
-     - 1.13
+     - 1.00
+     - 0.41
+     - 0.22
+     - 1.51
+     - 2.10
      - extracted
    * - if_offset, sigma of 20 samples (mV)
      - at most 10
-     - 3.28
-     - 3.26
-     - 3.30
-     - 3.33
-     - 3.24
+     - 2.44
+     - 2.40
+     - 2.52
+     - 2.54
+     - 2.35
      - extracted, mismatch run
    * - ip1db (dBm)
      - at least -30
-     - -23.1
-     - -21.8
-     - -24.4
-     - -23.7
-     - -21.5
+     - -24.1
+     - -23.0
+     - -25.4
+     - -24.7
+     - -22.7
      - extracted
    * - supply_power (mW)
      - at most 25
@@ -243,43 +237,75 @@ the chain with the other blocks as schematics.
      - schematic LNA, extracted load
    * - model_gain, model less transistors (dB)
      - at most 1
-     - 0.24
-     - 0.21
-     - 0.31
-     - 0.29
-     - 0.21
+     - 0.25
+     - 0.22
+     - 0.32
+     - 0.30
+     - 0.23
      - model against extracted
    * - dsb_nf at 100 kHz, stretch (dB)
      - at most 12
-     - 18.4
-     - 22.0
-     - 16.6
-     - 15.9
-     - 20.7
-     - model, an estimate; missed
+     - 10.6
+     - 14.0
+     - 8.6
+     - 8.2
+     - 12.8
+     - model, an estimate
    * - iip2, stretch, 20 samples (dBm)
      - at least 30
-     - 17.8 to 38.4, mean 24.2 (CI's run)
+     - 22.0 to 46.6
      -
      -
      -
      -
-     - model per mismatch sample; missed
+     - model per mismatch sample
+   * - conv_gain_margin, project row (dB)
+     - at least 18
+     - 21.96
+     - 18.83
+     - 24.45
+     - 24.14
+     - 19.30
+     - extracted
+   * - carrier_gain, project row (dB)
+     - at least 15
+     - 21.32
+     - 18.35
+     - 23.66
+     - 23.40
+     - 18.89
+     - extracted
+   * - carrier_desense, project row (dB)
+     - at most 1
+     - 0.64
+     - 0.48
+     - 0.79
+     - 0.74
+     - 0.40
+     - extracted
+   * - mixer_tail_loop, project row (deg)
+     - at least 45
+     - 100.3
+     - 99.3
+     - 102.5
+     - 101.3
+     - 97.8
+     - extracted
    * - stack_headroom, project row (mV)
      - at least 50
      - 62.7
-     - 53.8
+     - 53.9
      - 52.4
      - 60.1
      - 57.4
      - extracted
    * - bleed_ratio, 20 samples, project row
-     - 0.47 to 0.61
-     - 0.51 to 0.56
-     - 0.51 to 0.55
-     - 0.52 to 0.58
-     - 0.51 to 0.57
-     - 0.50 to 0.54
+     - 0.49 to 0.61
+     - 0.529 to 0.565
+     - 0.525 to 0.556
+     - 0.538 to 0.584
+     - 0.535 to 0.581
+     - 0.520 to 0.549
      - extracted, mismatch run
    * - lna_current, project row (mA)
      - 3.6 to 4.4
@@ -289,11 +315,27 @@ the chain with the other blocks as schematics.
      - 4.07
      - 4.05
      - schematic LNA, extracted load
+   * - bias_output_resistance, least copy (kohm)
+     - at least 100
+     - 210
+     - 168
+     - 198
+     - 278
+     - 238
+     - schematic bias
+   * - bias_reference_step, larger loop (%)
+     - at most 20
+     - 8.3
+     - 6.6
+     - 9.4
+     - 12.1
+     - 6.0
+     - schematic bias
 
-The project's rows bias_output_resistance (at least 100 kohm, least 168 kohm at ss_hot) and
-bias_reference_step (at most 20 %, most 12.1 % at ff_cold) judge the schematic bias bank. Its two
-uncascoded feeds give 35 to 102 kohm (mixer gate level) and 41 to 110 kohm per reference copy
-(LNA) over the corners.
+The bias bank's two uncascoded feeds, printed apart from the output-resistance row, give 35 to
+102 kohm (mixer gate level) and 41 to 110 kohm per reference copy (LNA) over the corners. The
+carrier rows take a -30 dBm carrier at f_LO in series with the RF source, in phase and in
+quadrature with the LO source; it shifts the differential IF DC by 65 to 122 mV.
 
 Bleed ratio
 -----------
@@ -309,41 +351,43 @@ bias bank, which keeps the spread of b small. b is bounded from both sides with 
   0.83 and ten and eleven bleed fingers (``signoff sim signoff/nemix.toml headroom --schematic``,
   2026-12-24) gave the RF pair 45.7 mV at b = 0.46 and 53.0 mV at b = 0.50 at ss_hot, and the
   switches 52.9 and 70.7 mV at ff_cold. The RF pair reaches 50 mV near b = 0.485, and the lower
-  bound is 0.49. At b = 0.55 the RF pair keeps 62.3 mV at ss_hot on the extracted core.
+  bound is 0.49. Those runs predate the wider switches and RF pair, which leave the RF pair 62 mV
+  at b = 0.55 at ss_hot on the extracted core, as before; the slope of 1.83 mV per 0.01 of b then
+  gives about 52 mV at b = 0.49 (a hand estimate from the review of the change, not a run).
 - The quad's current. A higher b leaves the quad less current to carry the RF signal, so the
   mixer compresses earlier. On the schematic core, fourteen bleed fingers (b = 0.65 at ff_cold)
   gave -26.1 dBm at ff_cold (``signoff sim signoff/nemix.toml compression --schematic``,
   2026-12-24). The upper bound is set at 0.61, below the highest ratio run, where the -30 dBm
-  limit still does not bind.
+  limit still does not bind. That run predates the switch and load change, which left the IP1dB
+  at ff_cold at -24.7 dBm (against -23.7 dBm before), and it was not run again.
 
 The row bleed_ratio holds every sample of the 20-sample mismatch run inside 0.49 to 0.61 at
-every corner. Development runs of the bleed bench at the two extreme corners (``signoff sim
-signoff/nemix.toml bleed --samples 20``, 2026-12-24) read 0.522 to 0.557 at ff_hot and 0.542 to
-0.597 at ss_cold.
+every corner; in the run above the samples span 0.520 (ff_hot) to 0.584 (ss_cold).
 
 Crossings
 ---------
 
 Each block's shortest bench at the crossings that the specification's ranges allow, beyond the
-locked corners, is in the document "Crossings" (``make crossings``). At ff, 1.08 V, 85 C with
-bcs resistors and wcs MIM the mixer keeps 54.5 mV (its tail), and the switches 56.4 mV on the LO
-crest, since the LO divider went to 0.83 and b to 0.55 (record "Crossing at ff, 1.08 V, 85 C").
+locked corners, is in the document "Crossings" (``make crossings``, 2026-12-24, the present
+design). Every figure holds there: the chain gives 18.4 dB or more (ss with bcs MIM at 85 C), the
+mixer's tail loop keeps 98 degrees, and the least margin is 52.5 mV. At ff, 1.08 V, 85 C the
+switches driven by lo_n are the least (54.7 mV on the LO crest).
 
 Layout
 ------
 
-nemix_core measures 181.5 um by 153.9 um. The README, section Layout, gives its floorplan and
+nemix_core measures 201.5 um by 156.1 um. The README, section Layout, gives its floorplan and
 matching: the RF pair and the switch quad common-centroid, the loads and the bleed sources
-interleaved, dummies at every edge. Its extracted wiring capacitance is 771 fF, of which 44.0 fF
-and 42.5 fF sit on the mixer's RF pair drain nodes, against 5 fF that the schematic estimated.
-The devices there hold about 111 fF of their own, against 60 fF budgeted for the whole node, so
-the node's pole lies at 9.05 to 9.79 GHz rather than above 4 f_LO (9.8 GHz), and costs 0.28 to
-0.32 dB at f_LO (``signoff sim signoff/nemix.toml drain_node``, record "RF pair drain node"). That
-row is on the pending list as out of reach.
+interleaved, dummies at every edge. The LO nets run on lanes of their own at the top of the
+channel, 2 um clear of the rest. Its extracted wiring capacitance is 806 fF, of which 57.7 fF and
+55.6 fF sit on the mixer's RF pair drain nodes. With the devices' own capacitance the node's pole
+lies at 7.37 to 8.04 GHz rather than above 4 f_LO (9.8 GHz), and costs 0.37 to 0.44 dB at f_LO
+(``signoff sim signoff/nemix.toml drain_node``, record "RF pair drain node"). That row is on the
+pending list as out of reach.
 
 .. figure:: plots/core_layout.png
 
-   nemix_core as drawn by ``layout/core.py``, 181.5 um by 153.9 um.
+   nemix_core as drawn by ``layout/core.py``, 201.5 um by 156.1 um.
 
 The model
 ---------
@@ -363,11 +407,14 @@ are rf_in, lo_in, if_p and if_n, and it reads:
 The model bench (``nemix/model.py``, a command bench) sets every parameter at the corner from
 block runs of the transistors: an AC and .noise run of the whole chain at 2.46 GHz (rin, a_lna,
 a_balun and the front end's input noise); a transient of the bias bank, the LO balun and the
-extracted core, driven at the core's RF port at two RF levels and at 0 and -6 dBm LO (a1, a3 from
-the gain from gates to IF, vlo_k from how that gain follows the LO, a2 from the IF DC shift
-between the RF levels, ios, vcm); and an AC and .noise run of the core with the LO still (rout,
-cout and the mixer's IF noise, referred to the input through the chain's gain). It then runs the
-model and the transistor chain in one deck at -50 dBm RF and 0 dBm LO.
+extracted core, driven at the core's RF port at two RF levels and at 0 and -6 dBm LO with a
+50 MHz IF (a1, a3 from the gain from gates to IF, vlo_k from how that gain follows the LO, ios,
+vcm); an AC and .noise run of the core with the LO still (rout, cout and the mixer's IF noise,
+referred to the input through the chain's gain); and a transient with one switch's gate stepped
+with the LO running, which weights that noise (section Noise). It then runs the model and the
+transistor chain in one deck at -50 dBm RF and 0 dBm LO. The model bench's figures do not depend
+on a2, which it takes from the IF DC shift between the two RF levels; the IIP2 runs read a2 from
+a two-tone beat (section Second-order term).
 
 Parameters, from the run above:
 
@@ -387,77 +434,77 @@ Parameters, from the run above:
      - 46.7
      - 43.6
    * - a_lna (V/V)
-     - 4.94
-     - 4.82
-     - 4.50
-     - 4.64
-     - 4.90
+     - 4.92
+     - 4.80
+     - 4.48
+     - 4.63
+     - 4.89
    * - a_balun (V/V)
-     - 1.094
-     - 1.005
-     - 1.279
-     - 1.191
-     - 1.009
+     - 1.205
+     - 1.120
+     - 1.396
+     - 1.292
+     - 1.116
    * - a1 (mA/V)
-     - 10.83
-     - 9.54
-     - 10.75
-     - 11.78
-     - 10.83
+     - 11.88
+     - 10.60
+     - 12.16
+     - 13.04
+     - 11.61
    * - a3 (mA/V^3)
-     - -101
-     - -80
-     - -118
-     - -122
-     - -83
-   * - a2 (mA/V^2)
-     - -0.260
-     - -0.211
-     - -0.182
-     - -0.313
-     - -0.229
+     - -126
+     - -104
+     - -151
+     - -154
+     - -103
+   * - a2, step reading (mA/V^2)
+     - -0.073
+     - -0.047
+     - -0.080
+     - -0.109
+     - -0.058
    * - ios (uA)
-     - -2.12
-     - -1.70
-     - -3.44
-     - -2.46
-     - -1.61
+     - 2.93
+     - 2.10
+     - 3.38
+     - 3.80
+     - 2.39
    * - vlo_k (mV)
-     - 188
-     - 235
-     - 128
-     - 143
-     - 246
+     - 160
+     - 198
+     - 110
+     - 125
+     - 203
    * - rout (ohm)
-     - 350
-     - 328
-     - 398
-     - 380
-     - 312
+     - 359
+     - 337
+     - 409
+     - 391
+     - 323
    * - cout (fF)
-     - 79
-     - 79
-     - 79
-     - 79
-     - 78
+     - 133
+     - 134
+     - 135
+     - 133
+     - 132
    * - vcm (V)
-     - 0.986
-     - 0.889
+     - 0.961
      - 0.865
-     - 1.086
-     - 1.108
+     - 0.839
+     - 1.060
+     - 1.085
    * - sn (nV^2/Hz)
-     - 0.70
-     - 1.30
-     - 0.48
-     - 0.46
-     - 1.07
+     - 0.59
+     - 0.93
+     - 0.43
+     - 0.43
+     - 0.85
    * - kn (uV^2)
-     - 1.16
-     - 2.61
-     - 0.79
-     - 0.66
-     - 1.89
+     - 0.13
+     - 0.33
+     - 0.07
+     - 0.06
+     - 0.23
 
 Agreement with the transistors, conversion gain at -50 dBm RF and 0 dBm LO in one deck:
 
@@ -469,48 +516,70 @@ Agreement with the transistors, conversion gain at -50 dBm RF and 0 dBm LO in on
      - model (dB)
      - model less transistors (dB)
    * - tt
-     - 19.69
-     - 19.93
-     - 0.24
+     - 21.96
+     - 22.21
+     - 0.25
    * - ss_hot
-     - 16.15
-     - 16.36
-     - 0.21
+     - 18.83
+     - 19.05
+     - 0.22
    * - ss_cold
-     - 22.22
-     - 22.53
-     - 0.31
+     - 24.45
+     - 24.76
+     - 0.32
    * - ff_cold
-     - 22.11
-     - 22.41
-     - 0.29
+     - 24.14
+     - 24.44
+     - 0.30
    * - ff_hot
-     - 16.83
-     - 17.04
-     - 0.21
+     - 19.30
+     - 19.52
+     - 0.23
 
 The model reads 0.2 to 0.3 dB high at every corner. The cause was not traced: the front end's
 gain comes from an AC run of the whole chain and the mixer's from a transient of the core driven
 from 50 ohm, and the two meet at the mixer gates.
 
-The DSB noise figure at 100 kHz is an estimate: ngspice has no periodic noise analysis, so the
-bench runs .noise on the model with the LO input held at ten times vlo_k, where the commutation
-is a fixed gain, and the 50 ohm source at 290 K. The mixer's share comes from a .noise run of
-the core with the LO still, where the quad sits balanced and its switches' noise reaches the IF
-in full all the time; a switching quad passes it only around each LO crossing, so the estimate
-overstates it. The switches' flicker noise dominates at 100 kHz, and the estimate misses the
-12 dB of the stretch row at every corner (15.9 to 22.0 dB).
+Noise
+~~~~~
 
-The second-order term a2 of the nominal core comes out at -0.18 to -0.31 mA/V^2. The model_iip2
-bench gives the model each mismatch sample's a2, from a shorter mixer run at a 50 MHz IF, and the
-model prints the two-tone IIP2 of the stretch row (two tones 1 MHz apart at -30 dBm each). Over
-200 samples at tt (``make records-iip2``), a2 has a mean of -0.24 mA/V^2, close to the nominal
-core's, and a sigma of 0.091 mA/V^2, and the IIP2 runs from 16.4 to 54.3 dBm with a mean of
-23.7 dBm. 12 samples reach the stretch row's +30 dBm. A systematic second-order term sets the
-mean and mismatch spreads it. Part of the measured term may be the settling of the mixer's gate
-feeds (23 kohm and 0.97 pF, about 22 ns) after the RF level steps; the two were not separated.
-The row runs 20 samples at tt; in CI's run on a clean clone they gave 17.8 to 38.4 dBm with a
-mean of 24.2 dBm.
+The DSB noise figure at 100 kHz is an estimate: ngspice has no periodic noise analysis. The bench
+runs .noise on the model with the LO input held at ten times vlo_k, where the commutation is a
+fixed gain, and the 50 ohm source at 290 K. The mixer's share comes from a .noise run of the core
+with the LO still, where the quad sits balanced. That run lists each device's part of the IF
+noise, and the bench weights the parts of the core as follows.
+
+- The switches and their gate feeds pass a slow gate voltage by their transfer with the LO
+  running, not at balance. The bench measures the ratio r of the two at each corner: a series
+  source in one switch's gate (in a copy of the netlist) steps by 10 mV in a transient with the
+  LO running, and the IF DC shift over the step, against the mean of the segments on either
+  side, is compared with the AC gain from the same source at balance. Their parts are scaled by
+  r squared. r is 0.52 at tt and 0.45 to 0.58 over the corners.
+- The RF pair's and bleed sources' noise cancels at balance and is removed. A running quad
+  passes their white part. For a tanh pair the mean square of the commutation is 1 - r, and at
+  balance half of a drain's current reaches each side in phase, so their part of one IF side
+  alone, at 10 MHz where it is white, is added 4 (1 - r) times.
+- Every other part is kept as it is.
+
+The estimate assumes the tanh pair behind both weights and ignores the drain node's filtering of
+the noise folded from the LO's third and higher harmonics. At 100 kHz the switches make 98 % of
+the still-LO IF noise. The result is under the stretch row's 12 dB at tt, ss_cold and ff_cold and
+over it at ss_hot and ff_hot (table above).
+
+Second-order term
+~~~~~~~~~~~~~~~~~
+
+The model_iip2 bench gives the model each mismatch sample's a2, and the model prints the two-tone
+IIP2 of the stretch row (two tones 1 MHz apart at -30 dBm each). a2 comes from two RF tones of
+40 mV EMF at f_LO + 50 MHz and f_LO + 60 MHz on the core with the LO running: after 130 ns, five
+time constants of the RF gate feeds, the IF beat at 10 MHz over the gates' two tones and one IF
+side's impedance is a2. The bench prints the older reading from the IF DC step beside it. Over
+the 20 samples at tt the beat gives a mean of -0.122 mA/V^2 (sigma 0.063) and the step
+-0.092 mA/V^2 (sigma 0.088). The record "Second-order term of the core" separates the causes of
+the systematic part: most of it was LO coupled into the RF path of the drawn core, which the
+channel's own LO lanes cut from -0.33 to about -0.1 mA/V^2 at tt. The 200-sample record of the
+model's IIP2 (``make records-iip2``) predates these changes and was not run again; with the beat
+a sample costs about 200 CPU-s, about 11 CPU-hours for 200.
 
 Records on the model
 --------------------

@@ -231,7 +231,8 @@ covers a case yet, the table says so and the case is on the pending list.
      - The term was read from a two-tone beat after five gate-feed time constants, which moved
        the nominal term at tt from -0.24 (step) to -0.33 mA/V^2, so settling was not its cause.
        Runs that separate the drawn core from the LO balun put it in LO coupled into the RF path
-       of the drawn core (case Q5). The channel now keeps the LO nets on lanes of their own.
+       of the drawn core (case Q5). The channel now keeps the LO nets on lanes of their own, and
+       CI's 20 samples give 22.0 to 46.6 dBm, mean 30.6 dBm, 9 of them at +30 dBm or more.
      - the model_iip2 bench (row iip2, printed, gates nothing), the record "Second-order term of
        the core" and ``make records-iip2``
 
@@ -293,8 +294,10 @@ changed. No requirement was eased.
      - may misjudge a stretch row
      - a2 comes from a two-tone beat read after 130 ns. The systematic term stayed (-0.33 mA/V^2
        at tt); runs that separate the causes put 0.31 of it in LO coupled into the RF path of the
-       drawn core. The LO nets now run on their own lanes, and the nominal term at tt is
-       -0.078 mA/V^2.
+       drawn core. The LO nets now run on their own lanes: the nominal term at tt went to
+       -0.078 mA/V^2, and to -0.107 mA/V^2 with the wider switches, of which about 0.07 is LO
+       still coupled (mix_lo_p to mix_rf_n). Over CI's 20 samples the beat reads a mean of
+       -0.122 mA/V^2 and the step -0.092 mA/V^2; the IIP2 stretch row is still missed.
      - record "Second-order term of the core"; the model_iip2 bench, which prints both readings;
        ``make records-iip2``
    * - Q6

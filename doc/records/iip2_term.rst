@@ -63,3 +63,21 @@ Fix
 
 The channel keeps the LO nets on tracks of their own at its top, away from the RF-path nets, with
 the wider space of the drain nets beside them (layout, section Channel).
+
+With the LO lanes (``signoff sim signoff/nemix.toml model_iip2 --corner tt --samples 0``,
+2026-12-24, before the switch and load change) the term at tt read -0.078 mA/V^2 from the beat
+and -0.050 mA/V^2 from the step, and the model's IIP2 32.7 dBm.
+
+After the switch and load change the nominal core reads -0.107 mA/V^2 at tt (development runs of
+the beat deck on the extracted core). Removing the 20 remaining coupling capacitors between LO
+and RF-path nets takes it to -0.039 mA/V^2, and the schematic core reads -0.034 mA/V^2. The
+largest of those left is mix_lo_p to mix_rf_n, 1.8 fF against 0.6 fF on the mirror side. CI's
+run on a clean clone of commit 0c13510 gives over its 20 samples at tt a mean of -0.122 mA/V^2
+(sigma 0.063) from the beat and -0.092 mA/V^2 (sigma 0.088) from the step, and IIP2 from 22.0 to
+46.6 dBm, mean 30.6 dBm, with 9 of 20 samples at +30 dBm or more. The 200-sample record
+(``make records-iip2``) was not run again on this design: with the beat a sample costs about
+200 CPU-s, about 11 CPU-hours for 200.
+
+Attempts on the stretch row: the settled beat reading (no change of the term's mean), and the LO
+nets on lanes of their own (the mean from -0.24 to -0.12 mA/V^2). The row stays on the pending
+list.

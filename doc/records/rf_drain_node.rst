@@ -78,3 +78,13 @@ The whole node, devices and wiring, holds about 150 fF against the 60 fF budget.
 of reach with devices sized for the headroom, gain and noise rows, and it stays on the pending
 list with these figures. The remaining wiring is about 24 fF inside the units and about 19 fF of
 channel.
+
+After the switch and load change
+--------------------------------
+
+The switches doubled to 64 um and the RF pair grew to twelve fingers (record "Commutation plan").
+Both sit on the node, so the wiring grew to 57.7 and 55.6 fF and the devices' own share grew
+too. ``signoff sim signoff/nemix.toml drain_node`` (2026-12-24, extracted core) puts the pole at
+7.53 GHz at tt, 7.61 GHz at ss_hot, 8.04 GHz at ss_cold, 7.59 GHz at ff_cold and 7.37 GHz at
+ff_hot, 0.37 to 0.44 dB at f_LO. The change costs about 0.12 dB here and gains 2.6 dB of
+conversion gain at ss_hot through sharper switching and the larger loads, so it was kept.

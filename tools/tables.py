@@ -1,0 +1,106 @@
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+
+# row, label, limit, digits, source, pick ("least", "most" or "range" over the samples of a corner)
+ROWS = [
+    ("conv_gain", "conv_gain (dB)", "at least 15", 2, "extracted", None),
+    ("s11", "s11 (dB)", "at most -8", 1, "schematic LNA, extracted load", None),
+    ("lna_nf", "lna_nf (dB)", "at most 4", 2, "schematic LNA, extracted load", None),
+    ("balun_gain_imbalance", "balun_gain_imbalance (dB)", "at most 1", 2, "extracted", None),
+    ("balun_phase_error", "balun_phase_error (deg)", "at most 6", 2, "extracted", None),
+    ("if_offset", "if_offset, sigma of 20 samples (mV)", "at most 10", 2, "extracted, mismatch run", None),
+    ("ip1db", "ip1db (dBm)", "at least -30", 1, "extracted", None),
+    ("supply_power", "supply_power (mW)", "at most 25", 1, "extracted, tt only", None),
+    ("lna_stability", "lna_stability, least mu", "at least 1", 2, "schematic LNA, extracted load", None),
+    ("lna_bias_loop", "lna_bias_loop (deg)", "at least 45", 1, "schematic LNA, extracted load", None),
+    ("lna_startup", "lna_startup (mA)", "3.6 to 4.4", 2, "schematic LNA, extracted load", None),
+    ("model_gain", "model_gain, model less transistors (dB)", "at most 1", 2, "model against extracted", None),
+    ("dsb_nf", "dsb_nf at 100 kHz, stretch (dB)", "at most 12", 1, "model, an estimate", None),
+    ("iip2", "iip2, stretch, 20 samples (dBm)", "at least 30", 1, "model per mismatch sample", "range"),
+    ("conv_gain_margin", "conv_gain_margin, project row (dB)", "at least 18", 2, "extracted", None),
+    ("carrier_gain", "carrier_gain, project row (dB)", "at least 15", 2, "extracted", None),
+    ("carrier_desense", "carrier_desense, project row (dB)", "at most 1", 2, "extracted", None),
+    ("mixer_tail_loop", "mixer_tail_loop, project row (deg)", "at least 45", 1, "extracted", None),
+    ("stack_headroom", "stack_headroom, project row (mV)", "at least 50", 1, "extracted", None),
+    ("bleed_ratio", "bleed_ratio, 20 samples, project row", "0.49 to 0.61", 3, "extracted, mismatch run", "range"),
+    ("lna_current", "lna_current, project row (mA)", "3.6 to 4.4", 2, "schematic LNA, extracted load", None),
+    ("bias_output_resistance", "bias_output_resistance, least copy (kohm)", "at least 100", 0, "schematic bias", "least"),
+    ("bias_reference_step", "bias_reference_step, larger loop (%)", "at most 20", 1, "schematic bias", "most"),
+]
+
+
+def read_values(path):
+    """{row: {corner: [values]}} of a signoff spec/values.csv; its 'where' names the corner first."""
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].replace(",", " ").split()[0]
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+    return values
+
+
+def cell(found, digits, pick):
+    if not found:
+        return ""
+    if pick == "range" and len(found) > 1:
+        return f"{min(found):.{digits}f} to {max(found):.{digits}f}"
+    if pick == "most":
+        return f"{max(found):.{digits}f}"
+    if len(found) > 1 and pick != "least":
+        raise SystemExit(f"{len(found)} values where one was expected")
+    return f"{min(found):.{digits}f}"
+
+
+def table(values):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    header = ["Row", "Limit"] + CORNERS + ["Source"]
+    body = []
+    for row, label, limit, digits, source, pick in ROWS:
+        if row not in values:
+            raise SystemExit(f"the run has no row {row}")
+        body.append([label, limit] + [cell(values[row].get(corner, []), digits, pick) for corner in CORNERS] + [source])
+    for line in [header] + body:
+        lines.append(f"   * - {line[0]}")
+        lines += [f"     - {text}".rstrip() for text in line[1:]]
+    return "\n".join(lines)
+
+
+def worst(values, row, limit):
+    """(tt text, worst value, its corner) of a row, the worst being the one nearest its limit."""
+    found = {corner: values[row].get(corner, []) for corner in CORNERS if values[row].get(corner)}
+    flat = [(value, corner) for corner, listed in found.items() for value in listed]
+    if limit.startswith("at most"):
+        return max(flat)
+    if limit.startswith("at least"):
+        return min(flat)
+    low, high = (float(text) for text in limit.split(" to "))
+    return max(flat, key=lambda pair: max(low - pair[0], pair[0] - high))
+
+
+def summary(values):
+    lines = ["| row | limit | tt | worst | at | source |", "|---|---|---|---|---|---|"]
+    for row, label, limit, digits, source, pick in ROWS:
+        value, corner = worst(values, row, limit)
+        listed = values[row].get("tt", [])
+        tt = cell(listed, digits, "range" if len(listed) > 1 else pick)
+        lines.append(f"| {label} | {limit} | {tt} | {value:.{digits}f} | {corner} | {source} |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The datasheet's row table from a signoff run's values.")
+    parser.add_argument("values", nargs="?", default=ROOT / "build" / "signoff" / "nemix" / "spec" / "values.csv")
+    parser.add_argument("--summary", action="store_true", help="the README's table: tt and the worst corner")
+    args = parser.parse_args()
+    values = read_values(args.values)
+    print(summary(values) if args.summary else table(values))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -23,67 +23,58 @@ real finger count.
 
 ## Results
 
-From `signoff run signoff/nemix.toml` on 2026-12-24 in the working tree (its spec check took 19
+From the CI run (`bash .ci/run`) on a clean clone of commit 0c13510 with an empty HOME,
+2026-12-24. Its `signoff run signoff/nemix.toml` ends in `SIGNOFF PASS` (spec check 34
 minutes on 8 cores). Every chain bench simulates the extracted netlist of nemix_core (the RF
 balun, the mixer and their coupling MIMs), while the LNA, the LO balun and the bias bank stay
-schematics with estimated wire loads. signoff labels such a run "schematic" in its table, since
+schematics with estimated wire loads; signoff labels such a run "schematic" in its table, since
 part of the chain is not drawn. The LNA rows judge the schematic LNA loaded by the extracted
 core. The model rows come from the Verilog-A model, whose parameters the model bench reads from
 block runs of the same netlists at the same corner. Corners as in the specification: tt (1.2 V,
 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot
-(1.32 V, 85 C, low-R resistors, high-C MIM). The datasheet (`doc/datasheet.rst`) gives every
-row at every corner.
+(1.32 V, 85 C, low-R resistors, high-C MIM). The table gives tt and the corner nearest the limit;
+the datasheet (`doc/datasheet.rst`) gives every row at every corner. Both tables were typed out by
+`tools/tables.py` from that run's `spec/values.csv`.
 
-That run was made before three late changes: the mixer's LO divider went from 0.845 to 0.83, b
-from 0.53 to 0.55, and the RF pair drain nets moved to the lowest tracks of the core's channel.
-The tables below were not made again with them. The CI run of the changed design passed every
-row, and shorter runs read 19.76 dB of conversion gain at tt, 16.23 dB at ss_hot and -23.8 dBm of
-IP1dB at ff_cold (`signoff sim signoff/nemix.toml chain` and `compression`, extracted core).
-
-| figure | limit | tt | worst | at | source |
+| row | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
-| conversion gain, RF 2.46 GHz, IF 10 MHz | at least 15 dB | 19.69 dB | 16.15 dB | ss_hot | extracted core |
-| S11, 2.4 to 2.5 GHz | at most -8 dB | -21.6 dB | -21.2 dB | ss_cold | schematic LNA, extracted core |
-| LNA noise figure, 2.4 to 2.5 GHz, .noise | at most 4 dB | 1.94 dB | 2.34 dB | ss_hot | schematic LNA, extracted core |
-| RF balun gain imbalance, 2.45 GHz | at most 1 dB | 0.72 dB | 0.85 dB | ss_hot | extracted core |
-| RF balun phase error, 2.45 GHz | at most 6 deg | 0.18 deg | 1.18 deg | ss_hot | extracted core |
-| IF DC offset sigma, 20 samples | at most 10 mV | 3.28 mV | 3.33 mV | ff_cold | extracted core |
-| input 1 dB compression | at least -30 dBm | -23.1 dBm | -24.4 dBm | ss_cold | extracted core |
-| supply power, LO running | at most 25 mW | 15.6 mW | | tt only | extracted core |
-| LNA stability, least mu over 0.1 to 10 GHz | at least 1 | 1.41 | 1.40 | ff_cold | schematic LNA, extracted core |
-| LNA bias loop phase margin | at least 45 deg | 97.4 deg | 96.3 deg | ff_cold | schematic LNA, extracted core |
-| LNA current 2.9 us after a supply ramp from 0 V | 3.6 to 4.4 mA | 3.97 mA | 3.89 mA | ss_hot | schematic LNA, extracted core |
-| model against transistors, conversion gain | at most 1 dB | 0.24 dB | 0.31 dB | ss_cold | model against extracted core |
-| DSB noise figure at 100 kHz (stretch) | at most 12 dB | 18.4 dB | 22.0 dB | ss_hot | model, an estimate; missed |
-| IIP2 (stretch), 20 samples at tt | at least +30 dBm | 17.8 to 38.4 dBm, mean 24.2 | 17.8 dBm | tt | model per mismatch sample, from CI's run on a clean clone; missed |
+| conv_gain (dB) | at least 15 | 21.96 | 18.83 | ss_hot | extracted |
+| s11 (dB) | at most -8 | -21.6 | -21.2 | ss_cold | schematic LNA, extracted load |
+| lna_nf (dB) | at most 4 | 1.94 | 2.34 | ss_hot | schematic LNA, extracted load |
+| balun_gain_imbalance (dB) | at most 1 | 0.76 | 0.90 | ss_hot | extracted |
+| balun_phase_error (deg) | at most 6 | 1.00 | 2.10 | ff_hot | extracted |
+| if_offset, sigma of 20 samples (mV) | at most 10 | 2.44 | 2.54 | ff_cold | extracted, mismatch run |
+| ip1db (dBm) | at least -30 | -24.1 | -25.4 | ss_cold | extracted |
+| supply_power (mW) | at most 25 | 15.6 | 15.6 | tt | extracted, tt only |
+| lna_stability, least mu | at least 1 | 1.41 | 1.40 | ff_cold | schematic LNA, extracted load |
+| lna_bias_loop (deg) | at least 45 | 97.4 | 96.3 | ff_cold | schematic LNA, extracted load |
+| lna_startup (mA) | 3.6 to 4.4 | 3.97 | 3.89 | ss_hot | schematic LNA, extracted load |
+| model_gain, model less transistors (dB) | at most 1 | 0.25 | 0.32 | ss_cold | model against extracted |
+| dsb_nf at 100 kHz, stretch (dB) | at most 12 | 10.6 | 14.0 | ss_hot | model, an estimate |
+| iip2, stretch, 20 samples (dBm) | at least 30 | 22.0 to 46.6 | 22.0 | tt | model per mismatch sample |
+| conv_gain_margin, project row (dB) | at least 18 | 21.96 | 18.83 | ss_hot | extracted |
+| carrier_gain, project row (dB) | at least 15 | 21.32 | 18.35 | ss_hot | extracted |
+| carrier_desense, project row (dB) | at most 1 | 0.64 | 0.79 | ss_cold | extracted |
+| mixer_tail_loop, project row (deg) | at least 45 | 100.3 | 97.8 | ff_hot | extracted |
+| stack_headroom, project row (mV) | at least 50 | 62.7 | 52.4 | ss_cold | extracted |
+| bleed_ratio, 20 samples, project row | 0.49 to 0.61 | 0.529 to 0.565 | 0.584 | ss_cold | extracted, mismatch run |
+| lna_current, project row (mA) | 3.6 to 4.4 | 3.97 | 3.89 | ss_hot | schematic LNA, extracted load |
+| bias_output_resistance, least copy (kohm) | at least 100 | 210 to 7570 | 168 | ss_hot | schematic bias |
+| bias_reference_step, larger loop (%) | at most 20 | 4.5 to 8.3 | 12.1 | ff_cold | schematic bias |
 
-The project adds rows of its own in `signoff/nemix.toml`, from the same run:
-
-| figure | limit | tt | worst | at | source |
-|---|---|---|---|---|---|
-| least VDS - VDSAT of every tail, pair, switch, cascode, bleed and bias device over the LO window | at least 50 mV | 62.7 mV | 52.4 mV | ss_cold | extracted core |
-| bleed ratio, every sample of the 20-sample mismatch run | 0.47 to 0.61 | 0.51 to 0.56 | 0.50 to 0.58 | ff_hot, ss_cold | extracted core |
-| bias mirror output resistance, each cascoded copy | at least 100 kohm | 210 kohm | 168 kohm | ss_hot | schematic bias |
-| overshoot of the bias references after a 10 % step | at most 20 % | 8.3 % | 12.1 % | ff_cold | schematic bias |
-| LNA current, chain operating point | 3.6 to 4.4 mA | 3.97 mA | 3.89 mA | ss_hot | schematic LNA, extracted core |
-
-The least headroom is the bias bank's bleed sinks at ss_cold (52.4 mV); at ss_hot it is the RF
-balun's feed cascode (53.8 mV), at ff_hot the LNA's M2 replica (57.4 mV). The bias bank's two
-uncascoded feeds, printed apart from the output-resistance row, give 35 to 102 kohm (mixer gate
-level) and 41 to 110 kohm per reference copy (LNA) over the corners.
+The first fourteen rows are the specification's, the rest the project's own in
+`signoff/nemix.toml`. The least headroom is the bias bank's bleed sinks at ss_cold; the mixer's
+own devices keep 62 mV or more (its RF pair at ss_hot). The carrier rows take a -30 dBm carrier at
+f_LO in series with the RF source, in phase and in quadrature with the LO source.
 
 `signoff run signoff/core.toml` signs the drawn core off alone and ends in `SIGNOFF PASS` (see
-Layout). In the run of `signoff/nemix.toml` above every row passed, and the faults check failed:
-the two planted faults built their layouts at once and the kit's PCell library lost a temporary
-file between them, so the second build broke. Each PCell run now has a temporary folder of its
-own. The stretch rows are printed and gate nothing. What is still open is on `signoff/pending`,
-which CI prints. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Layout). The stretch rows are printed and gate nothing. What is still open is on
+`signoff/pending`, which CI prints. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Planted faults, each a patch in `tests/faults/` that signoff applies to a copy: the LO gates of
 one switch pair crossed, and the width and length of both mixer loads swapped (which takes the
-model's printed gain down with the transistors': 13.3 dB at tt in a patched copy), both caught
-by the row function_typ; and, in the core's configuration, a missing gate contact on one
-switch, caught by LVS.
+model's printed gain down with the transistors'), both caught by the row function_typ; and, in
+the core's configuration, a missing gate contact on one switch, caught by LVS.
 
 ## Getting started
 
@@ -131,9 +122,23 @@ tail therefore sits just above saturation whatever the supply, and its mirror di
 copy of the RF pair on the same level, so its VDS follows the tail's. The mirror gates hang 0.3 V
 under the copy's drain (11 kohm and a one-finger diode that draws its current, with 0.6 pF
 across), which keeps the copy saturated when hot. The LO gate level divides the span from the RF
-gate level to vdd at 0.83, which keeps the switches clear on the LO crest at ff and the RF pair
-clear at ss (record "Crossing at ff, 1.08 V, 85 C"). The headroom bench reads every device of the chain over the LO window with the
-LO running.
+gate level to vdd at 0.68. The span is largest at ff and at high supply, where the switches bind
+on the LO crest, and smallest at ss and 1.08 V, where the RF pair binds on the LO crossing. The
+headroom bench reads every device of the chain over the LO window with the LO running.
+
+**Commutation.** The switches are 64 um wide in 16 fingers and sit at gm/ID 16 to 20 at the LO
+crossing, so the pair steers its current over about +-100 to +-125 mV of LO against 227 to
+287 mV peak differential at the gates. Their low VGS leaves room over the RF pair, which the
+divider hands to the switches where the span is large. The RF pair has twelve fingers and the
+loads are 500 ohm. The mixer gives 5.1 to 9.2 dB from its gates to the IF (it gave 3.4 to 7.9 dB
+with switches half as wide), and the chain keeps 0.8 dB over the 18 dB project row at ss_hot.
+The record "Commutation plan" has the plan, its review and the design as built.
+
+**The reader's carrier.** A reader receives while it transmits, and its own carrier reaches
+rf_in at f_LO. The chain_carrier bench adds a -30 dBm carrier in series with the RF source, in
+phase and in quadrature with the LO source, and reads the gain after 200 ns: the carrier shifts
+the LNA's bias, which settles over about 400 ns. The carrier converts to up to about 150 mV of
+differential IF DC, which the next stage must absorb.
 
 **LO balun.** The LO reaches the driven gate through a MIM divider that passes about 0.7 of it,
 and a 60-finger pair steers the whole 3 mA tail with that. The gate level is a narrow NMOS
@@ -141,11 +146,11 @@ diode's VGS plus a poly drop at 0.55 of its feed from vdd, so it follows about t
 threshold and a third of vdd, and the driven device keeps its VDSAT plus 50 mV on the LO crest,
 where its gate rises while its drain falls by the whole tail current.
 
-**Bleed ratio.** The mixer bleeds b = 0.53 of its 2 mA tail. Nine diode fingers and twelve
-source fingers of one size set it, and the tail and bleed diodes take 400 uA each from four
-copies in the bias bank, which gives b a sigma of 0.011 at tt. The datasheet, section Bleed
-ratio, derives the bounds 0.47 and 0.61, and the row bleed_ratio holds every mismatch sample
-between them.
+**Bleed ratio.** The mixer bleeds b = 0.55 of its 2 mA tail. Nine diode fingers and twelve
+source fingers 3 % wider set it, and the tail and bleed diodes take 400 uA each from four copies
+in the bias bank, which gives b a sigma of about 0.011. The datasheet, section Bleed ratio,
+derives the bounds 0.49 and 0.61, and the row bleed_ratio holds every mismatch sample between
+them.
 
 **Bias.** Every output is a wide-swing cascode mirror of the 100 uA bench reference. A reference
 whose mirror gate is its own cascode's drain needs the mirror VGS to span two VDSATs and their
@@ -170,30 +175,27 @@ uncascoded it is 96 degrees or more.
 a transconductance a1 vg + a3 vg^3 commutated by tanh(v(lo_in) / vlo_k), a second-order term and
 an offset after the commutation, the IF output resistance and capacitance, and input-referred
 white and flicker noise. The model bench (`nemix/model.py`) reads every parameter from block runs
-at the corner and runs the model beside the transistor chain; they agree within 0.31 dB. The
+at the corner and runs the model beside the transistor chain; they agree within 0.32 dB. The
 datasheet gives the equations, the parameters at each corner and the records that `make records`
 runs on the model.
 
-**Known weak points.**
-- The mixer gives 3.4 to 7.9 dB from its gates to the IF on the extracted core, well under the
-  10 dB budgeted. The RF pair drain nodes carry 44 and 43 fF of extracted wiring on top of
-  about 111 fF of the devices' own, against 60 fF budgeted for the whole node, so their pole sits
-  at 9.05 to 9.79 GHz instead of above 9.8 GHz (pending, record "RF pair drain node"), and the LO reaches the switch gates at 255 to 332 mV peak
-  differential. More LO drive costs switch margin at ff_cold. The chain keeps 1.3 dB of margin
-  at ss_hot.
-- The least headroom is 52.4 mV against the 50 mV of the project's row, and several mirrors sit
-  near 60 mV, so little is left for a larger spread than the corners'.
-- At the crossing ff, 1.08 V, 85 C the mixer keeps 54.5 mV (its tail) after the LO divider went
-  to 0.83 and b to 0.55.
-- The DSB noise figure estimate at 100 kHz, 16 to 22 dB, misses the 12 dB stretch row: the
-  switches' flicker noise dominates there, and the estimate holds the quad balanced all the time.
-- The model's IIP2 reads 23.7 dBm on average over 200 mismatch samples against the +30 dBm
-  stretch row, and 12 samples reach it. A systematic second-order term of about -0.24 mA/V^2 sets
-  the mean.
-- At ss_cold, and in some benches at ss_hot, ff_cold and tt, gmin stepping fails and ngspice
-  finds the operating point by source stepping. One mismatch sample at ss_cold needed a 1 Tohm
-  shunt on every node (the `rshunt` option) to converge without a transient fallback.
-- The 8 nH LNA drain coil leaves the least mu at 1.40, at the 100 MHz end of the sweep.
+**Known weak points.** Figures from the CI run above unless a line names another run.
+
+| figure | limit | worst | cause |
+|---|---|---|---|
+| conversion gain (project row conv_gain_margin) | at least 18 dB | 18.83 dB at ss_hot | the quad commutates over +-100 to +-125 mV against 227 to 287 mV of LO at the gates; more LO costs the switches' crest margin at 1.08 V |
+| RF pair drain node (budget) | at most 60 fF | pole at 7.37 GHz at ff_hot, 57.7 fF of wiring | the devices alone hold more than the budget (pending, record "RF pair drain node") |
+| DSB noise figure at 100 kHz (stretch) | at most 12 dB | 14.0 dB at ss_hot | the switches' flicker noise, 98 % of the still-LO IF noise, passed at r = 0.45 to 0.58 of its balanced transfer (pending) |
+| IIP2 (stretch), every sample | at least +30 dBm | 22.0 dBm at tt, 9 of 20 samples reach it | LO still coupled into the RF path of the drawn core (mix_lo_p to mix_rf_n, 1.8 fF) and mismatch (pending) |
+| carrier desense | at most 1 dB | 0.79 dB at ss_cold | about 0.1 dB more at the worst carrier phase, which lies between the bench's two (review case P6) |
+| stack margin with the -30 dBm carrier (no row) | 50 mV | 25 mV, RF pair at ss_cold, part of each LO period | the carrier's RF swing and IF DC; the stack row holds without it (review cases P2 to P4) |
+| least VDS - VDSAT (project row stack_headroom) | at least 50 mV | 52.4 mV at ss_cold | bias bank mirrors near 60 mV at several corners leave little for a wider spread |
+| RF balun gain imbalance | at most 1 dB | 0.90 dB at ss_hot | the 250 ohm loads with 53 and 46 fF of wiring on the two outputs |
+| LNA stability, least mu | at least 1 | 1.40 at ff_cold | the 8 nH drain coil at the 100 MHz end of the sweep |
+
+At ss_cold, and in some benches at ss_hot, ff_cold and tt, gmin stepping fails and ngspice finds
+the operating point by source stepping. One mismatch sample at ss_cold needed a 1 Tohm shunt on
+every node (the `rshunt` option) to converge without a transient fallback.
 
 ## Layout
 
@@ -225,17 +227,19 @@ Dummies have every terminal on the group's rail and are dropped by LVS. `make la
 `signoff run signoff/core.toml` signs the core off alone: DRC with no error, an LVS match, a
 capacitance-only extraction, the balun bench `benches/core_balun.sp` at the five corners, and the
 planted layout fault (a missing gate contact on one switch, which LVS catches). It ends in
-`SIGNOFF PASS` (run on 2026-12-24). `make rules` runs our own LU.b and wide-line spacing check on
+`SIGNOFF PASS` (CI run above). `make rules` runs our own LU.b and wide-line spacing check on
 the same GDS, with no violation.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| RF balun gain imbalance, core alone, extracted | at most 1 dB | 0.73 dB | 0.87 dB | 0.83 dB | 0.74 dB | 0.64 dB |
+| RF balun gain imbalance, core alone, extracted | at most 1 dB | 0.76 dB | 0.93 dB | 0.88 dB | 0.77 dB | 0.66 dB |
 
-The core measures 181.5 um by 153.9 um (27,943 um2 in signoff's figure). Its extracted wiring
-capacitance is 771 fF in all, of which 44.0 fF and 42.5 fF are on the mixer's RF pair drain nodes,
+The core measures 201.5 um by 156.1 um (31,451 um2 in signoff's figure). Its extracted wiring
+capacitance is 806 fF in all, of which 57.7 fF and 55.6 fF are on the mixer's RF pair drain nodes,
 against 5 fF that the schematic estimated. The drain nets take the lowest tracks of the channel
-with clear space above them (record "RF pair drain node"). The extracted netlist is flat: devices are renumbered
+with clear space above them (record "RF pair drain node"). The LO nets take lanes of their own at
+the top of the channel, 2 um clear of the rest, since LO coupled into the RF path read as a
+second-order term at the IF (record "Second-order term of the core"). The extracted netlist is flat: devices are renumbered
 finger by finger (X0, X1 and so on) and inner nets are flattened with an underscore
 (xmixer_drain_p). Net probes reach it, device probes do not, so the headroom and bleed benches
 (`nemix/stack.py`) read the extracted netlist and find each finger by the nets it sits on.
@@ -244,24 +248,28 @@ finger by finger (X0, X1 and so on) and inner nets are flattened with an undersc
 
 ## CPU cost
 
-One ngspice thread a run, measured by `signoff sim signoff/nemix.toml BENCH --corner tt` on this
-machine with the extracted core. The chain costs about 0.5 CPU-s per simulated ns.
+One ngspice thread a run. The CPU seconds a run come from the run folders of the CI run above
+(first file to last), on 8 cores shared by all runs, so they include some waiting. The chain costs
+about 0.8 CPU-s per simulated ns.
 
 | bench | simulated | CPU-s a run at tt | runs in CI | CPU-min in CI |
 |---|---|---|---|---|
-| chain | 120 ns | 62 | 5, and 1 for each of the two planted faults | 7.2 |
-| chain_carrier | three runs of 300 ns: no carrier, carrier in phase and in quadrature | 475 | 5 | 40 |
-| compression | 1540 ns | about 900 | 5 | 75 |
-| offset | 20 ns | 17.5 | 100 | 29 |
-| bleed | operating point | 7.4 | 100 | 12 |
-| headroom | 120 ns, every finger saved | 84 | 5 | 7 |
-| model | AC, 360 ns mixer block, AC and .noise, 120 ns chain and model | about 190 (276 at ss_hot) | 5 | 19 |
-| model_iip2 | AC, 90 ns mixer block, AC and .noise, 1 us of the model | about 50 | 20 | 17 |
-| lna, lna_stability, lna_loop, mixer_tail_loop, balun, startup, bias | AC, 3 us, 2 us | 2 to 16 | 35 | 5.3 |
+| chain | 120 ns | 101 | 5, and 1 for each of the two planted faults | 8 |
+| chain_carrier | 120 ns without the carrier, 300 ns each in phase and in quadrature | 499 | 5 | 39 |
+| compression | 1210 ns | 761 | 5 | 65 |
+| offset | 20 ns | 16 | 100 | 30 |
+| bleed | operating point | 9 | 100 | 7 |
+| headroom | 120 ns, every finger saved | 93 | 5 | 7.4 |
+| model | AC, 90 ns mixer block, AC and .noise, 61 ns switch step, 120 ns chain and model | 181 | 5 | 15 |
+| model_iip2 | AC, 90 ns mixer block, AC and .noise, 230 ns beat, 1 us of the model | 195 (first sample) | 20 | 72 |
+| lna, lna_stability, lna_loop, mixer_tail_loop, balun, startup, bias | AC, 3 us, 2 us | 1 to 16 | 35 | 4 |
 
-The spec check of `signoff/nemix.toml` took 19 minutes on 8 cores, and the core's configuration
-about 30 seconds. Compression on the extracted core is most of it. `make records` takes about
-15 minutes on one core, `make crossings` about 25, and `make records-iip2` about 25 on 8 cores.
+The CI run took 37 minutes on 8 cores (250 CPU-minutes), the spec check of `signoff/nemix.toml`
+34 of them, which misses CI's 30-minute aim by 7 minutes. The IIP2 runs' beat (130 ns of settling
+for each of 20 samples) and the carrier bench's 200 ns of settling take about 60 CPU-minutes that
+the runs before this change did not. `make records` takes about 15 minutes on one core and
+`make crossings` about 10 minutes on 8 cores. `make records-iip2` (200 samples) would take about
+11 CPU-hours with the beat and was not run on this design.
 
 ## References
 
