@@ -16,40 +16,40 @@ model's.
      - 10 MHz
      - 20 MHz
    * - tt
-     - 19.93
-     - 19.93
-     - 19.93
-     - 19.93
-     - 19.93
-     - 19.93
+     - 22.21
+     - 22.21
+     - 22.21
+     - 22.21
+     - 22.21
+     - 22.20
    * - ss_hot
-     - 16.35
-     - 16.35
-     - 16.35
-     - 16.35
-     - 16.35
-     - 16.35
+     - 19.05
+     - 19.05
+     - 19.05
+     - 19.05
+     - 19.05
+     - 19.05
    * - ss_cold
-     - 22.53
-     - 22.53
-     - 22.53
-     - 22.53
-     - 22.53
-     - 22.53
+     - 24.76
+     - 24.76
+     - 24.76
+     - 24.76
+     - 24.76
+     - 24.76
    * - ff_cold
-     - 22.41
-     - 22.41
-     - 22.41
-     - 22.41
-     - 22.41
-     - 22.40
+     - 24.44
+     - 24.44
+     - 24.44
+     - 24.44
+     - 24.44
+     - 24.44
    * - ff_hot
-     - 17.04
-     - 17.04
-     - 17.04
-     - 17.04
-     - 17.04
-     - 17.04
+     - 19.52
+     - 19.52
+     - 19.52
+     - 19.52
+     - 19.52
+     - 19.52
 
 .. list-table:: Compression and intercept (dBm of available RF power)
    :header-rows: 1
@@ -60,30 +60,30 @@ model's.
      - IIP3 from two tones at -35 dBm
      - IIP3 from two tones at -30 dBm
    * - tt
+     - -23.8
+     - -14.0
+     - -14.1
+     - -14.4
+   * - ss_hot
      - -22.6
      - -12.7
      - -12.7
      - -12.9
-   * - ss_hot
-     - -20.8
-     - -11.1
-     - -11.1
-     - -11.2
    * - ss_cold
-     - -23.8
-     - -14.1
-     - -14.2
-     - -14.4
+     - -25.2
+     - -15.4
+     - -15.5
+     - -15.8
    * - ff_cold
-     - -23.3
-     - -13.5
-     - -13.5
-     - -13.8
+     - -24.5
+     - -14.7
+     - -14.8
+     - -15.1
    * - ff_hot
-     - -20.6
-     - -10.9
-     - -10.9
-     - -11.0
+     - -22.3
+     - -12.4
+     - -12.4
+     - -12.6
 
 IIP2 over 200 mismatch samples: not run. Each sample needs its own transistor run of
 the core to give the model its second-order term, about 200 CPU-minutes a corner.
