@@ -56,7 +56,7 @@ records: setup model
 	$(PYTHON) tools/records.py
 
 # The model's IIP2 over 200 mismatch samples at tt, each sample's second-order term from its own
-# transistor run of the core (about 25 minutes on 8 cores), into doc/records/
+# transistor run of the core (about 11 CPU-hours, 90 minutes on 8 cores), into doc/records/
 records-iip2: setup layout model
 	$(SIGNOFF) sim signoff/nemix.toml model_iip2 --corner tt --samples 200 --out build/signoff/records_iip2
 	$(PYTHON) tools/records.py --iip2-runs build/signoff/records_iip2/spec/model_iip2
