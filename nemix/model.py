@@ -165,7 +165,7 @@ def output_deck(header, netlist, groups, probe):
              "let switch_ac = mag(v(if_p) - v(if_n))",
              'echo "output switch_ac $&switch_ac"',
              ".endc", ".end"]
-    return "\n".join(line for line in lines if line) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def probe_times():
