@@ -16,7 +16,7 @@ vmix ib_mix 0 dc 0.45 ac 1
 vbleed ib_bleed 0 dc {vdd-0.65} ac 1
 vgate ib_gate 0 dc 0.8 ac 1
 
-xbias vdd 0 iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate bias
+xbias vdd 0 iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate vdd vdd_sw vdd_if bias
 
 .control
 set num_threads=1

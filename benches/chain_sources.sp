@@ -11,6 +11,6 @@ rrf rf_emf rf_in 50
 vlo lo_emf 0 dc 0 sin(0 {emf(lo_dbm)} 2.45e9)
 rlo lo_emf lo_in 50
 
-xdut vdd 0 iref rf_in lo_in if_p if_n nemix
+xdut vdd 0 iref rf_in lo_in if_p if_n vdd nemix
 
 .include if_load.sp

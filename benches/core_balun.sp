@@ -21,7 +21,7 @@ vlo lo_mid 0 {vdd - 0.18}
 rlop lo_p lo_mid 120
 rlon lo_n lo_mid 120
 
-xdut vdd 0 rf lo_p lo_n if_p if_n ib_rfb ib_mix ib_bleed ib_gate nemix_core
+xdut vdd 0 rf lo_p lo_n if_p if_n ib_rfb ib_mix ib_bleed ib_gate vdd vdd nemix_core
 
 .include if_load.sp
 

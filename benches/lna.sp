@@ -14,7 +14,7 @@ vrf rf_emf 0 dc 0 ac 1
 rrf rf_emf rf_in 50 noisy=0
 rlo lo_in 0 50                            $ LO port terminated, no drive
 
-xdut vdd 0 iref rf_in lo_in if_p if_n nemix
+xdut vdd 0 iref rf_in lo_in if_p if_n vdd nemix
 
 .include if_load.sp
 

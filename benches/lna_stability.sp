@@ -12,7 +12,7 @@ vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
 cblock port2 xdut.rf_lna 100p             $ keeps the port off the LNA drain bias
 rlo lo_in 0 50
 
-xdut vdd 0 iref rf_in lo_in if_p if_n nemix
+xdut vdd 0 iref rf_in lo_in if_p if_n vdd nemix
 
 .include if_load.sp
 

@@ -10,7 +10,7 @@ iiref vdd iref dc 100u
 rrf rf_in 0 50
 rlo lo_in 0 50
 
-xdut vdd 0 iref rf_in lo_in if_p if_n nemix
+xdut vdd 0 iref rf_in lo_in if_p if_n vdd nemix
 
 .include if_load.sp
 

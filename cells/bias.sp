@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate
+.subckt bias vdd vss iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate en vdd_sw vdd_if
 
 * NMOS REFERENCE
 * A source follower from the reference node drives the mirror gates, so the reference cascode
@@ -18,19 +18,19 @@ xmncascode_feed ncascode_gate pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng
 * The NMOS cascodes take their level from the PMOS side and the PMOS side its current from the
 * NMOS side, so the bank has a state with no current. This resistor lifts the cascode level out
 * of it and adds a few percent to the level diode's current.
-xrncascode_start vdd ncascode_gate vss rhigh w=0.5u l=150u $ 500 kohm
+xrncascode_start vdd_sw ncascode_gate vss rhigh w=0.5u l=150u $ 500 kohm
 
 * SUNK OUTPUTS
 * Four copies for the mixer's bleed diode, whose area sets the spread of the bleed ratio
-xmbleed_cascode1 ib_bleed ncascode_gate bleed_mid1 vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_cascode1 bleed_top ncascode_gate bleed_mid1 vss sg13_lv_nmos w=100u l=0.5u ng=10
 xmbleed_mirror1 bleed_mid1 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
-xmbleed_cascode2 ib_bleed ncascode_gate bleed_mid2 vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_cascode2 bleed_top ncascode_gate bleed_mid2 vss sg13_lv_nmos w=100u l=0.5u ng=10
 xmbleed_mirror2 bleed_mid2 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
-xmbleed_cascode3 ib_bleed ncascode_gate bleed_mid3 vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_cascode3 bleed_top ncascode_gate bleed_mid3 vss sg13_lv_nmos w=100u l=0.5u ng=10
 xmbleed_mirror3 bleed_mid3 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
-xmbleed_cascode4 ib_bleed ncascode_gate bleed_mid4 vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_cascode4 bleed_top ncascode_gate bleed_mid4 vss sg13_lv_nmos w=100u l=0.5u ng=10
 xmbleed_mirror4 bleed_mid4 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
-xmfeed_cascode pref_top ncascode_gate feed_mid vss sg13_lv_nmos w=120u l=0.5u ng=12 $ 120 uA feeding the PMOS side
+xmfeed_cascode feed_top ncascode_gate feed_mid vss sg13_lv_nmos w=120u l=0.5u ng=12 $ 120 uA feeding the PMOS side
 xmfeed_mirror feed_mid nmirror_gate vss vss sg13_lv_nmos w=120u l=0.5u ng=12 $ 1.2 copies of the reference
 
 * PMOS REFERENCE
@@ -46,7 +46,7 @@ xcpref pref_top vss cap_cmim w=140u l=140u $ 29 pF, dominant pole of the referen
 
 * PMOS CASCODE LEVEL
 xmpcascode_bias pcascode_gate pcascode_gate vdd vdd sg13_lv_pmos w=28u l=0.5u ng=4 $ mirrors keep about 55 mV
-xmpcascode_cascode pcascode_gate ncascode_gate pcascode_mid vss sg13_lv_nmos w=100u l=0.5u ng=10 $ sunk copy of the reference
+xmpcascode_cascode pcascode_top ncascode_gate pcascode_mid vss sg13_lv_nmos w=100u l=0.5u ng=10 $ sunk copy of the reference
 xmpcascode_mirror pcascode_mid nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10 $ copy of the reference
 
 * SOURCED OUTPUTS
@@ -70,5 +70,38 @@ xmmix_cascode4 ib_mix pcascode_gate mix_mid4 vdd sg13_lv_pmos w=640u l=0.5u ng=6
 xmmix_mirror4 mix_mid4 pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
 
 xmgate_source ib_gate pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ no cascode, the mixer gate level sits 0.86 V up at ss_cold
+
+* POWER-DOWN
+* en high runs the chain. With en low the bank turns every block off:
+* - The rail vdd_sw, which tops every resistive level feed (the LO balun's gate level, the mixer's
+*   LO gate divider, the RF balun's gate feeds, the start resistor above), opens, and so does
+*   vdd_if, the rail of the mixer's loads, whose outputs would otherwise sit at vdd and feed the
+*   next stage's 10 kohm, about 0.12 mA a side.
+* - Each mirror gate, and each output line with a block's mirror diode on it, is pulled to the
+*   rail that turns its devices off. An off mirror still leaks into a diode, and a diode at a few
+*   nA stands a few hundred mV up. The pulls only hold nodes against leakage: one narrow finger.
+* - The reference pin sinks whatever still reaches it.
+* - The long NMOS copies leak about 7 uA a mm as a stack at ff_hot, 85 C. Where an off copy's drain
+*   would sit at vdd (the bleed line, the PMOS reference's feed, the PMOS cascode level), a series
+*   switch opens its path.
+xminv_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives about 1 pF of switch gates in a few ns
+xminv_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice xminv_n for the PMOS mobility
+xsw_feed vdd_sw en_b vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 $ triode, 3 mV at the 75 uA of level feeds at ff_hot
+xsw_if vdd_if en_b vdd vdd sg13_lv_pmos w=640u l=0.13u ng=64 $ 4.5 ohm at ss_hot, 5 mV of the loads' 1.1 mA in common mode
+xpull_rail vdd_sw en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds the opened rail against xsw_feed's leakage
+xpull_iref iref en_b vss vss sg13_lv_nmos w=10u l=0.13u ng=1 $ sinks a reference left on at tens of mV
+xpull_nmirror nmirror_gate en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpull_ncascode ncascode_gate en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpull_pmirror pmirror_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpull_pcascode pcascode_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpull_lna ib_lna en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpull_rfb ib_rfb en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpull_lob ib_lob en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpull_mix ib_mix en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpull_gate ib_gate en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpull_bleed ib_bleed en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsw_bleed ib_bleed en bleed_top vss sg13_lv_nmos w=40u l=0.13u ng=4 $ about 10 mV at 400 uA, of 145 mV over the cascodes at ss_cold
+xsw_pref pref_top en feed_top vss sg13_lv_nmos w=10u l=0.13u ng=1 $ about 15 mV at 120 uA, of 160 mV
+xsw_pcascode pcascode_gate en pcascode_top vss sg13_lv_nmos w=10u l=0.13u ng=1 $ about 15 mV at 100 uA, of 205 mV
 
 .ends bias

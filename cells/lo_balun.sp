@@ -1,4 +1,4 @@
-.subckt lo_balun vdd vss in outp outn ibias
+.subckt lo_balun vdd vss in outp outn ibias vdd_sw
 
 * INPUT
 * A MIM divider passes about 0.7 of the LO at the port to the driven gate. The wide pair steers
@@ -16,7 +16,7 @@ xcgnd gaten vss cap_cmim w=52u l=52u $ 4 pF, 16 ohm at the LO
 * two thirds of the threshold and a third of vdd. At 1.08 V both ends of the window bind: the
 * tail at ss, whose VGS is high, and the driven device on the crest at ff, whose threshold is
 * low; a level that followed vdd more would starve the driven device at ff and 1.08 V.
-xrlevel_top vdd glevel vss rppd w=0.5u l=20u $ 10.3 kohm
+xrlevel_top vdd_sw glevel vss rppd w=0.5u l=20u $ 10.3 kohm
 xmlevel glevel glevel level_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ narrow, its VGS tracks the pair's threshold
 xrlevel_drop level_mid vss vss rppd w=0.5u l=11u $ 5.7 kohm
 xclevel glevel vss cap_cmim w=30u l=30u $ 1.3 pF holds the level against the gate feeds

@@ -1,4 +1,4 @@
-.subckt mixer vdd vss rf_p rf_n lo_p lo_n if_p if_n ib_tail ib_bleed ib_gate
+.subckt mixer vdd vss rf_p rf_n lo_p lo_n if_p if_n ib_tail ib_bleed ib_gate vdd_sw vdd_if
 
 * RF GATE LEVEL
 * A narrow copy of an RF pair finger at the pair's own current sets the gate level. Its VGS exceeds
@@ -35,7 +35,7 @@ xmbn drain_n ib_bleed vdd vdd sg13_lv_pmos w=57u l=0.25u ng=12     $ matches xmb
 * moves it with the threshold: at 1.08 V and 85 C the switches bind on the LO crest at ff and the
 * RF pair at ss. The wide switches run at a low VGS, which leaves room over the RF pair, and the
 * 0.68 share hands that room to the switches where the span is large, at ff and at high supply.
-xrlt vdd lo_bias vss rhigh w=0.5u l=9.72u      $ 32 kohm, upper part of the divider
+xrlt vdd_sw lo_bias vss rhigh w=0.5u l=9.72u      $ 32 kohm, upper part of the divider
 xrlb lo_bias ib_gate vss rhigh w=0.5u l=20.68u $ 68 kohm, lower part, 0.68 of the span
 xrlop lo_bias lo_p vss rhigh w=0.5u l=7u       $ 23 kohm gate feed
 xrlon lo_bias lo_n vss rhigh w=0.5u l=7u       $ matches xrlop
@@ -45,7 +45,7 @@ xs3 if_n lo_p drain_n vss sg13_lv_nmos w=64u l=0.13u ng=16    $ matches xs1
 xs4 if_p lo_n drain_n vss sg13_lv_nmos w=64u l=0.13u ng=16    $ matches xs1
 
 * LOADS
-xrlp vdd if_p vss rppd w=2u l=3.54u            $ 500 ohm, 0.23 V drop at 0.45 mA
-xrln vdd if_n vss rppd w=2u l=3.54u            $ matches xrlp
+xrlp vdd_if if_p vss rppd w=2u l=3.54u            $ 500 ohm, 0.23 V drop at 0.45 mA
+xrln vdd_if if_n vss rppd w=2u l=3.54u            $ matches xrlp
 
 .ends mixer

@@ -1,14 +1,14 @@
-.subckt nemix vdd vss iref rf_in lo_in if_p if_n
+.subckt nemix vdd vss iref rf_in lo_in if_p if_n en
 
 * BIAS
-xbias vdd vss iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate bias
+xbias vdd vss iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate en vdd_sw vdd_if bias
 
 * RF PATH
 xlna vdd vss rf_in rf_lna ib_lna lna
-xcore vdd vss rf_lna lo_p lo_n if_p if_n ib_rfb ib_mix ib_bleed ib_gate nemix_core
+xcore vdd vss rf_lna lo_p lo_n if_p if_n ib_rfb ib_mix ib_bleed ib_gate vdd_sw vdd_if nemix_core
 
 * LO PATH
-xlob vdd vss lo_in lo_p lo_n ib_lob lo_balun
+xlob vdd vss lo_in lo_p lo_n ib_lob vdd_sw lo_balun
 
 * ESTIMATED WIRE LOADS
 xwire_rf rf_lna vss cparasitic c=20f      $ LNA to core, about 100 um
@@ -20,4 +20,6 @@ xwire_lob ib_lob vss cparasitic c=10f
 xwire_mix ib_mix vss cparasitic c=10f
 xwire_bleed ib_bleed vss cparasitic c=10f
 xwire_gate ib_gate vss cparasitic c=10f
+xwire_sw vdd_sw vss cparasitic c=20f    $ switched rails, bias bank to the blocks
+xwire_if vdd_if vss cparasitic c=20f
 .ends nemix

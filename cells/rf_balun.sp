@@ -1,12 +1,12 @@
-.subckt rf_balun vdd vss in outp outn ibias
+.subckt rf_balun vdd vss in outp outn ibias vdd_sw
 
 * INPUT COUPLING
 xcc in gate_in cap_cmim w=18u l=18u            $ 0.5 pF, about 10 times the pair gate load
 xcg gate_ref vss cap_cmim w=52u l=52u          $ 4.1 pF, reference gate at AC ground
 
 * GATE FEED
-xrgi vdd gate_in vss rhigh w=0.5u l=7u         $ 23 kohm, far above the LNA tank
-xrgr vdd gate_ref vss rhigh w=0.5u l=7u        $ matches xrgi
+xrgi vdd_sw gate_in vss rhigh w=0.5u l=7u         $ 23 kohm, far above the LNA tank
+xrgr vdd_sw gate_ref vss rhigh w=0.5u l=7u        $ matches xrgi
 
 * PAIR
 xm1 outn gate_in tail vss sg13_lv_nmos w=80u l=0.13u ng=16    $ gm/ID 12 at 1 mA, gm well above w Ct

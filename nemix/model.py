@@ -53,9 +53,9 @@ def bank_and_core(rf_net="rf"):
     """Bias bank and core as in the chain top, with the top's estimated wire loads; the LNA's
     feed goes into a resistor at about its replica node's level."""
     return ["vvdd vdd 0 {vdd}", "iiref vdd iref dc 100u",
-            "xbias vdd 0 iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate bias",
+            "xbias vdd 0 iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate vdd vdd_sw vdd_if bias",
             "rlna_feed ib_lna 0 2.3k",
-            f"xcore vdd 0 {rf_net} lo_p lo_n if_p if_n ib_rfb ib_mix ib_bleed ib_gate nemix_core",
+            f"xcore vdd 0 {rf_net} lo_p lo_n if_p if_n ib_rfb ib_mix ib_bleed ib_gate vdd_sw vdd_if nemix_core",
             f"xwire_rf {rf_net} 0 cparasitic c=20f", "xwire_lop lo_p 0 cparasitic c=20f",
             "xwire_lon lo_n 0 cparasitic c=20f",
             f".include {ROOT / 'benches' / 'if_load.sp'}"]
@@ -70,7 +70,7 @@ def front_deck(header, netlist):
     lines = ["nemix model bench: front end at f_RF", *includes(header, netlist),
              "vvdd vdd 0 {vdd}", "iiref vdd iref dc 100u",
              "vrf rf_emf 0 dc 0 ac 1", "rrf rf_emf rf_in 50 noisy=0", "rlo lo_in 0 50",
-             "xdut vdd 0 iref rf_in lo_in if_p if_n nemix",
+             "xdut vdd 0 iref rf_in lo_in if_p if_n vdd nemix",
              f".include {ROOT / 'benches' / 'if_load.sp'}",
              ".control", "set num_threads=1",
              f"ac lin 1 {F_RF} {F_RF}",
@@ -117,7 +117,7 @@ def mixer_deck(header, netlist, f_if=MIXER_IF, settle=MIXER_SETTLE, window=MIXER
              f"vlo_level lo_level 0 {pwl(lo, step)}",
              f"blo lo_emf 0 v = v(lo_level)*sin(2*3.14159265358979*{F_LO}*time)",
              "rlo lo_emf lo_in 50",
-             "xlob vdd 0 lo_in lo_p lo_n ib_lob lo_balun",
+             "xlob vdd 0 lo_in lo_p lo_n ib_lob vdd_sw lo_balun",
              f"vrf_level rf_level 0 {pwl(rf, step)}",
              f"brf rf_emf 0 v = v(rf_level)*sin(2*3.14159265358979*{F_LO + f_if}*time)",
              "rrf rf_emf rf 50",
@@ -182,7 +182,7 @@ def switch_deck(header, netlist):
     lines = ["nemix model bench: one switch gate stepped with the LO running", *includes(header, netlist),
              ".param probe_ac=0", *bank_and_core(), "rrf rf 0 50",
              f"vlo lo_emf 0 dc 0 sin(0 {emf_amplitude(LO_DBM)} {F_LO})", "rlo lo_emf lo_in 50",
-             "xlob vdd 0 lo_in lo_p lo_n ib_lob lo_balun",
+             "xlob vdd 0 lo_in lo_p lo_n ib_lob vdd_sw lo_balun",
              *transient(probe_times()[2], "switch", ["v(if_p)", "v(if_n)"])]
     return "\n".join(lines) + "\n"
 
@@ -193,7 +193,7 @@ def beat_deck(header, netlist):
     low, high = (F_LO + offset for offset in BEAT_OFFSETS_HZ)
     lines = ["nemix model bench: two RF tones beating at the IF", *includes(header, netlist), *bank_and_core(),
              f"vlo lo_emf 0 dc 0 sin(0 {emf_amplitude(LO_DBM)} {F_LO})", "rlo lo_emf lo_in 50",
-             "xlob vdd 0 lo_in lo_p lo_n ib_lob lo_balun",
+             "xlob vdd 0 lo_in lo_p lo_n ib_lob vdd_sw lo_balun",
              f"vrf_low rf_mid 0 dc 0 sin(0 {BEAT_EMF} {low})",
              f"vrf_high rf_emf rf_mid dc 0 sin(0 {BEAT_EMF} {high})", "rrf rf_emf rf 50",
              *transient(BEAT_SETTLE + BEAT_WINDOW, "beat",

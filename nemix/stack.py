@@ -12,6 +12,9 @@ SCHEMATIC_CELLS = ["coil.sp", "lna.sp", "lo_balun.sp", "bias.sp", "nemix.sp"]
 MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 LEAST_CURRENT = 1e-6      # below this a finger is a dummy or off at the operating point
 START_UP = re.compile(r"\.xm_start\d+$")      # leakers that only act when the LNA loop is off
+# The power-down switches in series with a rail or a mirror path run in triode by design; the
+# power_down bench prints their drops.
+POWER_SWITCH = re.compile(r"\.xsw_\w+$")
 
 
 # NETLIST
@@ -136,7 +139,7 @@ def margins(devices, at_op, least):
     groups = {}
     for index, (path, kind, drain, gate, source) in enumerate(devices):
         vds, vdss, ids = at_op[index]
-        if abs(ids) < LEAST_CURRENT or START_UP.search(path):
+        if abs(ids) < LEAST_CURRENT or START_UP.search(path) or POWER_SWITCH.search(path):
             continue
         margin = least.get(index, abs(vds) - abs(vdss))
         if path.startswith("xcore."):
