@@ -81,12 +81,12 @@ xmgate_source ib_gate pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ no
 *   rail that turns its devices off. An off mirror still leaks into a diode, and a diode at a few
 *   nA stands a few hundred mV up. The pulls only hold nodes against leakage: one narrow finger.
 * - The reference pin sinks whatever still reaches it.
-* - The long NMOS copies leak about 7 uA a mm as a stack at ff_hot, 85 C. Where an off copy's drain
-*   would sit at vdd (the bleed line, the PMOS reference's feed, the PMOS cascode level), a series
-*   switch opens its path.
+* - The long NMOS copies leak about 7 uA a mm as a stack at ff_hot. Where an off copy's drain would
+*   sit at vdd (the bleed line, the PMOS reference's feed, the PMOS cascode level), a series switch
+*   opens its path. Their sources sit 0.36 V up at ss_cold, so they are wide for their current.
 xminv_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives about 1 pF of switch gates in a few ns
 xminv_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice xminv_n for the PMOS mobility
-xsw_feed vdd_sw en_b vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 $ triode, 3 mV at the 75 uA of level feeds at ff_hot
+xsw_feed vdd_sw en_b vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 $ triode, 1 mV at the level feeds' 75 uA at ff_hot
 xsw_if vdd_if en_b vdd vdd sg13_lv_pmos w=640u l=0.13u ng=64 $ 4.5 ohm at ss_hot, 5 mV of the loads' 1.1 mA in common mode
 xpull_rail vdd_sw en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds the opened rail against xsw_feed's leakage
 xpull_iref iref en_b vss vss sg13_lv_nmos w=10u l=0.13u ng=1 $ sinks a reference left on at tens of mV
@@ -100,8 +100,8 @@ xpull_lob ib_lob en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_mix ib_mix en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_gate ib_gate en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_bleed ib_bleed en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xsw_bleed ib_bleed en bleed_top vss sg13_lv_nmos w=40u l=0.13u ng=4 $ about 10 mV at 400 uA, of 145 mV over the cascodes at ss_cold
-xsw_pref pref_top en feed_top vss sg13_lv_nmos w=10u l=0.13u ng=1 $ about 15 mV at 120 uA, of 160 mV
-xsw_pcascode pcascode_gate en pcascode_top vss sg13_lv_nmos w=10u l=0.13u ng=1 $ about 15 mV at 100 uA, of 205 mV
+xsw_bleed ib_bleed en bleed_top vss sg13_lv_nmos w=160u l=0.13u ng=16 $ 10 to 12 mV at 400 uA, of 145 mV over the cascodes at ss_cold
+xsw_pref pref_top en feed_top vss sg13_lv_nmos w=40u l=0.13u ng=4 $ 13 mV at 120 uA at ss_cold (41 mV at ff_hot), of 160 mV
+xsw_pcascode pcascode_gate en pcascode_top vss sg13_lv_nmos w=40u l=0.13u ng=4 $ 19 to 21 mV at 100 uA, of 205 mV
 
 .ends bias

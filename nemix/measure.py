@@ -224,3 +224,26 @@ def plateaus(time, amplitude, least_duration):
                 found.append((time[begin], time[index - 1], float(amplitude[begin])))
             begin = index
     return found
+
+
+# SETTLING
+
+def settling_time(time, signal, start, final_window, tolerance):
+    """Time from start until the signal last leaves a band of +-tolerance around its mean over
+    final_window (start, stop), which must lie after start and inside the run. The signal must
+    stay inside the band over the whole final window, or the run is too short to tell."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    low, high = final_window
+    if not start < low < high:
+        raise MeasureError(f"the final window {low:.4g} to {high:.4g} s does not follow the start at {start:.4g} s")
+    if not tolerance > 0:
+        raise MeasureError("the settling band must be wider than zero")
+    final = mean_over(time, signal, low, high)
+    outside = (time >= start) & (np.abs(signal - final) > tolerance)
+    if not np.any(outside):
+        return 0.0
+    last = time[outside][-1]
+    if last >= low:
+        raise MeasureError(f"still {abs(signal[time == last][0] - final):.3g} from its final value at {last:.4g} s, inside the final window")
+    index = int(np.nonzero(time == last)[0][-1])
+    return time[index + 1] - start

@@ -155,7 +155,46 @@ def compression(folder, args):
     return {"ip1db_dbm": measure.compression_point(levels, gains), "small_signal_gain_db": gains[0]}
 
 
-BENCHES = {"chain": chain, "carrier": carrier, "lna": lna, "stability": stability, "balun": balun, "loop": loop, "offset": offset, "compression": compression}
+def power_down(folder, args):
+    """Off current, off gate levels and wake-up of a chain run with en low, then rising at args.edge.
+
+    Columns named gate_NAME hold each gate's distance from its off rail, block_NAME a quantity
+    that follows one block's current (a current, or the drop over its loads), rail_NAME the drop
+    over a power switch.
+    """
+    data = measure.read_wrdata(folder / "power_down.txt")
+    time = column(data, "time")
+    edge, stop = args.edge, time[-1]
+    off = (edge - args.off_window, edge)
+    final = (stop - args.final_window, stop)
+    supply = -column(data, "i(vvdd)")
+    gates = {name: measure.mean_over(time, values, *off) for name, values in data.items() if name.startswith("gate_")}
+    blocks = {name: values for name, values in data.items() if name.startswith("block_")}
+    rails = {name: values for name, values in data.items() if name.startswith("rail_")}
+    if not gates or not blocks or not rails:
+        raise MeasureError("the run holds no gate_, block_ or rail_ vectors")
+    figures = {"off_current_ua": measure.mean_over(time, supply, *off) * 1e6,
+               "off_gate_worst_mv": max(gates.values()) * 1e3}
+    waits = {"supply": measure.settling_time(time, supply, edge, final, 0.05 * abs(measure.mean_over(time, supply, *final)))}
+    for name, values in blocks.items():
+        level = abs(measure.mean_over(time, values, *final))
+        if not level > 0:
+            raise MeasureError(f"{name} is zero at the end of the run")
+        waits[name] = measure.settling_time(time, values, edge, final, 0.05 * level)
+    common = (column(data, "v(if_p)") + column(data, "v(if_n)")) / 2
+    waits["if_common_mode"] = measure.settling_time(time, common, edge, final, 0.010)
+    figures["wake_up_us"] = max(waits.values()) * 1e6
+    for name, values in sorted(waits.items()):
+        print(f"settled {name} after {values * 1e6:.3f} us", file=sys.stderr)
+    for name, values in sorted(gates.items()):
+        print(f"off {name[5:]} {values * 1e3:.3f} mV from its off rail", file=sys.stderr)
+    figures["on_current_ma"] = measure.mean_over(time, supply, *final) * 1e3
+    for name, values in sorted(rails.items()):
+        figures[f"{name[5:]}_drop_mv"] = measure.mean_over(time, values, *final) * 1e3
+    return figures
+
+
+BENCHES = {"chain": chain, "carrier": carrier, "lna": lna, "stability": stability, "balun": balun, "loop": loop, "offset": offset, "compression": compression, "power_down": power_down}
 
 
 def main(argv=None):
@@ -175,6 +214,9 @@ def main(argv=None):
     parser.add_argument("--hold", type=float, default=100e-9, help="least time an RF level is held, s")
     parser.add_argument("--nodes", nargs=2, default=["bias", "middle"], metavar=("FIRST", "SECOND"),
                         help="the loop bench's two injected nodes, each run in loop_NODE.txt (default: bias middle)")
+    parser.add_argument("--edge", type=float, default=2e-6, help="time of the power-down bench's en edge, s")
+    parser.add_argument("--off-window", type=float, default=0.5e-6, help="window before the en edge, s")
+    parser.add_argument("--final-window", type=float, default=1e-6, help="window at the end of the run, s")
     args = parser.parse_args(argv)
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
