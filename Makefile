@@ -3,9 +3,10 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup gmid chain test rules crossings signoff clean layout layout-plot plots model records records-iip2
+.PHONY: setup gmid chain test rules crossings signoff clean layout layout-plot plots model records records-iip2 lef
 
 # The distribution's Python refuses a system-wide pip install, so the packages go into a
 # virtual environment that the benches' scripts run in too.
@@ -32,6 +33,26 @@ model: build/model/nemix.osdi
 build/model/nemix.osdi: model/nemix.va
 	mkdir -p build/model
 	openvaf model/nemix.va -o $@
+
+# LEF ABSTRACTS
+# Each drawn block names its inputs and outputs. Every other port is a rail, bidirectional.
+LEF_CELLS := nemix_core
+LEF_POWER := vdd vdd_sw vdd_if
+LEF_GROUND := vss
+INPUTS.nemix_core := rf lo_p lo_n ib_rfb ib_mix ib_bleed ib_gate vdd_sw vdd_if
+OUTPUTS.nemix_core := if_p if_n
+
+lef: $(LEF_CELLS:%=build/lef/%.lef)
+
+# Magic turns to its standard input for commands when a script stops on an error, so it
+# gets /dev/null there.
+$(LEF_CELLS:%=build/lef/%.lef): build/lef/%.lef: build/gds/%.gds tools/lef.tcl Makefile
+	mkdir -p build/lef
+	rm -f $@
+	CELL=$* GDS=$< LEF=$@ INPUTS="$(INPUTS.$*)" OUTPUTS="$(OUTPUTS.$*)" POWER="$(LEF_POWER)" GROUND="$(LEF_GROUND)" \
+		magic -dnull -noconsole -rcfile $(MAGICRC) tools/lef.tcl </dev/null >build/lef/$*.log 2>&1 \
+		|| { tail -n 5 build/lef/$*.log >&2; exit 1; }
+	grep -q '^MACRO $*$$' $@ 2>/dev/null || { rm -f $@; echo "lef: Magic wrote no MACRO $* into $@" >&2; exit 1; }
 
 layout-plot: layout
 	$(PYTHON) tools/plot_layout.py

@@ -91,6 +91,7 @@ make test      # the measurement and rule-script tests
 | target | what it does |
 |---|---|
 | `make layout` | draws the core into `build/gds/nemix_core.gds`, which both configurations need |
+| `make lef` | Magic's LEF abstract of each drawn block, into `build/lef/` |
 | `make rules` | our own LU.b and wide-line spacing check on the drawn core |
 | `make model` | compiles the Verilog-A model into `build/model/nemix.osdi`, which the model bench loads |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
