@@ -230,8 +230,9 @@ def plateaus(time, amplitude, least_duration):
 
 def settling_time(time, signal, start, final_window, tolerance):
     """Time from start until the signal last leaves a band of +-tolerance around its mean over
-    final_window (start, stop), which must lie after start and inside the run. The signal must
-    stay inside the band over the whole final window, or the run is too short to tell."""
+    final_window (start, stop), which must lie after start and inside the run. The run is too short
+    to tell where the signal still drifts by a quarter of the band between the two halves of the
+    final window, or leaves the band inside it."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     low, high = final_window
     if not start < low < high:
@@ -239,6 +240,10 @@ def settling_time(time, signal, start, final_window, tolerance):
     if not tolerance > 0:
         raise MeasureError("the settling band must be wider than zero")
     final = mean_over(time, signal, low, high)
+    middle = (low + high) / 2
+    drift = mean_over(time, signal, middle, high) - mean_over(time, signal, low, middle)
+    if abs(drift) > tolerance / 4:
+        raise MeasureError(f"still drifting by {abs(drift):.3g} over the final window, against a band of {tolerance:.3g}")
     outside = (time >= start) & (np.abs(signal - final) > tolerance)
     if not np.any(outside):
         return 0.0

@@ -229,3 +229,56 @@ def test_loop_of_given_nodes_with_a_missing_injection_fails(tmp_path):
     loop_run(tmp_path, frequency, one_pole_loop(frequency), nodes=("ib_tail", "tail_gate"))
     (tmp_path / "loop_tail_gate.txt").unlink()
     assert post.main(["loop", "--dir", str(tmp_path), "--nodes", "ib_tail", "tail_gate"]) == 1
+
+
+def power_down_run(folder, tau=0.4e-6, slow=None, gates=(0.002, 0.030), off_ua=0.5, stop=12e-6):
+    """en rises at 2 us; each block settles as 1 - exp(-t/tau) (block_slow with its own time constant)."""
+    time = np.linspace(0, stop, 24001)
+    after = np.clip(time - 2e-6, 0, None)
+    rise = np.where(time > 2e-6, 1 - np.exp(-after / tau), 0.0)
+    supply = -(off_ua * 1e-6 + 12e-3 * rise)
+    common = 0.93 * rise
+    blocks = [4e-3 * rise, 0.36 * rise]
+    names = ["time", "i(vvdd)", "v(if_p)", "v(if_n)", "block_lna", "block_lo_balun_loads", "rail_vdd_if"]
+    if slow is not None:
+        blocks.append(2e-3 * np.where(time > 2e-6, 1 - np.exp(-after / slow), 0.0))
+        names.append("block_slow")
+    names += [f"gate_{index}" for index in range(len(gates))]
+    columns = [time, supply, common, common, blocks[0], blocks[1], 4e-3 * rise, *blocks[2:]]
+    columns += [value * np.where(time > 2e-6, 0.0, 1.0) for value in gates]
+    write(folder / "power_down.txt", names, np.column_stack(columns))
+
+
+def test_power_down_figures(tmp_path, capsys):
+    power_down_run(tmp_path)
+    assert post.main(["power_down", "--dir", str(tmp_path), "--edge", "2e-6"]) == 0
+    found = figures(capsys)
+    assert found["off_current_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert found["off_gate_worst_mv"] == pytest.approx(30.0, rel=1e-3)
+    # the IF common mode is the last in: 10 mV of 0.93 V is 4.5 time constants
+    assert found["wake_up_us"] == pytest.approx(0.4 * math.log(0.93 / 0.010), rel=2e-3)
+    assert found["on_current_ma"] == pytest.approx(12.0, rel=1e-4)
+    assert found["vdd_if_drop_mv"] == pytest.approx(4.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("gates", [(0.002, 0.030), (0.030, 0.002)])
+def test_power_down_takes_the_worst_gate_in_either_order(tmp_path, capsys, gates):
+    power_down_run(tmp_path, gates=gates)
+    assert post.main(["power_down", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["off_gate_worst_mv"] == pytest.approx(30.0, rel=1e-3)
+
+
+def test_power_down_waits_for_the_slowest_block(tmp_path, capsys):
+    power_down_run(tmp_path, slow=1.2e-6)
+    assert post.main(["power_down", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["wake_up_us"] == pytest.approx(1.2 * math.log(20), rel=5e-3)
+
+
+def test_power_down_unsettled_at_the_end_fails(tmp_path):
+    power_down_run(tmp_path, slow=6e-6)
+    assert post.main(["power_down", "--dir", str(tmp_path)]) == 1
+
+
+def test_power_down_without_gates_fails(tmp_path):
+    power_down_run(tmp_path, gates=())
+    assert post.main(["power_down", "--dir", str(tmp_path)]) == 1
