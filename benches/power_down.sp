@@ -5,15 +5,22 @@ nemix power-down and wake-up, LO and RF at rest
 .param edge=2u
 
 * SOURCES
-* The bench reference comes from a supply of its own and follows en, as a reference generator
-* that is powered down with the receiver would, so the vdd pin carries the IP's current alone.
 vvdd vdd 0 {vdd}
-vreference_supply reference_supply 0 {vdd}
-gref reference_supply iref en 0 {100u/vdd}
 ven en_source 0 pwl(0 0 {edge} 0 {edge+100p} {vdd})
 ren en_source en 50
 rrf rf_in 0 50
 rlo lo_in 0 50
+
+* REFERENCE GENERATOR
+* A PMOS mirror on a supply of its own at the level of vdd, so the vdd pin carries the IP's current
+* alone. Its input follows en, as a generator powered down with the receiver would, and its
+* output has the compliance of a real source. It gives 96 to 103 uA over the corners, the least
+* at ss_cold, where iref is 0.16 V under the supply.
+vreference_supply reference_supply 0 {vdd}
+greference reference_gate 0 en 0 {100u/vdd}
+xreference_diode reference_gate reference_gate reference_supply reference_supply sg13_lv_pmos w=2000u l=1u ng=200
+xreference_output reference_out reference_gate reference_supply reference_supply sg13_lv_pmos w=2000u l=1u ng=200
+vreference_meter reference_out iref 0
 
 xdut vdd 0 iref rf_in lo_in if_p if_n en nemix
 
@@ -27,7 +34,7 @@ emt_drain mt_drain 0 xdut.xcore.xmixer_tail 0 1
 xmt_copy mt_drain mt_gate 0 0 sg13_lv_nmos w=600u l=0.25u ng=60
 
 .tran 1n 12u 0 2n
-.save v(vdd) i(vvdd) v(if_p) v(if_n) i(emt_drain) v(xdut.lo_p) v(xdut.lo_n)
+.save v(vdd) i(vvdd) i(vreference_meter) v(iref) v(if_p) v(if_n) i(emt_drain) v(xdut.lo_p) v(xdut.lo_n)
 .save v(xdut.xcore.balun_p) v(xdut.xcore.balun_n) v(xdut.vdd_sw) v(xdut.vdd_if)
 .save @n.xdut.xlna.xm1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmref_mirror.nsg13_lv_nmos[ids]
 .save @n.xdut.xbias.xmpref_mirror.nsg13_lv_pmos[ids]
@@ -50,9 +57,10 @@ let block_mixer_tail = -i(emt_drain)
 let block_rf_balun_loads = 2*v(vdd) - v(xdut.xcore.balun_p) - v(xdut.xcore.balun_n)
 let block_lo_balun_loads = 2*v(vdd) - v(xdut.lo_p) - v(xdut.lo_n)
 
-* POWER SWITCHES
+* POWER SWITCHES AND REFERENCE PIN
 let rail_vdd_sw = v(vdd) - v(xdut.vdd_sw)
 let rail_vdd_if = v(vdd) - v(xdut.vdd_if)
+let reference_headroom = v(vdd) - v(iref)
 
 * GATES FROM THEIR OFF RAIL
 let gate_iref = v(iref)
@@ -84,6 +92,6 @@ let gate_rf_balun_reference = v(xdut.xcore.xbalun_gate_ref)
 
 set wr_singlescale
 set wr_vecnames
-wrdata power_down.txt i(vvdd) v(if_p) v(if_n) block_lna block_reference_nmos block_reference_pmos block_mixer_tail block_rf_balun_loads block_lo_balun_loads rail_vdd_sw rail_vdd_if gate_iref gate_nmirror gate_ncascode gate_pmirror gate_pcascode gate_ib_lna gate_ib_rfb gate_ib_lob gate_ib_mix gate_ib_gate gate_ib_bleed gate_vdd_sw gate_vdd_if gate_lna_bias gate_lna_m1 gate_lo_level gate_lo_driven gate_lo_reference gate_mixer_tail gate_mixer_lo_bias gate_switch_p gate_switch_n gate_mixer_rf_p gate_mixer_rf_n gate_rf_balun_in gate_rf_balun_reference
+wrdata power_down.txt i(vvdd) i(vreference_meter) v(if_p) v(if_n) block_lna block_reference_nmos block_reference_pmos block_mixer_tail block_rf_balun_loads block_lo_balun_loads rail_vdd_sw rail_vdd_if reference_headroom gate_iref gate_nmirror gate_ncascode gate_pmirror gate_pcascode gate_ib_lna gate_ib_rfb gate_ib_lob gate_ib_mix gate_ib_gate gate_ib_bleed gate_vdd_sw gate_vdd_if gate_lna_bias gate_lna_m1 gate_lo_level gate_lo_driven gate_lo_reference gate_mixer_tail gate_mixer_lo_bias gate_switch_p gate_switch_n gate_mixer_rf_p gate_mixer_rf_n gate_rf_balun_in gate_rf_balun_reference
 .endc
 .end

@@ -3,10 +3,12 @@
 * NMOS REFERENCE
 * A source follower from the reference node drives the mirror gates, so the reference cascode
 * keeps its VDS whatever the threshold. A diode-connected reference would need the mirror VGS to
-* span two VDSATs plus margins, which the low threshold at ff_hot does not give.
+* span two VDSATs plus margins, which the low threshold at ff_hot does not give. The follower's
+* VGS sets the iref pin's level, and a reference source on vdd needs room under it: a 1 um
+* follower put iref at 1.16 V at ss_cold, above the 1.08 V supply.
 xmref_cascode iref ncascode_gate ref_mid vss sg13_lv_nmos w=100u l=0.5u ng=10 $ matches the output cascodes
 xmref_mirror ref_mid nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10 $ gm/ID 21 at 100 uA
-xmref_follower vdd iref nmirror_gate vss sg13_lv_nmos w=1u l=0.13u ng=1 $ high VGS keeps the reference cascode saturated
+xmref_follower vdd iref nmirror_gate vss sg13_lv_nmos w=10u l=0.13u ng=1 $ near threshold, iref 0.15 V under vdd at ss_cold
 xrref_follower nmirror_gate vss vss rhigh w=0.5u l=2.2u $ 7.3 kohm, about 40 uA
 xcref iref vss cap_cmim w=140u l=140u $ 29 pF, dominant pole of the reference loop
 
@@ -83,13 +85,13 @@ xmgate_source ib_gate pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ no
 * - The reference pin sinks whatever still reaches it.
 * - The long NMOS copies leak about 7 uA a mm as a stack at ff_hot. Where an off copy's drain would
 *   sit at vdd (the bleed line, the PMOS reference's feed, the PMOS cascode level), a series switch
-*   opens its path. Their sources sit 0.36 V up at ss_cold, so they are wide for their current.
+*   opens its path. Their sources sit 0.36 to 0.39 V up at ss, so they are wide for their current.
 xminv_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives about 1 pF of switch gates in a few ns
 xminv_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice xminv_n for the PMOS mobility
 xsw_feed vdd_sw en_b vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 $ triode, 1 mV at the level feeds' 75 uA at ff_hot
 xsw_if vdd_if en_b vdd vdd sg13_lv_pmos w=640u l=0.13u ng=64 $ 4.5 ohm at ss_hot, 5 mV of the loads' 1.1 mA in common mode
 xpull_rail vdd_sw en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds the opened rail against xsw_feed's leakage
-xpull_iref iref en_b vss vss sg13_lv_nmos w=10u l=0.13u ng=1 $ sinks a reference left on at tens of mV
+xpull_iref iref en_b vss vss sg13_lv_nmos w=10u l=0.13u ng=1 $ sinks a reference left on at a few mV
 xpull_nmirror nmirror_gate en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_ncascode ncascode_gate en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_pmirror pmirror_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -100,8 +102,8 @@ xpull_lob ib_lob en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_mix ib_mix en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_gate ib_gate en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_bleed ib_bleed en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xsw_bleed ib_bleed en bleed_top vss sg13_lv_nmos w=160u l=0.13u ng=16 $ 10 to 12 mV at 400 uA, of 145 mV over the cascodes at ss_cold
-xsw_pref pref_top en feed_top vss sg13_lv_nmos w=40u l=0.13u ng=4 $ 13 mV at 120 uA at ss_cold (41 mV at ff_hot), of 160 mV
-xsw_pcascode pcascode_gate en pcascode_top vss sg13_lv_nmos w=40u l=0.13u ng=4 $ 19 to 21 mV at 100 uA, of 205 mV
+xsw_bleed ib_bleed en bleed_top vss sg13_lv_nmos w=160u l=0.13u ng=16 $ 9 to 12 mV at 400 uA, of 145 mV over the cascodes
+xsw_pref pref_top en feed_top vss sg13_lv_nmos w=60u l=0.13u ng=6 $ 24 mV at 120 uA at ss_hot, of 160 mV
+xsw_pcascode pcascode_gate en pcascode_top vss sg13_lv_nmos w=60u l=0.13u ng=6 $ 11 mV at 100 uA at ss_hot, of 205 mV
 
 .ends bias

@@ -189,6 +189,8 @@ def power_down(folder, args):
     for name, values in sorted(gates.items()):
         print(f"off {name[5:]} {values * 1e3:.3f} mV from its off rail", file=sys.stderr)
     figures["on_current_ma"] = measure.mean_over(time, supply, *final) * 1e3
+    figures["reference_headroom_mv"] = measure.mean_over(time, column(data, "reference_headroom"), *final) * 1e3
+    figures["reference_ua"] = measure.mean_over(time, column(data, "i(vreference_meter)"), *final) * 1e6
     for name, values in sorted(rails.items()):
         figures[f"{name[5:]}_drop_mv"] = measure.mean_over(time, values, *final) * 1e3
     return figures

@@ -239,12 +239,12 @@ def power_down_run(folder, tau=0.4e-6, slow=None, gates=(0.002, 0.030), off_ua=0
     supply = -(off_ua * 1e-6 + 12e-3 * rise)
     common = 0.93 * rise
     blocks = [4e-3 * rise, 0.36 * rise]
-    names = ["time", "i(vvdd)", "v(if_p)", "v(if_n)", "block_lna", "block_lo_balun_loads", "rail_vdd_if"]
+    names = ["time", "i(vvdd)", "v(if_p)", "v(if_n)", "block_lna", "block_lo_balun_loads", "rail_vdd_if", "reference_headroom", "i(vreference_meter)"]
     if slow is not None:
         blocks.append(2e-3 * np.where(time > 2e-6, 1 - np.exp(-after / slow), 0.0))
         names.append("block_slow")
     names += [f"gate_{index}" for index in range(len(gates))]
-    columns = [time, supply, common, common, blocks[0], blocks[1], 4e-3 * rise, *blocks[2:]]
+    columns = [time, supply, common, common, blocks[0], blocks[1], 4e-3 * rise, 0.2 * rise, 1e-4 * rise, *blocks[2:]]
     columns += [value * np.where(time > 2e-6, 0.0, 1.0) for value in gates]
     write(folder / "power_down.txt", names, np.column_stack(columns))
 
@@ -259,6 +259,8 @@ def test_power_down_figures(tmp_path, capsys):
     assert found["wake_up_us"] == pytest.approx(0.4 * math.log(0.93 / 0.010), rel=2e-3)
     assert found["on_current_ma"] == pytest.approx(12.0, rel=1e-4)
     assert found["vdd_if_drop_mv"] == pytest.approx(4.0, rel=1e-4)
+    assert found["reference_headroom_mv"] == pytest.approx(200.0, rel=1e-4)
+    assert found["reference_ua"] == pytest.approx(100.0, rel=1e-4)
 
 
 @pytest.mark.parametrize("gates", [(0.002, 0.030), (0.030, 0.002)])
