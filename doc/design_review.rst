@@ -375,3 +375,79 @@ changed. No requirement was eased.
      - The rows conv_gain_margin, carrier_gain, carrier_desense and mixer_tail_loop are in
        signoff/nemix.toml, and their benches are in the README's CPU table.
      - signoff/nemix.toml; README, CPU cost
+
+Review of the power-down plan
+-----------------------------
+
+The plan for power-down (record "Power-down plan") was written after a first cut of the bias
+bank's switches and a development run of it on the schematic chain. It was then given, with the
+specification and the first cut's schematics, to one reader who had no part in it. The reader
+worked the off state and the wake-up at the five corners and at seven more (fs and sf, ff at
+1.08 V, ss at 1.32 V, ss_cold with high-C capacitors), and forced the LNA's bias node through its
+whole range to look for a second stable state. Cases D1 to D4 are the reader's; case I4 came from
+the review of the plan for I/Q mode, which named the power-down paths first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I4
+     - Power-down through the bias bank alone leaves three resistive feeds from vdd on: the LO
+       balun's gate level (about 33 uA at tt), each mixer's LO gate divider (7.5 to 12 uA) and
+       the bank's 500 kohm start resistor. About 50 uA at tt and 75 uA at ff_hot, against 1 and
+       10 uA. The benches also fed iref from vdd, so a reference steered to vss would still draw
+       100 uA from the supply that the row reads.
+     - breaks the off-current rows by 50 times
+     - Every resistive level feed, and the RF balun's gate feeds, hang from vdd_sw, which a PMOS
+       switch in the bias cell opens. The power-down bench feeds iref from a reference of its own
+       that en switches off. A first run then found a fourth path, the mixer's loads into the
+       next stage's 10 kohm (doc "Design failures", section "Power-down"), so the loads hang from
+       a switched rail vdd_if too.
+     - bench power_down; project rows off_current (every corner) and off_current_typ (tt)
+   * - D1
+     - The NMOS series switches in the bank's copy paths had less gate drive than planned, since
+       their sources sit 0.39 V up at ss_hot. xsw_bleed dropped 34.7 mV instead of about 10 mV
+       and left the bleed cascodes 40.9 mV of VDS - VDSAT at ss_hot.
+     - breaks stack_headroom
+     - xsw_bleed 160 um, xsw_pref and xsw_pcascode 60 um. They drop 9.4, 24 and 11 mV at ss_hot.
+       The least margin of the chain is 51.1 mV at ss_hot (the RF balun feed's PMOS cascode,
+       2.8 mV under the design before power-down, because the lower iref shifts the reference
+       by 1 %) and 52.3 mV at ss_cold.
+     - project row stack_headroom at every corner
+   * - D2
+     - The plan's planted fault, the ib_gate line left without its pull, is not caught: the
+       mixer's diode and the 100 kohm LO divider to the opened vdd_sw hold ib_gate within 11 mV.
+       Single pulls on ib_rfb and pmirror_gate are caught only just.
+     - the fault would not be caught
+     - The planted fault leaves out the pull on the mixer's tail line instead. ib_mix then
+       stands 79 mV up at tt and 96 mV at ff_hot (development runs on the schematic chain).
+     - fault undriven_mixer_tail_line, which must fail off_gates
+   * - D3
+     - iref sat above vdd at ss: 1.16 V at ss_cold and 1.085 V at ss_hot, from the 1 um
+       reference follower's VGS. No PMOS reference source on the chain's supply could feed it,
+       and the ideal bench source drove it to 2.2 V during the wake-up.
+     - a pin no integrator can drive (it predates power-down)
+     - A 10 um follower puts iref 155 mV under vdd at ss_cold. The power-down bench's reference
+       is a PMOS mirror on a supply at the level of vdd, with the compliance of a real source.
+       The reference step's overshoot fell from 12.1 % to 8.8 % (ff_cold).
+     - project row reference_headroom (at least 100 mV, every corner); bias_reference_step
+   * - D4
+     - The plan's 0.3 us for the bank was optimistic. The PMOS side waits for the NMOS reference,
+       which settles only once iref has charged its 29 pF, and the balun and mixer currents come
+       within 5 % at 1.5 us at ss_cold.
+     - none (the wake-up still meets 5 us)
+     - The plan's figures were corrected. The LNA waits for the bank.
+     - project row wake_up at every corner
+
+Checked and found sound by the reader, on the first cut: every MOS gate net of the chain sits
+within 0.43 mV of its off rail at the five corners, and within the same after en falls from the
+running chain. With the reference left on, iref sits at 6 to 7 mV and its 100 uA goes to vss.
+The LNA's replica loop has no second stable state: with the bias node forced from 0 V upwards the
+loop pushes at least 7.98 uA into it at ss_cold (7.06 uA with the three start-up devices 3 sigma
+weak), at all twelve corners. Wake-up took 0.89 to 1.74 us at the five corners. With en high the
+PMOS rail switches stay in triode and the supply current is lower than before at every corner.

@@ -279,6 +279,26 @@ Model
 - **Fault checks on their own.** ``signoff run --only faults`` reruns the whole spec on a clean
   copy first, which is the length of a full run; a patched copy with one bench is the quick way.
 
+Power-down
+----------
+
+- **IF outputs left at vdd.** The first cut opened only the resistive level feeds. With en low
+  the mixer's outputs then sat at vdd through their loads and fed the next stage's 10 kohm to
+  ground, 229 uA at tt against the 1 uA row. The loads now hang from vdd_if, a switched rail of
+  their own.
+- **Long NMOS copies leaking at ff_hot.** The bank's l = 0.5 um NMOS copies leak more than
+  short devices (about 26 uA/mm alone and 7 uA/mm as an off stack at ff_hot, against 3.7 uA/mm
+  at l = 0.13 um), and the pulls held their drains at vdd. The off current was 10.4 uA at
+  ff_hot. Series switches on the bleed line, the PMOS reference's feed and the PMOS cascode level
+  brought it to 6.2 uA.
+- **Series switches sized for their gate drive at vdd.** Their sources sit 0.36 to 0.39 V up, so
+  the first sizes dropped 35 to 95 mV at ss_hot and broke stack_headroom on the bleed cascodes
+  (design review, case D1). They are four to six times wider now.
+- **iref above vdd.** The reference follower's VGS put iref at 1.16 V at ss_cold, above the
+  1.08 V supply (case D3). A 10 um follower puts it 155 mV under.
+- **A wrong net name for a port.** The power-down bench first read ``v(xdut.iref)``; iref is a
+  port, so its net in the bench is ``iref``. ngspice stopped with no such vector.
+
 Dev benches
 -----------
 

@@ -99,6 +99,18 @@ def offset_plot(runs, out):
     save(figure, axes, out / "offset_histogram.png")
 
 
+def wake_up_plot(runs, out):
+    figure, (supply, common) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in CORNERS:
+        data = measure.read_wrdata(run_folder(runs, "power_down", corner) / "power_down.txt")
+        time = (data["time"] - 2e-6) * 1e6
+        supply.plot(time, -data["i(vvdd)"] * 1e3, label=corner)
+        common.plot(time, (data["v(if_p)"] + data["v(if_n)"]) / 2, label=corner)
+    supply.set(xlabel="time from en rising (us)", ylabel="vdd current (mA)", xlim=(-0.5, 4))
+    common.set(xlabel="time from en rising (us)", ylabel="IF common mode (V)", xlim=(-0.5, 4))
+    save(figure, supply, out / "wake_up.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from the run folders of a signoff run.")
     parser.add_argument("--runs", type=Path, default=Path("build/signoff/nemix/spec"))
@@ -110,6 +122,7 @@ def main(argv=None):
     if_plot(args.runs, args.out)
     temperature_plot(args.runs, args.out)
     offset_plot(args.runs, args.out)
+    wake_up_plot(args.runs, args.out)
     return 0
 
 
