@@ -21,7 +21,7 @@ def currents(folder):
         ends = {drain, source}
         if path == "xlna.xm1":
             total["lna"] += ids
-        elif path == "xlob.xmt":
+        elif kind == "sg13_lv_nmos" and ends == {"xlob.tail", "vss"}:
             total["lo_balun"] += ids
         elif kind == "sg13_lv_nmos" and ends == {"xcore.xbalun_tail", "vss"}:
             total["rf_balun"] += ids
@@ -29,7 +29,7 @@ def currents(folder):
             total["mixer_tail"] += ids
         elif kind == "sg13_lv_pmos" and gate == "ib_bleed" and ends & {"xcore.xmixer_drain_p", "xcore.xmixer_drain_n"}:
             total["bleed"] += ids
-        elif path.startswith("xbias.") and kind == "sg13_lv_pmos" and "vdd" in ends:
+        elif path.startswith("xbias.") and kind == "sg13_lv_pmos" and "vdd" in ends and not stack.POWER_SWITCH.search(path):
             total["bias"] += ids
     return {name: value * 1e3 for name, value in total.items()}
 

@@ -55,8 +55,8 @@ With en low every node that sets a current is held at the rail that turns its de
   from its 285 kohm, the RF balun's gates from vdd_sw, the mixer's RF and LO gates from ib_gate
   and vdd_sw, the LO balun's gate level from vdd_sw.
 
-The first cut drew 0.21 uA at tt and 6.2 uA at ff_hot with en low. The largest parts at ff_hot
-were xsw_if (2.05 uA), the LNA's M1 under its M2, whose gate is at vdd (1.0 uA), the LO balun's
+The cut that went to review drew 0.1 uA at tt and 6.2 uA at ff_hot with en low. The largest parts
+at ff_hot were xsw_if (2.05 uA), the LNA's M1 under its M2, whose gate is at vdd (1.0 uA), the LO balun's
 tail (0.9 uA) and the LNA's PMOS feed (0.6 uA).
 
 Wake-up
