@@ -21,10 +21,12 @@ gmid: setup build/gmid/nmos_tt.csv
 build/gmid/nmos_tt.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py tables --out build/gmid
 
-# Kit PCells come from KLayout's Python, one at a time; the core is then drawn with gdstk
+# Kit PCells come from KLayout's Python, one at a time; the core and the LO balun are then drawn
+# with gdstk
 layout: setup
 	$(PYTHON_EXE) layout/pcells.py
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/lo_balun.py
 
 # The Verilog-A model of the chain, compiled for ngspice
 model: build/model/nemix.osdi
@@ -47,9 +49,10 @@ chain: setup layout model
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Latch-up and wide-line spacing on the drawn core
+# Latch-up and wide-line spacing on the drawn cells
 rules: setup
 	$(PYTHON) tools/rules.py build/gds/nemix_core.gds
+	$(PYTHON) tools/rules.py build/gds/lo_balun.gds
 
 # Records too long for CI, on the model with the last signoff run's parameters, into doc/records/
 records: setup model

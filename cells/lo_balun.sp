@@ -5,7 +5,6 @@
 * the whole tail with that, and the smaller swing keeps the driven device out of triode on the
 * crest, where its gate rises while its drain falls by the full tail current in the load.
 xrterm in vss vss rppd w=10u l=1.65u $ 50 ohm termination
-xcpad in vss cparasitic c=80f $ estimated pad and ESD load
 xcc in gatep cap_cmim w=36.5u l=36.5u $ 2 pF series arm of the divider
 xcs gatep vss cap_cmim w=19u l=19u $ 0.54 pF shunt arm; with the gate's own load about 0.7 passes
 xcgnd gaten vss cap_cmim w=52u l=52u $ 4 pF, 16 ohm at the LO
@@ -26,12 +25,13 @@ xrgn glevel gaten vss rppd w=0.5u l=20u $ 10 kohm, matches the driven side
 * PAIR
 xm1 outn gatep tail vss sg13_lv_nmos w=276u l=0.13u ng=60 $ gm/ID 15 at 1.5 mA; 50 uA a finger on the crest, low VDSAT there
 xm2 outp gaten tail vss sg13_lv_nmos w=276u l=0.13u ng=60 $ matches xm1
+* The driven device's Cgd feeds its gate forward into outn, a lag on that side. A MIM on the tail
+* gives the driven side an equal lead. Its size comes from a sweep on the extracted cell.
+xctail tail vss cap_cmim w=9u l=9u $ 0.12 pF, phase error 0.5 to 2.1 degrees over the corners, extracted
 
 * LOADS
 xrl1 vdd outn vss rppd w=5u l=2u $ 118 ohm, 0.57 V pp at the switch gates at tt
 xrl2 vdd outp vss rppd w=5u l=2u $ matches xrl1
-xcwp outp vss cparasitic c=10f $ estimated wire load
-xcwn outn vss cparasitic c=10f $ estimated wire load
 
 * TAIL MIRROR
 xmd ibias ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=1 $ one finger of the tail at 100 uA, gm/ID 9.2

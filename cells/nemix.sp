@@ -9,6 +9,7 @@ xcore vdd vss rf_lna lo_p lo_n if_p if_n ib_rfb ib_mix ib_bleed ib_gate vdd_sw v
 
 * LO PATH
 xlob vdd vss lo_in lo_p lo_n ib_lob vdd_sw lo_balun
+xpad_lo lo_in vss cparasitic c=80f $ estimated pad and ESD load
 
 * ESTIMATED WIRE LOADS
 xwire_rf rf_lna vss cparasitic c=20f      $ LNA to core, about 100 um

@@ -7,7 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import floorplan  # noqa: E402
 
 PCELLS = floorplan.ROOT / "build" / "pcells"
-OUT = floorplan.ROOT / "build" / "gds" / "nemix_core.gds"
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
@@ -24,12 +23,7 @@ RISER = {"Metal3": 0.28, "Metal5": 0.3, "TopMetal1": 2.0}
 SPACE = {"Metal3": 0.22, "Metal4": 0.6, "Metal5": 0.25, "TopMetal1": 1.7}
 WIDE_NETS = {"vdd", "vss"}
 TRACK = {"wide": 1.2, "narrow": 0.5, "low": 0.3}
-LOW_NETS = {"xmixer.drain_p", "xmixer.drain_n"}
-LOW_SPACE = 2.0                 # above a track of LOW_NETS, against the coupling of the two
-# The LO nets keep tracks of their own at the top of the channel, LOW_SPACE clear of the rest:
-# LO coupled into the RF path meets the RF pair's third-order term and reads as a second-order
-# term at the IF.
-LO_NETS = {"mix_lo_p", "mix_lo_n", "lo_p", "lo_n", "xmixer.lo_bias"}
+LOW_SPACE = 2.0                 # above a quiet track and below the LO lanes
 LANDING = {"Metal3": "via_m3_m4", "Metal5": "via_m4_m5", "TopMetal1": "via_m4_tm1"}
 
 # Row A rises to the channel on Metal3 and row B comes down on Metal5, so the two rows
@@ -38,14 +32,10 @@ RISER_LAYER = {"A": "Metal3", "B": "Metal5"}
 PAD = {("Metal1", "Metal3"): "via_m1_m3", ("Metal2", "Metal3"): "via_m2_m3",
        ("Metal1", "Metal5"): "via_m1_m5", ("Metal2", "Metal5"): "via_m2_m5"}
 
-# Row B starts each of its groups no further left than these row A groups, so
-# that the tracks of the mixer and the balun stay short.
-ALIGN_B = {"gate_level": ("mixer_pair", -8.0), "balun_loads": ("balun_pair", 0.0)}
-CAPS_ALIGN = {"below": ("mixer_tail", 2.0), "above": ("mixer_pair", -6.0)}
 CAP_GAP = 4.0
 TAB_CLEARANCE = RISER["TopMetal1"] + SPACE["TopMetal1"] + 1.2
 
-library = gdstk.Library("nemix", unit=1e-6, precision=1e-9)
+library = None
 loaded = {}
 
 
@@ -101,7 +91,7 @@ class Unit:
 
 
 # MOS UNIT
-def mos_unit(label, kind, parameters, nets, riser):
+def mos_unit(label, kind, parameters, nets, riser, quiet=()):
     unit = Unit(label, riser)
     w, length, ng = parameters["w"], parameters["l"], parameters["ng"]
     finger = round(w / ng, 4)
@@ -110,7 +100,8 @@ def mos_unit(label, kind, parameters, nets, riser):
     strips = [0.15 + index * pitch for index in range(ng + 1)]
     gates = [0.34 + length / 2 + index * pitch for index in range(ng)]
     level = {"s": round(0.3 * finger, 3), "d": round(0.7 * finger, 3)}
-    gate_y = finger + 0.36
+    # Under a finger of 1 um the drain pad would crowd the gate bar, so the bar rises.
+    gate_y = max(finger + 0.36, level["d"] + 0.67)
 
     # source and drain straps
     for role in ("s", "d"):
@@ -128,9 +119,9 @@ def mos_unit(label, kind, parameters, nets, riser):
             slots["s"].append(strips[index])
             if index + 3 <= ng:
                 slots["d"].append(strips[index + 3])
-        # A drain of LOW_NETS that comes down from row B crosses the whole channel. It then keeps
+        # A quiet drain that comes down from row B crosses the whole channel. It then keeps
         # one source riser, at the first strip, and its gate riser stands past the last strip.
-        if nets["d"] in LOW_NETS and riser == "Metal5":
+        if nets["d"] in quiet and riser == "Metal5":
             slots["s"] = slots["s"][:1]
             slots["g"].append(strips[-1] + 1.5 * pitch)
         else:
@@ -149,7 +140,7 @@ def mos_unit(label, kind, parameters, nets, riser):
 
     # gate contact: the PCell leaves the fingers as bare poly
     right = max(gates[-1] + length / 2, gate_x + 0.2)
-    rect(unit.cell, "GatPoly", min(0.34, gates[0] - 0.16), finger + 0.12, max(right, gates[-1] + 0.16), finger + 0.51)
+    rect(unit.cell, "GatPoly", min(0.34, gates[0] - 0.16), finger + 0.12, max(right, gates[-1] + 0.16), gate_y + 0.15)
     for x in gates:
         rect(unit.cell, "Cont", x - 0.08, gate_y - 0.08, x + 0.08, gate_y + 0.08)
     rect(unit.cell, "Metal1", gates[0] - 0.13, gate_y - 0.13, max(gates[-1], gate_x) + 0.15, gate_y + 0.13)
@@ -198,7 +189,8 @@ def cap_unit(label, kind, parameters, nets, riser):
     unit.pin(nets["top"], round(0.3 * size, 2), size - 2.0)
 
     # bottom plate: a Metal5 tab up to TopMetal1, clear of the top plate
-    bottom_x = round(0.75 * size, 2)
+    # On a small MIM the two tabs keep a riser pitch apart.
+    bottom_x = max(round(0.75 * size, 2), round(0.3 * size, 2) + 5.0)
     rect(unit.cell, "Metal5", bottom_x - 0.5, size + 0.5, bottom_x + 0.5, size + 3.0)
     place(unit.cell, "via_m5_tm1", bottom_x, size + 2.5)
     unit.pin(nets["bottom"], bottom_x, size + 2.5)
@@ -211,13 +203,14 @@ BUILDERS = {"nmos": mos_unit, "pmos": mos_unit, "rppd": resistor_unit, "rhigh": 
             "rsil": resistor_unit, "ntap1": ntap_unit, "cmim": cap_unit}
 
 
-def build_rows():
+def build_rows(plan):
     """{row: [(group, [(unit, x)])]} with every group placed along its row."""
     rows = {}
-    for row, group, entries in floorplan.units():
+    for row, group, entries in floorplan.units(plan):
         units = []
         for name, kind, parameters, nets in entries:
-            unit = BUILDERS[kind](name, kind, parameters, nets, RISER_LAYER.get(row))
+            extra = {"quiet": plan.quiet_nets} if BUILDERS[kind] is mos_unit else {}
+            unit = BUILDERS[kind](name, kind, parameters, nets, RISER_LAYER.get(row), **extra)
             unit.kind = kind
             units.append(unit)
         rows.setdefault(row, []).append((group, units))
@@ -225,8 +218,8 @@ def build_rows():
     for row in ("A", "B"):
         x, placed[row] = 0.0, []
         for group, units in rows[row]:
-            if row == "B" and group in ALIGN_B:
-                anchor, offset = ALIGN_B[group]
+            if row == "B" and group in plan.align_b:
+                anchor, offset = plan.align_b[group]
                 x = max(x, starts[anchor] + offset)
             starts[group] = x
             positions = []
@@ -243,7 +236,7 @@ def build_rows():
     row_pins = [(net, x + pin_x) for row in ("A", "B") for _, positions in placed[row]
                 for unit, x in positions for net, pin_x, *_ in unit.pins if net not in WIDE_NETS]
     for row in ("above", "below"):
-        anchor, offset = CAPS_ALIGN[row]
+        anchor, offset = plan.caps_align[row]
         x, placed[row] = max(0.0, starts[anchor] + offset), []
         group, units = rows[row][0]
         positions = []
@@ -265,26 +258,26 @@ def group_span(positions):
     return (min(x + unit.left for unit, x in positions), max(x + unit.right for unit, x in positions))
 
 
-def assign_tracks(nets, base, first):
+def assign_tracks(plan, nets, base, first):
     """{net: (y, width)} with nets whose spans do not overlap sharing a track, the nets of each set
-    in `first` below those of the next and below all others, and LO_NETS on lanes of their own
-    above everything."""
+    in `first` below those of the next and below all others, and the plan's LO nets on lanes of
+    their own above everything."""
     def rank(net):
-        if net in LO_NETS:
+        if net in plan.lo_nets:
             return len(first) + 1
         return next((index for index, group in enumerate(first) if net in group), len(first))
     order = sorted(nets, key=lambda net: (rank(net), nets[net][0], net))
     lanes, tracks = [], {}
     for net in order:
         low, high = nets[net]
-        width = TRACK["wide"] if net in WIDE_NETS else TRACK["low"] if net in LOW_NETS else TRACK["narrow"]
+        width = TRACK["wide"] if net in WIDE_NETS else TRACK["low"] if net in plan.quiet_nets else TRACK["narrow"]
         for lane in lanes:
-            if lane["end"] + 1.5 < low and lane["width"] >= width and lane["lo"] == (net in LO_NETS):
+            if lane["end"] + 1.5 < low and lane["width"] >= width and lane["lo"] == (net in plan.lo_nets):
                 lane["end"] = high
                 tracks[net] = lane
                 break
         else:
-            lane = {"end": high, "width": width, "quiet": net in LOW_NETS, "lo": net in LO_NETS}
+            lane = {"end": high, "width": width, "quiet": net in plan.quiet_nets, "lo": net in plan.lo_nets}
             lanes.append(lane)
             tracks[net] = lane
     y = base
@@ -313,12 +306,15 @@ def check_risers(risers):
         raise SystemExit("riser clash:\n  " + "\n  ".join(clashes))
 
 
-def main():
-    floorplan.check_coverage()
-    ports = floorplan.ports()
-    top = gdstk.Cell(floorplan.TOP)
+def draw(plan):
+    global library
+    library = gdstk.Library(plan.top, unit=1e-6, precision=1e-9)
+    loaded.clear()
+    floorplan.check_coverage(plan)
+    ports = floorplan.ports(plan)
+    top = gdstk.Cell(plan.top)
     library.add(top)
-    placed = build_rows()
+    placed = build_rows(plan)
 
     # ROW A AND ITS SUBSTRATE TIE
     row_a = [(unit, x) for _, positions in placed["A"] for unit, x in positions]
@@ -341,6 +337,10 @@ def main():
     for x in tie_risers_a:
         low, high = spans["vss"]
         spans["vss"] = (min(low, x), max(high, x))
+    for nets in plan.matched:
+        low, high = min(spans[net][0] for net in nets), max(spans[net][1] for net in nets)
+        for net in nets:
+            spans[net] = (low, high)
     for net in ports:
         low, high = spans[net]
         spans[net] = (low - 2.0, max(high, low + 1.0))
@@ -353,11 +353,11 @@ def main():
         spans["vss"] = (min(low, x), max(high, x))
 
     # CHANNEL
-    # The RF pair drain nodes take the lowest tracks, so the six row A risers of each stay short
-    # and only the two bleed risers cross the channel. Nets that land from a MIM come next, low
-    # in the channel, which few Metal5 risers cross.
+    # Quiet nets take the lowest tracks. In the core these are the RF pair drain nodes, so the six
+    # row A risers of each stay short and only the two bleed risers cross the channel. Nets that
+    # land from a MIM come next, low in the channel, which few Metal5 risers cross.
     cap_nets = {net for net, _, _, _, _, layer in pins if layer == "TopMetal1"}
-    tracks, channel_top = assign_tracks(spans, top_a + 1.2, [LOW_NETS, cap_nets])
+    tracks, channel_top = assign_tracks(plan, spans, top_a + 1.2, [plan.quiet_nets, cap_nets])
     base_b = channel_top + 1.0 + max(unit.top for unit, _ in row_b)
     tie_b = (base_b + 1.4, base_b + 2.4)
 
@@ -382,7 +382,7 @@ def main():
 
     # NWELLS
     for group, positions in placed["B"]:
-        if group in floorplan.NWELL_GROUPS:
+        if group in plan.nwell_groups:
             low, high = group_span(positions)
             depth = max(unit.top for unit, _ in positions)
             rect(top, "NWell", low - 0.6, base_b - depth - 0.4, high + 0.6, base_b + 0.5)
@@ -461,11 +461,11 @@ def main():
         top.add(gdstk.rectangle((x0, y - width / 2), (x0 + 1.0, y + width / 2), **layer_spec(PIN_LAYERS["Metal4"])))
         top.add(gdstk.Label(net, (x0 + 0.5, y), **text_layer("Metal4")))
 
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUT))
+    plan.out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(plan.out))
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"nemix_core {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(tracks)} nets on "
-          f"{len({y for y, _ in tracks.values()})} tracks, written to {OUT.relative_to(floorplan.ROOT)}")
+    print(f"{plan.top} {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(tracks)} nets on "
+          f"{len({y for y, _ in tracks.values()})} tracks, written to {plan.out.relative_to(floorplan.ROOT)}")
 
 
 def text_layer(layer):
@@ -474,4 +474,4 @@ def text_layer(layer):
 
 
 if __name__ == "__main__":
-    main()
+    draw(floorplan.CORE)

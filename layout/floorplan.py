@@ -1,9 +1,8 @@
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SCHEMATICS = [ROOT / "cells" / name for name in ("core.sp", "rf_balun.sp", "mixer.sp")]
-TOP = "nemix_core"
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhigh": "rhigh",
@@ -11,32 +10,96 @@ KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhigh"
 ROLES = {"nmos": ("d", "g", "s"), "pmos": ("d", "g", "s"), "rppd": ("a", "b"), "rhigh": ("a", "b"),
          "rsil": ("a", "b"), "cmim": ("top", "bottom")}
 
+
+@dataclass
+class Plan:
+    """Placement groups of one drawn cell, read against its schematic."""
+
+    top: str
+    schematics: list
+    row_a: list                 # [(group, [instance, ...])], left to right
+    row_b: list
+    caps_below: list
+    caps_above: list
+    nwell_groups: set = field(default_factory=set)
+    align_b: dict = field(default_factory=dict)      # {row B group: (row A group, offset)}
+    caps_align: dict = field(default_factory=dict)   # {"below" or "above": (row A group, offset)}
+    quiet_nets: set = field(default_factory=set)     # thin low tracks with clear space above
+    lo_nets: set = field(default_factory=set)        # lanes of their own at the top of the channel
+    matched: list = field(default_factory=list)      # net sets whose tracks share one span
+
+    @property
+    def out(self):
+        return ROOT / "build" / "gds" / f"{self.top}.gds"
+
+
 # PLACEMENT GROUPS
 # Rows run left to right. A name that appears k times is split into k parallel units of
 # equal size, and "dummy" takes the size of its nearest neighbour with all terminals on
 # the group's rail. Row A holds the NMOS devices under the routing channel, row B the PMOS
 # and the resistors above it (drawn mirrored, so every gate faces the channel).
-ROW_A = [
-    ("mixer_tail", ["xmixer.xmgate", "xmixer.xmtr", "xmixer.xmts", "xmixer.xmtd", "xmixer.xmt"]),
-    ("mixer_pair", ["dummy", "xmixer.xm1", "xmixer.xm2", "xmixer.xm2", "xmixer.xm1", "dummy"]),
-    ("switch_quad", ["dummy", "xmixer.xs1", "xmixer.xs2", "xmixer.xs4", "xmixer.xs3",
-                     "xmixer.xs3", "xmixer.xs4", "xmixer.xs2", "xmixer.xs1", "dummy"]),
-    ("balun_pair", ["dummy", "xbalun.xm1", "xbalun.xm2", "xbalun.xm2", "xbalun.xm1", "dummy"]),
-    ("balun_tail", ["xbalun.xmt", "xbalun.xmd"]),
-]
-ROW_B = [
-    ("gate_level", ["xmixer.xrgp", "xmixer.xrgn", "xmixer.xrts"]),
-    ("bleed", ["ntap", "dummy", "xmixer.xmbp", "xmixer.xmbn", "xmixer.xmbd",
-               "xmixer.xmbn", "xmixer.xmbp", "dummy", "ntap"]),
-    ("lo_bias", ["xmixer.xrlt", "xmixer.xrlb", "xmixer.xrlop", "xmixer.xrlon"]),
-    ("mixer_loads", ["dummy", "xmixer.xrlp", "xmixer.xrln", "xmixer.xrln", "xmixer.xrlp", "dummy"]),
-    ("balun_loads", ["dummy", "xbalun.xrlp", "xbalun.xrln", "xbalun.xrln", "xbalun.xrlp", "dummy"]),
-    ("balun_gate_feed", ["xbalun.xrgi", "xbalun.xrgr"]),
-]
-CAPS_BELOW = ["xmixer.xcts", "xbalun.xcd", "xbalun.xcg", "xbalun.xcc"]
-CAPS_ABOVE = ["xcrp", "xcrn", "xclp", "xcln"]
 
-NWELL_GROUPS = {"bleed"}
+# CORE
+# The LO nets keep tracks of their own at the top of the channel, clear of the rest: LO coupled
+# into the RF path meets the RF pair's third-order term and reads as a second-order term at the
+# IF. Row B starts the mixer's gate level and the balun's loads no further left than the row A
+# groups named, so that their tracks stay short.
+CORE = Plan(
+    top="nemix_core",
+    schematics=[ROOT / "cells" / name for name in ("core.sp", "rf_balun.sp", "mixer.sp")],
+    row_a=[
+        ("mixer_tail", ["xmixer.xmgate", "xmixer.xmtr", "xmixer.xmts", "xmixer.xmtd", "xmixer.xmt"]),
+        ("mixer_pair", ["dummy", "xmixer.xm1", "xmixer.xm2", "xmixer.xm2", "xmixer.xm1", "dummy"]),
+        ("switch_quad", ["dummy", "xmixer.xs1", "xmixer.xs2", "xmixer.xs4", "xmixer.xs3",
+                         "xmixer.xs3", "xmixer.xs4", "xmixer.xs2", "xmixer.xs1", "dummy"]),
+        ("balun_pair", ["dummy", "xbalun.xm1", "xbalun.xm2", "xbalun.xm2", "xbalun.xm1", "dummy"]),
+        ("balun_tail", ["xbalun.xmt", "xbalun.xmd"]),
+    ],
+    row_b=[
+        ("gate_level", ["xmixer.xrgp", "xmixer.xrgn", "xmixer.xrts"]),
+        ("bleed", ["ntap", "dummy", "xmixer.xmbp", "xmixer.xmbn", "xmixer.xmbd",
+                   "xmixer.xmbn", "xmixer.xmbp", "dummy", "ntap"]),
+        ("lo_bias", ["xmixer.xrlt", "xmixer.xrlb", "xmixer.xrlop", "xmixer.xrlon"]),
+        ("mixer_loads", ["dummy", "xmixer.xrlp", "xmixer.xrln", "xmixer.xrln", "xmixer.xrlp", "dummy"]),
+        ("balun_loads", ["dummy", "xbalun.xrlp", "xbalun.xrln", "xbalun.xrln", "xbalun.xrlp", "dummy"]),
+        ("balun_gate_feed", ["xbalun.xrgi", "xbalun.xrgr"]),
+    ],
+    caps_below=["xmixer.xcts", "xbalun.xcd", "xbalun.xcg", "xbalun.xcc"],
+    caps_above=["xcrp", "xcrn", "xclp", "xcln"],
+    nwell_groups={"bleed"},
+    align_b={"gate_level": ("mixer_pair", -8.0), "balun_loads": ("balun_pair", 0.0)},
+    caps_align={"below": ("mixer_tail", 2.0), "above": ("mixer_pair", -6.0)},
+    quiet_nets={"xmixer.drain_p", "xmixer.drain_n"},
+    lo_nets={"mix_lo_p", "mix_lo_n", "lo_p", "lo_n", "xmixer.lo_bias"},
+)
+
+# LO BALUN
+# The pair is ABBA with a dummy at each end and the loads interleaved above it, so outp and outn
+# share one span of the channel and end at the same port edge. No MIM lands on an output track,
+# and the MIMs take the two sides in the order that gave the smallest cell.
+LO_BALUN = Plan(
+    top="lo_balun",
+    schematics=[ROOT / "cells" / "lo_balun.sp"],
+    row_a=[
+        ("pair", ["dummy", "xm1", "xm2", "xm2", "xm1", "dummy"]),
+        ("tail", ["xmt", "xmd"]),
+        ("level", ["xmlevel"]),
+    ],
+    row_b=[
+        ("loads", ["dummy", "xrl1", "xrl2", "xrl2", "xrl1", "dummy"]),
+        ("gate_feed", ["xrgp", "xrgn"]),
+        ("level_chain", ["xrlevel_top", "xrlevel_drop"]),
+        ("termination", ["xrterm"]),
+    ],
+    caps_below=["xclevel", "xcc", "xcs", "xctail"],
+    caps_above=["xcgnd", "xctg"],
+    align_b={"loads": ("pair", 0.0)},
+    caps_align={"below": ("pair", 0.0), "above": ("pair", 0.0)},
+    matched=[("outp", "outn")],
+)
+
+PLANS = [CORE, LO_BALUN]
+
 PTAP_TILE = ("ptap1", {"w": 10.0, "l": 1.0})
 VIAS = {
     "via_m1_m2": {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 2},
@@ -64,7 +127,7 @@ def um(text_or_value):
     return round(number * 1e6, 4)
 
 
-def read_subcircuits(paths=SCHEMATICS):
+def read_subcircuits(paths):
     """{name: (ports, [(instance, nets, model, params)])} of every .subckt in the files."""
     subcircuits, current = {}, None
     for path in paths:
@@ -86,9 +149,9 @@ def read_subcircuits(paths=SCHEMATICS):
     return subcircuits
 
 
-def flatten(subcircuits=None, top=TOP):
-    """{path: (kind, {role: net}, params)} of every kit device under the top cell."""
-    subcircuits = subcircuits or read_subcircuits()
+def flatten(plan):
+    """{path: (kind, {role: net}, params)} of every kit device under the plan's top cell."""
+    subcircuits, top = read_subcircuits(plan.schematics), plan.top
     devices = {}
 
     def walk(name, prefix, mapping):
@@ -106,9 +169,8 @@ def flatten(subcircuits=None, top=TOP):
     return devices
 
 
-def ports(subcircuits=None, top=TOP):
-    subcircuits = subcircuits or read_subcircuits()
-    return subcircuits[top][0]
+def ports(plan):
+    return read_subcircuits(plan.schematics)[plan.top][0]
 
 
 def variant(kind, params, split=1):
@@ -141,11 +203,11 @@ def cell_name(kind, parameters):
     return f"{kind}_{text}".replace(".", "p")
 
 
-def units(devices=None):
+def units(plan, devices=None):
     """[(row, group, [(path or marker, kind, parameters, {role: net})])], in placement order."""
-    devices = devices or flatten()
+    devices = devices or flatten(plan)
     rows = []
-    for row, groups in (("A", ROW_A), ("B", ROW_B)):
+    for row, groups in (("A", plan.row_a), ("B", plan.row_b)):
         for group, names in groups:
             counts = {name: names.count(name) for name in names}
             placed = []
@@ -168,7 +230,7 @@ def units(devices=None):
                     finger = max(item[2]["w"] / item[2]["ng"] for item in placed if item[1] == "pmos")
                     entry[1:] = [*tap_variant("ntap1", finger), {"tap": "vdd"}]
             rows.append((row, group, [tuple(entry) for entry in placed]))
-    for row, names in (("below", CAPS_BELOW), ("above", CAPS_ABOVE)):
+    for row, names in (("below", plan.caps_below), ("above", plan.caps_above)):
         placed = []
         for name in names:
             kind, nets, params = devices[name]
@@ -177,10 +239,10 @@ def units(devices=None):
     return rows
 
 
-def check_coverage(devices=None):
+def check_coverage(plan):
     """Every kit device of the schematic is placed at least once."""
-    devices = devices or flatten()
-    placed = {entry[0] for _, _, entries in units(devices) for entry in entries}
+    devices = flatten(plan)
+    placed = {entry[0] for _, _, entries in units(plan, devices) for entry in entries}
     missing = sorted(set(devices) - placed)
     if missing:
-        raise SystemExit(f"devices in the schematic with no place in the floorplan: {', '.join(missing)}")
+        raise SystemExit(f"devices of {plan.top} with no place in the floorplan: {', '.join(missing)}")

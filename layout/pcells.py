@@ -51,9 +51,10 @@ def write(kind, parameters, name):
 
 def variants():
     found = {}
-    for _, _, entries in floorplan.units():
-        for _, kind, parameters, _ in entries:
-            found[floorplan.cell_name(kind, parameters)] = (kind, parameters)
+    for plan in floorplan.PLANS:
+        for _, _, entries in floorplan.units(plan):
+            for _, kind, parameters, _ in entries:
+                found[floorplan.cell_name(kind, parameters)] = (kind, parameters)
     kind, parameters = floorplan.PTAP_TILE
     found[floorplan.cell_name(kind, parameters)] = (kind, parameters)
     for name, parameters in floorplan.VIAS.items():
@@ -63,7 +64,8 @@ def variants():
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    floorplan.check_coverage()
+    for plan in floorplan.PLANS:
+        floorplan.check_coverage(plan)
 
     # One variant at a time: the kit's PCell code is not safe to run in parallel.
     for name, (kind, parameters) in sorted(variants().items()):

@@ -61,6 +61,11 @@ def bank_and_core(rf_net="rf"):
             f".include {ROOT / 'benches' / 'if_load.sp'}"]
 
 
+def lo_balun():
+    """The LO balun as in the chain top, with the top's estimated pad load."""
+    return ["xlob vdd 0 lo_in lo_p lo_n ib_lob vdd_sw lo_balun", "xpad_lo lo_in 0 cparasitic c=80f"]
+
+
 def still_lo():
     """The LO balun's loads, about 120 ohm to a level near vdd, with no LO."""
     return ["vlo_mid lo_mid 0 {vdd - 0.18}", "rlo_p lo_p lo_mid 120", "rlo_n lo_n lo_mid 120"]
@@ -117,7 +122,7 @@ def mixer_deck(header, netlist, f_if=MIXER_IF, settle=MIXER_SETTLE, window=MIXER
              f"vlo_level lo_level 0 {pwl(lo, step)}",
              f"blo lo_emf 0 v = v(lo_level)*sin(2*3.14159265358979*{F_LO}*time)",
              "rlo lo_emf lo_in 50",
-             "xlob vdd 0 lo_in lo_p lo_n ib_lob vdd_sw lo_balun",
+             *lo_balun(),
              f"vrf_level rf_level 0 {pwl(rf, step)}",
              f"brf rf_emf 0 v = v(rf_level)*sin(2*3.14159265358979*{F_LO + f_if}*time)",
              "rrf rf_emf rf 50",
@@ -182,7 +187,7 @@ def switch_deck(header, netlist):
     lines = ["nemix model bench: one switch gate stepped with the LO running", *includes(header, netlist),
              ".param probe_ac=0", *bank_and_core(), "rrf rf 0 50",
              f"vlo lo_emf 0 dc 0 sin(0 {emf_amplitude(LO_DBM)} {F_LO})", "rlo lo_emf lo_in 50",
-             "xlob vdd 0 lo_in lo_p lo_n ib_lob vdd_sw lo_balun",
+             *lo_balun(),
              *transient(probe_times()[2], "switch", ["v(if_p)", "v(if_n)"])]
     return "\n".join(lines) + "\n"
 
@@ -193,7 +198,7 @@ def beat_deck(header, netlist):
     low, high = (F_LO + offset for offset in BEAT_OFFSETS_HZ)
     lines = ["nemix model bench: two RF tones beating at the IF", *includes(header, netlist), *bank_and_core(),
              f"vlo lo_emf 0 dc 0 sin(0 {emf_amplitude(LO_DBM)} {F_LO})", "rlo lo_emf lo_in 50",
-             "xlob vdd 0 lo_in lo_p lo_n ib_lob vdd_sw lo_balun",
+             *lo_balun(),
              f"vrf_low rf_mid 0 dc 0 sin(0 {BEAT_EMF} {low})",
              f"vrf_high rf_emf rf_mid dc 0 sin(0 {BEAT_EMF} {high})", "rrf rf_emf rf 50",
              *transient(BEAT_SETTLE + BEAT_WINDOW, "beat",

@@ -27,27 +27,29 @@ LAYERS = [
 ]
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the core layout as a small PNG.")
-    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds" / "nemix_core.gds")
-    parser.add_argument("--cell", default="nemix_core")
-    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots" / "core_layout.png")
-    args = parser.parse_args()
-    if not args.gds.is_file():
-        raise SystemExit(f"{args.gds} is missing; run make layout first")
+# DRAWN CELLS
+# (cell, plot, width in inches); each comes from build/gds/CELL.gds
+DRAWN = [("nemix_core", "core_layout.png", 7.0), ("lo_balun", "lo_balun_layout.png", 4.5)]
 
-    library = gdstk.read_gds(str(args.gds))
-    cell = next(cell for cell in library.cells if cell.name == args.cell)
+
+def plot(gds, name, out, width):
+    if not gds.is_file():
+        raise SystemExit(f"{gds} is missing; run make layout first")
+    library = gdstk.read_gds(str(gds))
+    cells = [cell for cell in library.cells if cell.name == name]
+    if not cells:
+        raise SystemExit(f"{gds} has no cell {name}")
+    cell = cells[0]
     polygons = {}
     for polygon in cell.get_polygons():
         polygons.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
 
     (x0, y0), (x1, y1) = cell.bounding_box()
-    figure, axes = plt.subplots(figsize=(7.0, 7.0 * (y1 - y0) / (x1 - x0) + 0.4))
-    for key, name, colour, alpha in LAYERS:
+    figure, axes = plt.subplots(figsize=(width, width * (y1 - y0) / (x1 - x0) + 0.4))
+    for key, label, colour, alpha in LAYERS:
         if key in polygons:
             axes.add_collection(PolyCollection(polygons[key], facecolors=colour, edgecolors="none",
-                                               alpha=alpha, label=name))
+                                               alpha=alpha, label=label))
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
@@ -55,9 +57,19 @@ def main():
     axes.set_ylabel("y (um)")
     axes.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0), frameon=False)
     figure.tight_layout()
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(args.out, dpi=110)
-    print(f"wrote {args.out.relative_to(ROOT)}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+    print(f"wrote {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw each drawn cell as a small PNG.")
+    parser.add_argument("--gds-dir", type=Path, default=ROOT / "build" / "gds")
+    parser.add_argument("--out-dir", type=Path, default=ROOT / "doc" / "plots")
+    args = parser.parse_args()
+    for name, out, width in DRAWN:
+        plot(args.gds_dir / f"{name}.gds", name, args.out_dir.resolve() / out, width)
 
 
 if __name__ == "__main__":
