@@ -119,15 +119,34 @@ def balun(folder, args):
     return {"gain_imbalance_db": imbalance, "phase_error_deg": phase}
 
 
-def offset(folder, args):
-    data = measure.read_wrdata(folder / "offset.txt")
-    time = column(data, "time")
+def lo_window(time, args):
+    """(start, stop) of the last args.periods LO periods of a run, which must begin after args.settle."""
     stop = time[-1]
     start = stop - args.periods / args.lo_hz
     if start < args.settle * (1 - 1e-6):
         raise MeasureError(f"the run ends at {stop:.4g} s, too early for a {args.settle:.3g} s settle and {args.periods} LO periods")
+    return start, stop
+
+
+def offset(folder, args):
+    data = measure.read_wrdata(folder / "offset.txt")
+    time = column(data, "time")
+    start, stop = lo_window(time, args)
     differential = column(data, "v(if_p)") - column(data, "v(if_n)")
     return {"if_offset_mv": measure.mean_over(time, differential, start, stop) * 1e3}
+
+
+def lo_drive(folder, args):
+    """The LO balun's two outputs at the switch gates, each fitted at f_LO over the window."""
+    data = measure.read_wrdata(folder / "lo_drive.txt")
+    time = column(data, "time")
+    start, stop = lo_window(time, args)
+    positive = measure.tone(time, column(data, "v(mix_lo_p)"), args.lo_hz, start, stop)
+    negative = measure.tone(time, column(data, "v(mix_lo_n)"), args.lo_hz, start, stop)
+    if abs(positive) <= 0 or abs(negative) <= 0:
+        raise MeasureError("no LO tone at a switch gate")
+    imbalance, phase = measure.balun_error(positive, negative)
+    return {"phase_error_deg": phase, "gain_imbalance_db": imbalance, "lo_amplitude_mv": abs(positive - negative) * 1e3}
 
 
 def compression_curve(folder, args):
@@ -155,7 +174,8 @@ def compression(folder, args):
     return {"ip1db_dbm": measure.compression_point(levels, gains), "small_signal_gain_db": gains[0]}
 
 
-BENCHES = {"chain": chain, "carrier": carrier, "lna": lna, "stability": stability, "balun": balun, "loop": loop, "offset": offset, "compression": compression}
+BENCHES = {"chain": chain, "carrier": carrier, "lna": lna, "stability": stability, "balun": balun, "loop": loop,
+           "offset": offset, "lo_drive": lo_drive, "compression": compression}
 
 
 def main(argv=None):

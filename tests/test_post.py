@@ -150,6 +150,57 @@ def test_offset_is_signed(tmp_path, capsys):
     assert figures(capsys)["if_offset_mv"] == pytest.approx(-4.0, abs=1e-3)
 
 
+
+def lo_drive_run(folder, lag_deg, ratio=1.0, stop=40e-9):
+    """Switch-gate waveforms 180 degrees plus lag_deg apart, the negative one ratio times the
+    positive, on a DC level with a second harmonic and a start-up step that dies before 20 ns."""
+    time = np.linspace(0, stop, int(round(stop / 5e-12)) + 1)
+    omega = 2 * math.pi * 2.45e9
+    start_up = 0.2 * np.exp(-time / 2e-9)
+    positive = 1.07 + start_up + 0.14 * np.sin(omega * time) + 0.01 * np.cos(2 * omega * time)
+    negative = 1.07 - start_up - ratio * 0.14 * np.sin(omega * time - math.radians(lag_deg)) + 0.01 * np.cos(2 * omega * time)
+    write(folder / "lo_drive.txt", ["time", "v(mix_lo_p)", "v(mix_lo_n)"], np.column_stack([time, positive, negative]))
+
+
+@pytest.mark.parametrize("lag_deg", [4.0, -4.0])
+def test_lo_drive_phase_error_either_way(tmp_path, capsys, lag_deg):
+    lo_drive_run(tmp_path, lag_deg, ratio=0.9)
+    assert post.main(["lo_drive", "--dir", str(tmp_path), "--periods", "49", "--settle", "20e-9"]) == 0
+    found = figures(capsys)
+    assert found["phase_error_deg"] == pytest.approx(4.0, abs=0.01)
+    assert found["gain_imbalance_db"] == pytest.approx(-20 * math.log10(0.9), abs=0.01)
+
+
+def test_lo_drive_outputs_in_phase_are_180_degrees_off(tmp_path, capsys):
+    lo_drive_run(tmp_path, 180.0)
+    assert post.main(["lo_drive", "--dir", str(tmp_path), "--periods", "49", "--settle", "20e-9"]) == 0
+    found = figures(capsys)
+    assert found["phase_error_deg"] == pytest.approx(180.0, abs=0.01)
+    assert found["lo_amplitude_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_lo_drive_amplitude_is_differential(tmp_path, capsys):
+    lo_drive_run(tmp_path, 0.0)
+    assert post.main(["lo_drive", "--dir", str(tmp_path), "--periods", "49", "--settle", "20e-9"]) == 0
+    assert figures(capsys)["lo_amplitude_mv"] == pytest.approx(280.0, rel=1e-3)
+
+
+def test_lo_drive_run_too_short_fails(tmp_path):
+    lo_drive_run(tmp_path, 4.0, stop=30e-9)
+    assert post.main(["lo_drive", "--dir", str(tmp_path), "--periods", "49", "--settle", "20e-9"]) == 1
+
+
+def test_lo_drive_missing_or_garbled_run_fails(tmp_path):
+    assert post.main(["lo_drive", "--dir", str(tmp_path), "--periods", "49", "--settle", "20e-9"]) == 1
+    (tmp_path / "lo_drive.txt").write_text(" time v(mix_lo_p) v(mix_lo_n)\n 0.0 1.07\n 5e-12 1.07 nan\n")
+    assert post.main(["lo_drive", "--dir", str(tmp_path), "--periods", "49", "--settle", "20e-9"]) == 1
+
+
+def test_lo_drive_without_a_switch_gate_fails(tmp_path):
+    time = np.linspace(0, 40e-9, 8001)
+    write(tmp_path / "lo_drive.txt", ["time", "v(mix_lo_p)"], np.column_stack([time, np.sin(2 * math.pi * 2.45e9 * time)]))
+    assert post.main(["lo_drive", "--dir", str(tmp_path), "--periods", "49", "--settle", "20e-9"]) == 1
+
 def test_compression_from_a_stepped_run(tmp_path, capsys):
     levels = [-50, -40, -37, -34, -31, -28]
     time, emf, level, if_p = [], [], [], []
