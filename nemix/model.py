@@ -13,7 +13,7 @@ from .measure import MeasureError, column
 from .stack import read_subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC_CELLS = ["coil.sp", "lna.sp", "lo_balun.sp", "bias.sp", "nemix.sp"]
+SCHEMATIC_CELLS = ["coil.sp", "lna.sp", "bias.sp", "nemix.sp"]       # the netlist holds the drawn cells
 F_RF, F_LO, F_IF = 2.46e9, 2.45e9, 10e6
 RF_DBM, LO_DBM = -50.0, 0.0
 SETTLE, WINDOW = 20e-9, 100e-9                  # one whole IF period after the settle

@@ -8,8 +8,9 @@ from pathlib import Path
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC_CELLS = ["coil.sp", "lna.sp", "lo_balun.sp", "bias.sp", "nemix.sp"]
+SCHEMATIC_CELLS = ["coil.sp", "lna.sp", "bias.sp", "nemix.sp"]       # the netlist holds the drawn cells
 MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
+DRAWN = {"xcore": "core", "xlob": "lo_balun"}     # extracted cells, whose devices are renumbered
 LEAST_CURRENT = 1e-6      # below this a finger is a dummy or off at the operating point
 START_UP = re.compile(r"\.xm_start\d+$")      # leakers that only act when the LNA loop is off
 # The power-down switches in series with a rail or a mirror path run in triode by design; the
@@ -142,9 +143,10 @@ def margins(devices, at_op, least):
         if abs(ids) < LEAST_CURRENT or START_UP.search(path) or POWER_SWITCH.search(path):
             continue
         margin = least.get(index, abs(vds) - abs(vdss))
-        if path.startswith("xcore."):
+        block = DRAWN.get(path.split(".")[0])
+        if block:
             terminals = sorted((drain, source))
-            label = f"core {kind[9:]} d/s {terminals[0]} {terminals[1]}, g {gate}"
+            label = f"{block} {kind[8:]} d/s {terminals[0]} {terminals[1]}, g {gate}"
         else:
             label = path
         count, worst = groups.get(label, (0, margin))

@@ -125,3 +125,23 @@ def test_startup_tail_copy_keeps_the_size_of_the_mixer_tail():
         pytest.fail(f"no {name} in {path}")
 
     assert size(stack.ROOT / "benches" / "startup.sp", "xmt_copy") == size(stack.ROOT / "cells" / "mixer.sp", "xmt")
+
+
+LO_BALUN = """
+.subckt nemix vdd vss lo_in lo_p lo_n ib_lob
+xlob vdd vss lo_in lo_p lo_n ib_lob vdd lo_balun
+.ends nemix
+.subckt lo_balun vdd vss in outp outn ibias vdd_sw
+X0 outn gatep tail vss sg13_lv_nmos w=4.6u l=0.13u
+X1 tail gatep outn vss sg13_lv_nmos w=4.6u l=0.13u
+X2 tail ibias vss vss sg13_lv_nmos w=8u l=0.5u
+.ends lo_balun
+"""
+
+
+def test_extracted_lo_balun_fingers_group_by_nets():
+    found = stack.mos_devices(stack.read_subcircuits([LO_BALUN]))
+    at_op = {index: (0.5, 0.1, 1e-3) for index in range(len(found))}
+    ranked = stack.margins(found, at_op, {0: 0.2, 1: 0.1, 2: 0.3})
+    assert [(worst, count) for worst, _, count in ranked] == [(0.1, 2), (0.3, 1)]
+    assert ranked[0][1] == "lo_balun nmos d/s lo_n xlob.tail, g xlob.gatep"

@@ -21,7 +21,7 @@ def currents(folder):
         ends = {drain, source}
         if path == "xlna.xm1":
             total["lna"] += ids
-        elif path == "xlob.xmt":
+        elif kind == "sg13_lv_nmos" and ends == {"xlob.tail", "vss"}:
             total["lo_balun"] += ids
         elif kind == "sg13_lv_nmos" and ends == {"xcore.xbalun_tail", "vss"}:
             total["rf_balun"] += ids

@@ -36,6 +36,10 @@ block runs of the same netlists at the same corner. Corners as in the specificat
 the datasheet (`doc/datasheet.rst`) gives every row at every corner. Both tables were typed out by
 `tools/tables.py` from that run's `spec/values.csv`.
 
+The LO balun was drawn after that run, and every chain bench now simulates its extracted netlist
+as well. Only the chain and the model bench have been run on it since, at tt (see Layout); the
+table still gives the CI run of commit 0c13510.
+
 | row | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
 | conv_gain (dB) | at least 15 | 21.96 | 18.83 | ss_hot | extracted |
@@ -73,8 +77,9 @@ Layout). The stretch rows are printed and gate nothing. What is still open is on
 
 Planted faults, each a patch in `tests/faults/` that signoff applies to a copy: the LO gates of
 one switch pair crossed, and the width and length of both mixer loads swapped (which takes the
-model's printed gain down with the transistors'), both caught by the row function_typ; and, in
-the core's configuration, a missing gate contact on one switch, caught by LVS.
+model's printed gain down with the transistors'), both caught by the row function_typ; in the
+core's configuration, a missing gate contact on one switch, and in the LO balun's, a missing gate
+contact on the pair device xm2, both caught by LVS.
 
 ## Getting started
 
@@ -90,14 +95,14 @@ make test      # the measurement and rule-script tests
 
 | target | what it does |
 |---|---|
-| `make layout` | draws the core into `build/gds/nemix_core.gds`, which both configurations need |
-| `make rules` | our own LU.b and wide-line spacing check on the drawn core |
+| `make layout` | draws the core and the LO balun into `build/gds/nemix_core.gds` and `build/gds/lo_balun.gds`, which every configuration needs |
+| `make rules` | our own LU.b and wide-line spacing check on both drawn cells |
 | `make model` | compiles the Verilog-A model into `build/model/nemix.osdi`, which the model bench loads |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make records` | the model's long records at every corner, into `doc/records/` (outside CI) |
 | `make records-iip2` | the model's IIP2 over 200 mismatch samples at tt, into `doc/records/` (outside CI) |
 | `make crossings` | each block's shortest bench at the crossings, into `doc/crossings.rst` (outside CI) |
-| `make plots`, `make layout-plot` | the datasheet curves from the last run, and the layout plot |
+| `make plots`, `make layout-plot` | the datasheet curves from the last run, and the layout plots |
 | `make gmid` | gm/ID tables in `build/gmid/`; `tools/gmid.py size nmos --l 0.13 --gmid 12 --id 4e-3` sizes a device from them |
 
 `bash .ci/run` is what CI runs.
@@ -107,10 +112,10 @@ make test      # the measurement and rule-script tests
 | `cells/` | one block a file, and the chain top `nemix.sp` |
 | `benches/` | ngspice decks, one a bench; `netlist.sp` includes the cells |
 | `nemix/` | the measurements that turn each bench's vectors into figures, the headroom bench and the model bench |
-| `layout/` | the core layout: kit PCells, floorplan groups read against the schematic, the gdstk script |
+| `layout/` | the core and LO balun layouts: kit PCells, floorplan groups read against the schematics, the gdstk scripts |
 | `model/` | the Verilog-A model of the chain |
 | `tools/` | gm/ID tables, plots, the rule script, the crossings, the model's records, block currents |
-| `signoff/` | the two configurations, the copied lock and the pending list |
+| `signoff/` | the three configurations, the copied lock and the pending list |
 | `tests/` | tests of the measurements and the rule script, cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet with its plots, design review table, failure notes, crossings, attempt records |
 
@@ -144,7 +149,11 @@ differential IF DC, which the next stage must absorb.
 and a 60-finger pair steers the whole 3 mA tail with that. The gate level is a narrow NMOS
 diode's VGS plus a poly drop at 0.55 of its feed from vdd, so it follows about two thirds of the
 threshold and a third of vdd, and the driven device keeps its VDSAT plus 50 mV on the LO crest,
-where its gate rises while its drain falls by the whole tail current.
+where its gate rises while its drain falls by the whole tail current. The driven device's Cgd
+feeds its gate forward into outn, a lag on that side: the schematic gave 3.4 to 6.0 degrees of
+phase error at the switch gates (6.0 at ff_cold) and the drawn cell 4.8 to 7.1. A 9 um MIM from
+the tail to vss, 0.12 pF, gives the driven side an equal lead. A sweep of its side from 6 to
+12 um on the extracted cell at the five corners put 9 um in the middle of the spread.
 
 **Bleed ratio.** The mixer bleeds b = 0.55 of its 2 mA tail. Nine diode fingers and twelve
 source fingers 3 % wider set it, and the tail and bleed diodes take 400 uA each from four copies
@@ -245,6 +254,35 @@ finger by finger (X0, X1 and so on) and inner nets are flattened with an undersc
 (`nemix/stack.py`) read the extracted netlist and find each finger by the nets it sits on.
 
 ![nemix_core](doc/plots/core_layout.png)
+
+The LO balun is drawn by `layout/lo_balun.py` with the same machinery and its own groups in
+`layout/floorplan.py`. Row A holds the pair as two units each, ABBA with a dummy at each end,
+then the tail xmt and its diode xmd side by side and the level diode. Row B holds the loads as two
+halves each, interleaved with dummies at the ends, over the pair, then the poly resistors. outp
+and outn share one span of the channel, so their tracks are equally long and their port labels
+sit at the same edge. The MIMs take the two sides in the order that gave the smallest cell.
+
+`signoff run signoff/lo_balun.toml` signs the LO balun off alone: DRC with no error, an LVS
+match, a capacitance-only extraction, the bench `benches/lo_drive.sp` at the five corners, and
+the planted fault. The bench drives the extracted balun from a 0 dBm source behind 50 ohm at
+2.45 GHz, with the top's 80 fF pad and 20 fF wire estimates, a bench 100 uA into ibias and
+vdd_sw tied to vdd. Each output feeds a 25 um MIM to a switch-gate node loaded as in the mixer:
+two switch gates of 64 um, the 23 kohm feed from a copy of the mixer's LO gate divider, and
+current sinks in place of the RF pair. `nemix.post lo_drive` fits each switch-gate voltage at
+f_LO over the last 49 LO periods of 40 ns and prints the deviation from 180 degrees.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| LO balun phase error at the switch gates, extracted | at most 6 deg | 0.55 | 1.39 | 1.09 | 2.12 | 0.47 |
+| LO balun gain imbalance at the switch gates (no row) | | 1.86 dB | 1.92 dB | 2.13 dB | 1.90 dB | 1.64 dB |
+
+The LO balun measures 122.4 um by 147.0 um (17,990 um2 in signoff's figure), with 370 fF of
+extracted wiring capacitance: 143 fF on the tail, 67 fF on outp and 66 fF on outn (10 fF each was
+estimated), and 6 fF between the two outputs. In the chain at tt the differential LO at the switch
+gates falls from 256 to 237 mV with the extracted balun, and the conversion gain from 21.9 to
+21.6 dB.
+
+![lo_balun](doc/plots/lo_balun_layout.png)
 
 ## CPU cost
 
