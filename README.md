@@ -269,7 +269,8 @@ the planted fault. The bench drives the extracted balun from a 0 dBm source behi
 vdd_sw tied to vdd. Each output feeds a 25 um MIM to a switch-gate node loaded as in the mixer:
 two switch gates of 64 um, the 23 kohm feed from a copy of the mixer's LO gate divider, and
 current sinks in place of the RF pair. `nemix.post lo_drive` fits each switch-gate voltage at
-f_LO over the last 49 LO periods of 40 ns and prints the deviation from 180 degrees.
+f_LO over the last 49 LO periods of 40 ns and prints the deviation from 180 degrees. The run
+ends in `SIGNOFF PASS`, and `make rules` finds no violation in the cell.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -280,7 +281,10 @@ The LO balun measures 122.4 um by 147.0 um (17,990 um2 in signoff's figure), wit
 extracted wiring capacitance: 143 fF on the tail, 67 fF on outp and 66 fF on outn (10 fF each was
 estimated), and 6 fF between the two outputs. In the chain at tt the differential LO at the switch
 gates falls from 256 to 237 mV with the extracted balun, and the conversion gain from 21.9 to
-21.6 dB.
+21.6 dB; at ss_hot the chain gives 18.4 dB against the 18 dB project row (18.8 dB in the CI run
+above). The model bench at tt gives a model error of 0.24 dB and a DSB noise figure of 11.1 dB
+(0.25 and 10.6 dB with the schematic balun). The other chain benches and corners have not been
+run on the drawn balun.
 
 ![lo_balun](doc/plots/lo_balun_layout.png)
 
