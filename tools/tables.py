@@ -31,6 +31,11 @@ ROWS = [
     ("lna_current", "lna_current, project row (mA)", "3.6 to 4.4", 2, "schematic LNA, extracted load", None),
     ("bias_output_resistance", "bias_output_resistance, least copy (kohm)", "at least 100", 0, "schematic bias", "least"),
     ("bias_reference_step", "bias_reference_step, larger loop (%)", "at most 20", 1, "schematic bias", "most"),
+    ("off_current", "off_current, en low, project row (uA)", "at most 10", 3, "extracted", None),
+    ("off_current_typ", "off_current_typ, project row (uA)", "at most 1", 3, "extracted, tt only", None),
+    ("off_gates", "off_gates, worst gate from its off rail, project row (mV)", "at most 50", 3, "extracted", None),
+    ("wake_up", "wake_up, project row (us)", "at most 5", 2, "extracted", None),
+    ("reference_headroom", "reference_headroom, iref under vdd, project row (mV)", "at least 100", 0, "extracted", None),
 ]
 
 
