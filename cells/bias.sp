@@ -74,23 +74,22 @@ xmmix_mirror4 mix_mid4 pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
 xmgate_source ib_gate pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ no cascode, the mixer gate level sits 0.86 V up at ss_cold
 
 * POWER-DOWN
-* en high runs the chain. With en low the bank turns every block off:
-* - The rail vdd_sw, which tops every resistive level feed (the LO balun's gate level, the mixer's
-*   LO gate divider, the RF balun's gate feeds, the start resistor above), opens, and so does
-*   vdd_if, the rail of the mixer's loads, whose outputs would otherwise sit at vdd and feed the
-*   next stage's 10 kohm, about 0.12 mA a side.
-* - Each mirror gate, and each output line with a block's mirror diode on it, is pulled to the
-*   rail that turns its devices off. An off mirror still leaks into a diode, and a diode at a few
-*   nA stands a few hundred mV up. The pulls only hold nodes against leakage: one narrow finger.
-* - The reference pin sinks whatever still reaches it.
-* - The long NMOS copies leak about 7 uA a mm as a stack at ff_hot. Where an off copy's drain would
-*   sit at vdd (the bleed line, the PMOS reference's feed, the PMOS cascode level), a series switch
-*   opens its path. Their sources sit 0.36 to 0.39 V up at ss, so they are wide for their current.
+* en high runs the chain. With en low every block's current stops and no gate floats.
 xminv_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives about 1 pF of switch gates in a few ns
-xminv_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice xminv_n for the PMOS mobility
+xminv_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* Switched rails
+* vdd_sw tops every resistive level feed (the LO balun's gate level, the mixer's LO gate divider,
+* the RF balun's gate feeds and the start resistor above). vdd_if carries the mixer's loads, whose
+* outputs would otherwise sit at vdd with en low and feed the next stage's 10 kohm.
 xsw_feed vdd_sw en_b vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 $ triode, 1 mV at the level feeds' 75 uA at ff_hot
 xsw_if vdd_if en_b vdd vdd sg13_lv_pmos w=640u l=0.13u ng=64 $ 4.5 ohm at ss_hot, 5 mV of the loads' 1.1 mA in common mode
 xpull_rail vdd_sw en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds the opened rail against xsw_feed's leakage
+
+* Pulls to the off rails
+* An off mirror still leaks into a block's diode, which then stands a few hundred mV up, so the
+* output lines are pulled as well as the bank's own gates. The pulls only hold nodes against
+* leakage.
 xpull_iref iref en_b vss vss sg13_lv_nmos w=10u l=0.13u ng=1 $ sinks a reference left on at a few mV
 xpull_nmirror nmirror_gate en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_ncascode ncascode_gate en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -102,6 +101,11 @@ xpull_lob ib_lob en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_mix ib_mix en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_gate ib_gate en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_bleed ib_bleed en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* Series switches
+* The l = 0.5 um NMOS copies leak about 7 uA/mm as an off stack at ff_hot. Where an off copy's
+* drain would sit at vdd, a switch opens its path. Their sources sit 0.36 to 0.39 V up at ss, so
+* they are wide for their current.
 xsw_bleed ib_bleed en bleed_top vss sg13_lv_nmos w=160u l=0.13u ng=16 $ 9 to 12 mV at 400 uA, of 145 mV over the cascodes
 xsw_pref pref_top en feed_top vss sg13_lv_nmos w=60u l=0.13u ng=6 $ 24 mV at 120 uA at ss_hot, of 160 mV
 xsw_pcascode pcascode_gate en pcascode_top vss sg13_lv_nmos w=60u l=0.13u ng=6 $ 11 mV at 100 uA at ss_hot, of 205 mV

@@ -9,10 +9,11 @@ tail current. That is what leaves the stack its headroom at 1.08 V.
 ```
              Lg, Ls, Ld (coil models, Q = 12)
 rf_in --[ lna ]----[ rf_balun ]==Cc==[ mixer ]==> if_p, if_n   (10 kohm || 0.5 pF each)
-                   '--------- nemix_core ---------'
+                   '--- nemix_core (drawn) -------'
                                         ^^ Cc
-lo_in --[ lo_balun ]===================''
+lo_in --[ lo_balun (drawn) ]===========''
 iref  --[ bias ]--> mirrored references to lna, rf_balun, lo_balun and mixer
+en    --'      '--> vdd_sw (level feeds), vdd_if (mixer loads): open with en low
 ```
 
 Every block is a SPICE subcircuit of its own in `cells/`, sized from gm/ID tables of the kit's
