@@ -14,27 +14,31 @@ make it:
 - rf_balun: an NMOS pair with 250 ohm poly loads; one gate takes the LNA, the other sits at AC
   ground through 4 pF.
 - lo_balun: the same topology driven into limiting by a 0 dBm LO through a 50 ohm termination and
-  a MIM divider; its gate level follows the pair's threshold.
+  a MIM divider; its gate level follows the pair's threshold, and a 0.12 pF MIM on its tail
+  balances the driven device's feed-forward.
 - mixer: a Gilbert cell whose RF pair takes b = 0.55 of its 2 mA tail from PMOS bleed sources,
   so the switch quad and the 500 ohm loads carry less than half of it. That leaves the stack its
   headroom at 1.08 V. The switches are wide enough to sit at gm/ID 16 to 20 at the LO crossing,
   so they commutate over about +-100 to +-125 mV of the LO.
 - bias: a cascode mirror bank from the 100 uA bench reference, with two uncascoded feeds (the
-  mixer's gate level and the LNA's replica).
+  mixer's gate level and the LNA's replica). It also holds the power-down switches that en
+  drives.
 
-nemix_core (the RF balun, the mixer and their four coupling MIMs) is drawn; the LNA, the LO
-balun and the bias bank are schematics with estimated wire loads. Coils are lumped models with a
-Q of 12, outside the core.
+nemix_core (the RF balun, the mixer and their four coupling MIMs) and lo_balun are drawn; the
+LNA and the bias bank are schematics with estimated wire loads. Coils are lumped models with a Q
+of 12, outside the core.
 
 Where the figures come from
 ---------------------------
 
 Unless a line says otherwise, the figures come from the CI run (``bash .ci/run``) on a clean
-clone of commit 0c13510 with an empty HOME on 2026-12-24, whose ``signoff run signoff/nemix.toml``
-simulates the extracted netlist of nemix_core with the other blocks as schematics. Figures
-marked "model" come from the Verilog-A model in the same run. The crossings come from
-``make crossings``, the core's own figures from ``signoff run signoff/core.toml``, and the
-records on the model from ``make records``, each on the same day and the same design.
+clone of commit 36760a6 with an empty HOME on 2026-12-25, whose ``signoff run signoff/nemix.toml``
+simulates the extracted netlists of nemix_core and lo_balun with the LNA and the bias bank as
+schematics. Figures marked "model" come from the Verilog-A model in the same run. The drawn
+blocks' own figures come from ``signoff run signoff/core.toml`` and ``signoff/lo_balun.toml`` in
+the same run, and the records on the model from ``make records`` with that run's parameters. The
+crossings were run on the design before power-down and the drawn LO balun and were not run
+again.
 
 Ports
 -----
@@ -50,7 +54,11 @@ Ports
      - 1.2 V nominal, 1.08 to 1.32 V
    * - iref
      - input
-     - 100 uA reference current, pushed into the pin
+     - 100 uA reference current, pushed into the pin; the pin sits at least 155 mV under vdd
+       (ss_cold), and sinks to vss with en low
+   * - en
+     - input
+     - power-down, 1.2 V CMOS level, high to run
    * - rf_in
      - input
      - 50 ohm antenna port, AC-coupled on chip
@@ -64,10 +72,10 @@ Ports
 Supply, currents and modes
 --------------------------
 
-nemix has one operating mode: powered, with iref and the LO applied. It holds no logic, no
-enable and no trim; the specification's scope has none. From a supply ramp of 100 ns with every
-node at 0 V, the LNA's bias loop starts by itself and the LNA reaches its current within 2.9 us
-(row lna_startup).
+nemix runs with en high, iref and the LO applied, and is powered down with en low (section
+Power-down). It holds no logic and no trim. From a supply ramp of 100 ns with every node at 0 V
+and en tied to vdd, the LNA's bias loop starts by itself and the LNA reaches its current within
+2.9 us (row lna_startup).
 
 Block currents at the chain's operating point, in mA, from the headroom bench's operating point
 (``tools/currents.py`` reads its stack.log); supply power from the chain bench with the LO
@@ -85,56 +93,145 @@ running, supply and reference together.
      - bias bank from vdd
      - supply power
    * - tt (1.2 V, 27 C)
-     - 3.97
-     - 1.95
-     - 2.88
-     - 2.00
-     - 1.09
-     - 1.41
-     - 15.6 mW
+     - 4.00
+     - 1.96
+     - 2.90
+     - 2.02
+     - 1.10
+     - 1.42
+     - 15.7 mW
    * - ss_hot (1.08 V, 85 C)
-     - 3.89
-     - 1.86
-     - 2.76
-     - 1.97
-     - 1.06
-     - 1.38
-     - 13.6 mW
+     - 3.93
+     - 1.88
+     - 2.78
+     - 1.99
+     - 1.07
+     - 1.40
+     - 13.8 mW
    * - ss_cold (1.08 V, -40 C)
-     - 3.94
-     - 1.82
-     - 2.59
-     - 1.92
+     - 3.96
+     - 1.83
+     - 2.60
+     - 1.93
      - 1.07
      - 1.39
-     - 13.4 mW
+     - 13.5 mW
    * - ff_cold (1.32 V, -40 C)
-     - 4.07
+     - 4.09
+     - 2.04
+     - 3.01
      - 2.03
-     - 3.00
-     - 2.02
      - 1.12
-     - 1.43
-     - 17.6 mW
+     - 1.44
+     - 17.7 mW
    * - ff_hot (1.32 V, 85 C)
-     - 4.05
-     - 2.05
-     - 3.14
-     - 2.10
-     - 1.11
-     - 1.43
-     - 17.9 mW
+     - 4.09
+     - 2.07
+     - 3.17
+     - 2.12
+     - 1.13
+     - 1.45
+     - 18.1 mW
 
 The bank's figure counts the currents it feeds to the blocks' reference diodes. The LO reaches
-the switch gates at 227 to 287 mV peak differential over the corners (257 mV at tt), and the IF
-common mode sits at 0.81 V (ss_cold) to 1.05 V (ff_hot).
+the switch gates at 213 to 265 mV peak differential over the corners (239 mV at tt), and the IF
+common mode sits at 0.80 V (ss_cold) to 1.05 V (ff_hot). Supply power is 0.11 mW above the
+design before power-down at tt (15.59 mW). The power-down devices draw nothing with en high: the
+lower iref level that the pin's headroom needs (design review, case D3) moves every mirror copy
+about 0.7 % up, to its design value (the LNA 4.00 mA against 3.97 mA before).
+
+Power-down
+----------
+
+With en low the bias bank turns every block off. Two PMOS switches in the bank open vdd_sw, the
+rail that tops every resistive level feed (the LO balun's gate level, the mixer's LO gate divider,
+the RF balun's gate feeds and the bank's start resistor), and vdd_if, the rail of the mixer's
+loads. Every mirror gate of the bank and every output line that carries a block's mirror diode
+is pulled to the rail that turns its devices off, three NMOS switches open the copy paths that
+would leak from vdd at ff_hot, and iref sinks whatever still reaches it. The IF outputs then sit
+near vss, held by the next stage's load. en needs no sequence against the supply or the
+reference.
+
+The power_down bench runs the whole chain with the LO and RF sources at rest behind 50 ohm. en
+is low from the operating point and rises at 2 us with a 100 ps edge. The reference comes from a
+PMOS mirror on a supply of its own, which en switches off, so the vdd pin carries the IP's
+current alone. Off current is the vdd pin's current averaged over the 0.5 us before the edge.
+Wake-up ends when every block's current is within 5 % of its final value (the LNA, both
+references, the mixer's tail, both baluns' load drops and the vdd pin) and the IF common mode
+within 10 mV. The LNA's bias loop leaves its own off state through its start-up devices at every
+corner. The LNA and the IF common mode, which follows the mixer's tail and bleed, come in last,
+within 20 ns of each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - off current (uA), rows off_current and off_current_typ
+     - at most 10, and 1 at tt
+     - 0.107
+     - 0.256
+     - 0.001
+     - 0.047
+     - 6.83
+   * - largest gate distance from its off rail (mV), row off_gates
+     - at most 50
+     - 0.12
+     - 0.18
+     - 0.01
+     - 0.21
+     - 10.9
+   * - wake-up (us), row wake_up
+     - at most 5
+     - 1.01
+     - 1.12
+     - 1.75
+     - 1.25
+     - 0.83
+   * - iref under vdd with en high (mV), row reference_headroom
+     - at least 100
+     - 477
+     - 299
+     - 155
+     - 630
+     - 795
+   * - drop over the vdd_if switch with en high (mV)
+     -
+     - 3.6
+     - 4.9
+     - 3.9
+     - 2.4
+     - 3.0
+   * - drop over the vdd_sw switch with en high (mV)
+     -
+     - 0.85
+     - 0.99
+     - 0.63
+     - 0.64
+     - 1.01
+
+At ff_hot the off current is leakage, mostly the vdd_if switch (about 2 uA), the LNA's M1 under
+its M2, whose gate is at vdd (1.0 uA), and the LO balun's tail (0.9 uA). The largest gate
+distance there is vdd_if itself, which the leakage lifts through the IF load. The wake-up's
+supply current overshoots to about 21 mA at ff_cold for a few hundred ns before it settles at
+13.6 mA.
+
+.. figure:: plots/wake_up.png
+
+   vdd current and IF common mode from en rising, LO and RF at rest, five corners (bench
+   power_down).
 
 Results
 -------
 
 Every row at the five corners, from the run above, typed out by ``tools/tables.py`` from its
-``spec/values.csv``. "Extracted" means the extracted core inside the chain with the other blocks
-as schematics.
+``spec/values.csv``. "Extracted" means the extracted core and LO balun inside the chain with the
+LNA and the bias bank as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -149,63 +246,63 @@ as schematics.
      - Source
    * - conv_gain (dB)
      - at least 15
-     - 21.96
-     - 18.83
-     - 24.45
-     - 24.14
-     - 19.30
+     - 21.78
+     - 18.61
+     - 24.31
+     - 24.02
+     - 19.10
      - extracted
    * - s11 (dB)
      - at most -8
+     - -21.7
      - -21.6
-     - -21.5
-     - -21.2
-     - -22.2
-     - -21.5
+     - -21.3
+     - -22.3
+     - -21.6
      - schematic LNA, extracted load
    * - lna_nf (dB)
      - at most 4
-     - 1.94
-     - 2.34
+     - 1.93
+     - 2.33
      - 1.57
      - 1.54
-     - 2.31
+     - 2.30
      - schematic LNA, extracted load
    * - balun_gain_imbalance (dB)
      - at most 1
-     - 0.76
-     - 0.90
-     - 0.87
      - 0.75
-     - 0.66
+     - 0.90
+     - 0.86
+     - 0.75
+     - 0.65
      - extracted
    * - balun_phase_error (deg)
      - at most 6
-     - 1.00
+     - 1.02
      - 0.41
-     - 0.22
-     - 1.51
-     - 2.10
+     - 0.19
+     - 1.54
+     - 2.12
      - extracted
    * - if_offset, sigma of 20 samples (mV)
      - at most 10
-     - 2.44
-     - 2.40
-     - 2.52
-     - 2.54
-     - 2.35
+     - 2.79
+     - 2.79
+     - 2.80
+     - 2.84
+     - 2.72
      - extracted, mismatch run
    * - ip1db (dBm)
      - at least -30
-     - -24.1
-     - -23.0
+     - -24.2
+     - -23.1
      - -25.4
-     - -24.7
-     - -22.7
+     - -24.8
+     - -22.8
      - extracted
    * - supply_power (mW)
      - at most 25
-     - 15.6
+     - 15.7
      -
      -
      -
@@ -221,39 +318,39 @@ as schematics.
      - schematic LNA, extracted load
    * - lna_bias_loop (deg)
      - at least 45
-     - 97.4
+     - 97.6
      - 97.8
-     - 97.5
-     - 96.3
-     - 98.1
+     - 97.8
+     - 96.7
+     - 98.2
      - schematic LNA, extracted load
    * - lna_startup (mA)
      - 3.6 to 4.4
-     - 3.97
-     - 3.89
-     - 3.94
-     - 4.07
-     - 4.05
+     - 4.00
+     - 3.93
+     - 3.96
+     - 4.09
+     - 4.09
      - schematic LNA, extracted load
    * - model_gain, model less transistors (dB)
      - at most 1
      - 0.25
-     - 0.22
-     - 0.32
+     - 0.21
      - 0.30
-     - 0.23
+     - 0.29
+     - 0.22
      - model against extracted
    * - dsb_nf at 100 kHz, stretch (dB)
      - at most 12
-     - 10.6
-     - 14.0
+     - 11.0
+     - 14.6
+     - 8.9
      - 8.6
-     - 8.2
-     - 12.8
+     - 13.3
      - model, an estimate
    * - iip2, stretch, 20 samples (dBm)
      - at least 30
-     - 22.0 to 46.6
+     - 21.9 to 65.3
      -
      -
      -
@@ -261,27 +358,27 @@ as schematics.
      - model per mismatch sample
    * - conv_gain_margin, project row (dB)
      - at least 18
-     - 21.96
-     - 18.83
-     - 24.45
-     - 24.14
-     - 19.30
+     - 21.78
+     - 18.61
+     - 24.31
+     - 24.02
+     - 19.10
      - extracted
    * - carrier_gain, project row (dB)
      - at least 15
-     - 21.32
-     - 18.35
-     - 23.66
-     - 23.40
-     - 18.89
+     - 21.09
+     - 18.08
+     - 23.46
+     - 23.23
+     - 18.66
      - extracted
    * - carrier_desense, project row (dB)
      - at most 1
-     - 0.64
-     - 0.48
+     - 0.69
+     - 0.52
+     - 0.85
      - 0.79
-     - 0.74
-     - 0.40
+     - 0.44
      - extracted
    * - mixer_tail_loop, project row (deg)
      - at least 45
@@ -293,49 +390,89 @@ as schematics.
      - extracted
    * - stack_headroom, project row (mV)
      - at least 50
-     - 62.7
-     - 53.9
-     - 52.4
-     - 60.1
-     - 57.4
+     - 63.2
+     - 51.1
+     - 52.3
+     - 60.4
+     - 57.5
      - extracted
    * - bleed_ratio, 20 samples, project row
      - 0.49 to 0.61
-     - 0.529 to 0.565
-     - 0.525 to 0.556
-     - 0.538 to 0.584
-     - 0.535 to 0.581
-     - 0.520 to 0.549
+     - 0.521 to 0.558
+     - 0.519 to 0.551
+     - 0.528 to 0.576
+     - 0.526 to 0.573
+     - 0.513 to 0.545
      - extracted, mismatch run
    * - lna_current, project row (mA)
      - 3.6 to 4.4
-     - 3.97
-     - 3.89
-     - 3.94
-     - 4.07
-     - 4.05
+     - 4.00
+     - 3.93
+     - 3.96
+     - 4.09
+     - 4.09
      - schematic LNA, extracted load
    * - bias_output_resistance, least copy (kohm)
      - at least 100
-     - 210
-     - 168
-     - 198
-     - 278
-     - 238
+     - 221
+     - 179
+     - 228
+     - 291
+     - 243
      - schematic bias
    * - bias_reference_step, larger loop (%)
      - at most 20
-     - 8.3
-     - 6.6
-     - 9.4
-     - 12.1
-     - 6.0
+     - 8.1
+     - 7.3
+     - 8.4
+     - 8.8
+     - 6.9
      - schematic bias
+   * - off_current, en low, project row (uA)
+     - at most 10
+     - 0.107
+     - 0.256
+     - 0.001
+     - 0.047
+     - 6.827
+     - extracted
+   * - off_current_typ, project row (uA)
+     - at most 1
+     - 0.107
+     -
+     -
+     -
+     -
+     - extracted, tt only
+   * - off_gates, worst gate from its off rail, project row (mV)
+     - at most 50
+     - 0.120
+     - 0.179
+     - 0.005
+     - 0.209
+     - 10.881
+     - extracted
+   * - wake_up, project row (us)
+     - at most 5
+     - 1.01
+     - 1.12
+     - 1.75
+     - 1.25
+     - 0.83
+     - extracted
+   * - reference_headroom, iref under vdd, project row (mV)
+     - at least 100
+     - 477
+     - 299
+     - 155
+     - 630
+     - 795
+     - extracted
 
 The bias bank's two uncascoded feeds, printed apart from the output-resistance row, give 35 to
-102 kohm (mixer gate level) and 41 to 110 kohm per reference copy (LNA) over the corners. The
+101 kohm (mixer gate level) and 40 to 108 kohm per reference copy (LNA) over the corners. The
 carrier rows take a -30 dBm carrier at f_LO in series with the RF source, in phase and in
-quadrature with the LO source; it shifts the differential IF DC by 65 to 122 mV.
+quadrature with the LO source; it shifts the differential IF DC by 69 to 132 mV.
 
 Bleed ratio
 -----------
@@ -362,32 +499,89 @@ bias bank, which keeps the spread of b small. b is bounded from both sides with 
   at ff_cold at -24.7 dBm (against -23.7 dBm before), and it was not run again.
 
 The row bleed_ratio holds every sample of the 20-sample mismatch run inside 0.49 to 0.61 at
-every corner; in the run above the samples span 0.520 (ff_hot) to 0.584 (ss_cold).
+every corner; in the run above the samples span 0.513 (ff_hot) to 0.576 (ss_cold).
 
 Crossings
 ---------
 
 Each block's shortest bench at the crossings that the specification's ranges allow, beyond the
-locked corners, is in the document "Crossings" (``make crossings``, 2026-12-24, the present
-design). Every figure holds there: the chain gives 18.4 dB or more (ss with bcs MIM at 85 C), the
-mixer's tail loop keeps 98 degrees, and the least margin is 52.5 mV. At ff, 1.08 V, 85 C the
-switches driven by lo_n are the least (54.7 mV on the LO crest).
+locked corners, is in the document "Crossings" (``make crossings``, 2026-12-24). It ran on the
+design before power-down and the drawn LO balun, and was not run again. Every figure held there:
+the chain gave 18.4 dB or more (ss with bcs MIM at 85 C), the mixer's tail loop 98 degrees, and
+the least margin was 52.5 mV. At ff, 1.08 V, 85 C the switches driven by lo_n were the least
+(54.7 mV on the LO crest). On the locked corners the drawn LO balun costs the chain 0.22 dB at
+ss_hot, and the least margin at ss_hot is now 51.1 mV (design review, case D1).
 
 Layout
 ------
 
-nemix_core measures 201.5 um by 156.1 um. The README, section Layout, gives its floorplan and
-matching: the RF pair and the switch quad common-centroid, the loads and the bleed sources
-interleaved, dummies at every edge. The LO nets run on lanes of their own at the top of the
-channel, 2 um clear of the rest. Its extracted wiring capacitance is 806 fF, of which 57.7 fF and
-55.6 fF sit on the mixer's RF pair drain nodes. With the devices' own capacitance the node's pole
-lies at 7.37 to 8.04 GHz rather than above 4 f_LO (9.8 GHz), and costs 0.37 to 0.44 dB at f_LO
-(``signoff sim signoff/nemix.toml drain_node``, record "RF pair drain node"). That row is on the
-pending list as out of reach.
+Two blocks are drawn, each by a short script from kit PCells (README, section Layout, for their
+floorplans and matching). Each is signed off alone by its own configuration, with DRC, LVS, a
+capacitance extraction and a LEF abstract that signoff's lef check judges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Extracted wiring
+     - Configuration
+   * - nemix_core
+     - 201.5 um by 156.1 um
+     - 815 fF
+     - ``signoff/core.toml``
+   * - lo_balun
+     - 122.4 um by 147.0 um
+     - 370 fF
+     - ``signoff/lo_balun.toml``
+
+In nemix_core the RF pair and the switch quad are common-centroid, the loads and the bleed
+sources interleaved, and dummies stand at every edge. The LO nets run on lanes of their own at the
+top of the channel, 2 um clear of the rest. 57.7 fF and 55.6 fF of the wiring sit on the mixer's
+RF pair drain nodes. With the devices' own capacitance the node's pole lies at 7.37 to 8.04 GHz
+rather than above 4 f_LO (9.8 GHz), and costs 0.37 to 0.45 dB at f_LO (``signoff sim
+signoff/nemix.toml drain_node`` on this design, 2026-12-25, record "RF pair drain node"). That
+row is on the pending list as out of reach.
+
+In lo_balun the pair is common-centroid and the loads interleaved, with the tail beside its
+diode. 67 fF and 66 fF of its wiring sit on outp and outn, where the schematic estimated 10 fF,
+and the LO at the switch gates is about 7 % lower than with the schematic block (239 mV at tt
+in the run above, 256 mV in a development run with the schematic block). The locked row lo_balun_phase_error holds at every corner (bench lo_drive, 0.5 to
+2.1 degrees, the most at ff_cold); the gain imbalance between its outputs at the switch gates is
+1.6 to 2.1 dB and has no row.
 
 .. figure:: plots/core_layout.png
 
    nemix_core as drawn by ``layout/core.py``, 201.5 um by 156.1 um.
+
+.. figure:: plots/lo_balun_layout.png
+
+   lo_balun as drawn by ``layout/lo_balun.py``, 122.4 um by 147.0 um.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Where
+     - Made by
+   * - SPICE
+     - ``cells/*.sp``, top ``cells/nemix.sp``
+     - written by hand
+   * - GDS of nemix_core and lo_balun
+     - ``build/gds/``
+     - ``make layout``, from kit PCells by ``layout/core.py`` and ``layout/lo_balun.py``
+   * - LEF abstracts of nemix_core and lo_balun
+     - ``build/lef/``
+     - ``make lef``, Magic's ``lef write -hide`` on the GDS
+   * - Extracted netlists
+     - ``build/extracted/``
+     - ``signoff extract``
+   * - Verilog-A model
+     - ``model/nemix.va``, ``build/model/nemix.osdi``
+     - written by hand, compiled by ``make model``
 
 The model
 ---------
@@ -428,83 +622,83 @@ Parameters, from the run above:
      - ff_cold
      - ff_hot
    * - rin (ohm)
-     - 45.0
-     - 43.6
-     - 46.7
-     - 46.7
-     - 43.6
+     - 45.1
+     - 43.7
+     - 46.8
+     - 46.8
+     - 43.7
    * - a_lna (V/V)
-     - 4.92
-     - 4.80
+     - 4.93
+     - 4.81
      - 4.48
      - 4.63
-     - 4.89
+     - 4.90
    * - a_balun (V/V)
-     - 1.205
-     - 1.120
-     - 1.396
-     - 1.292
-     - 1.116
+     - 1.211
+     - 1.125
+     - 1.400
+     - 1.296
+     - 1.121
    * - a1 (mA/V)
-     - 11.88
-     - 10.60
-     - 12.16
-     - 13.04
-     - 11.61
+     - 12.04
+     - 10.75
+     - 12.13
+     - 13.15
+     - 11.85
    * - a3 (mA/V^3)
-     - -126
-     - -104
-     - -151
-     - -154
+     - -128
      - -103
+     - -151
+     - -156
+     - -105
    * - a2, step reading (mA/V^2)
-     - -0.073
-     - -0.047
-     - -0.080
-     - -0.109
-     - -0.058
+     - -0.040
+     - -0.033
+     - -0.023
+     - -0.054
+     - -0.038
    * - ios (uA)
-     - 2.93
-     - 2.10
-     - 3.38
-     - 3.80
-     - 2.39
+     - 2.78
+     - 1.99
+     - 3.17
+     - 3.62
+     - 2.27
    * - vlo_k (mV)
-     - 160
-     - 198
-     - 110
+     - 182
+     - 221
      - 125
-     - 203
+     - 143
+     - 228
    * - rout (ohm)
-     - 359
-     - 337
-     - 409
-     - 391
-     - 323
+     - 358
+     - 336
+     - 408
+     - 390
+     - 322
    * - cout (fF)
-     - 133
      - 134
      - 135
+     - 136
+     - 134
      - 133
-     - 132
    * - vcm (V)
-     - 0.961
-     - 0.865
-     - 0.839
-     - 1.060
-     - 1.085
+     - 0.956
+     - 0.858
+     - 0.834
+     - 1.057
+     - 1.080
    * - sn (nV^2/Hz)
-     - 0.59
-     - 0.93
+     - 0.60
+     - 0.97
      - 0.43
      - 0.43
-     - 0.85
+     - 0.87
    * - kn (uV^2)
-     - 0.13
-     - 0.33
+     - 0.15
+     - 0.39
+     - 0.08
      - 0.07
-     - 0.06
-     - 0.23
+     - 0.27
 
 Agreement with the transistors, conversion gain at -50 dBm RF and 0 dBm LO in one deck:
 
@@ -516,25 +710,25 @@ Agreement with the transistors, conversion gain at -50 dBm RF and 0 dBm LO in on
      - model (dB)
      - model less transistors (dB)
    * - tt
-     - 21.96
-     - 22.21
+     - 21.78
+     - 22.03
      - 0.25
    * - ss_hot
-     - 18.83
-     - 19.05
-     - 0.22
+     - 18.61
+     - 18.82
+     - 0.21
    * - ss_cold
-     - 24.45
-     - 24.76
-     - 0.32
-   * - ff_cold
-     - 24.14
-     - 24.44
+     - 24.31
+     - 24.61
      - 0.30
+   * - ff_cold
+     - 24.02
+     - 24.31
+     - 0.29
    * - ff_hot
-     - 19.30
-     - 19.52
-     - 0.23
+     - 19.10
+     - 19.32
+     - 0.22
 
 The model reads 0.2 to 0.3 dB high at every corner. The cause was not traced: the front end's
 gain comes from an AC run of the whole chain and the mixer's from a transient of the core driven
@@ -554,7 +748,7 @@ noise, and the bench weights the parts of the core as follows.
   source in one switch's gate (in a copy of the netlist) steps by 10 mV in a transient with the
   LO running, and the IF DC shift over the step, against the mean of the segments on either
   side, is compared with the AC gain from the same source at balance. Their parts are scaled by
-  r squared. r is 0.52 at tt and 0.45 to 0.58 over the corners.
+  r squared. r is 0.55 at tt and 0.47 to 0.61 over the corners.
 - The RF pair's and bleed sources' noise cancels at balance and is removed. A running quad
   passes their white part. For a tanh pair the mean square of the commutation is 1 - r, and at
   balance half of a drain's current reaches each side in phase, so their part of one IF side
@@ -562,8 +756,8 @@ noise, and the bench weights the parts of the core as follows.
 - Every other part is kept as it is.
 
 The estimate assumes the tanh pair behind both weights and ignores the drain node's filtering of
-the noise folded from the LO's third and higher harmonics. At 100 kHz the switches make 98 % of
-the still-LO IF noise. The result is under the stretch row's 12 dB at tt, ss_cold and ff_cold and
+the noise folded from the LO's third and higher harmonics. At 100 kHz the switches made 98 % of
+the still-LO IF noise in the CI run of commit 0c13510 (not read again in the run above). The result is under the stretch row's 12 dB at tt, ss_cold and ff_cold and
 over it at ss_hot and ff_hot (table above).
 
 Second-order term
@@ -574,12 +768,12 @@ IIP2 of the stretch row (two tones 1 MHz apart at -30 dBm each). a2 comes from t
 40 mV EMF at f_LO + 50 MHz and f_LO + 60 MHz on the core with the LO running: after 130 ns, five
 time constants of the RF gate feeds, the IF beat at 10 MHz over the gates' two tones and one IF
 side's impedance is a2. The bench prints the older reading from the IF DC step beside it. Over
-the 20 samples at tt the beat gives a mean of -0.122 mA/V^2 (sigma 0.063) and the step
--0.092 mA/V^2 (sigma 0.088). The record "Second-order term of the core" separates the causes of
+the 20 samples at tt the beat gives a mean of -0.125 mA/V^2 (sigma 0.076) and the step
+-0.076 mA/V^2 (sigma 0.126). The record "Second-order term of the core" separates the causes of
 the systematic part: most of it was LO coupled into the RF path of the drawn core, which the
 channel's own LO lanes cut from -0.33 to about -0.1 mA/V^2 at tt. The 200-sample record of the
 model's IIP2 (``make records-iip2``) predates these changes and was not run again; with the beat
-a sample costs about 200 CPU-s, about 11 CPU-hours for 200.
+a sample costs about 290 CPU-s, about 16 CPU-hours for 200.
 
 Records on the model
 --------------------

@@ -39,3 +39,26 @@ def test_worst_is_nearest_the_limit_in_either_order(order):
     assert tables.worst(values, "gain", "at least 15") == (18.5, "ss_hot")
     assert tables.worst(values, "gain", "at most 30") == (24.0, "ff_cold")
     assert tables.worst(values, "gain", "17 to 23") == (24.0, "ff_cold")
+
+
+def model_runs(tmp_path, drop=None):
+    for corner in tables.CORNERS:
+        folder = tmp_path / corner
+        folder.mkdir()
+        params = {name: 1.0 for name, *_ in tables.PARAMETERS}
+        params["a1"] = 0.012
+        params.pop(drop, None)
+        (folder / "model_params.txt").write_text("".join(f"{name} {value}\n" for name, value in params.items()))
+        (folder / "command.log").write_text("chain_gain_db = 21.5\nmodel_gain_db = 21.75\ngain_error_db = 0.25\n")
+    return tmp_path
+
+
+def test_model_tables_scale_each_parameter(tmp_path):
+    text = tables.model_tables(model_runs(tmp_path))
+    assert "   * - a1 (mA/V)\n     - 12.00\n" in text
+    assert "   * - tt\n     - 21.50\n     - 21.75\n     - 0.25" in text
+
+
+def test_model_tables_with_a_missing_parameter_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        tables.model_tables(model_runs(tmp_path, drop="vlo_k"))

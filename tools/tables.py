@@ -97,11 +97,60 @@ def summary(values):
     return "\n".join(lines)
 
 
+# parameter, label, scale, digits
+PARAMETERS = [
+    ("rin", "rin (ohm)", 1, 1), ("a_lna", "a_lna (V/V)", 1, 2), ("a_balun", "a_balun (V/V)", 1, 3),
+    ("a1", "a1 (mA/V)", 1e3, 2), ("a3", "a3 (mA/V^3)", 1e3, 0), ("a2", "a2, step reading (mA/V^2)", 1e3, 3),
+    ("ios", "ios (uA)", 1e6, 2), ("vlo_k", "vlo_k (mV)", 1e3, 0), ("rout", "rout (ohm)", 1, 0),
+    ("cout", "cout (fF)", 1e15, 0), ("vcm", "vcm (V)", 1, 3), ("sn", "sn (nV^2/Hz)", 1e18, 2),
+    ("kn", "kn (uV^2)", 1e12, 2),
+]
+
+
+def read_model(folder):
+    """The model bench's parameters (model_params.txt) and printed gains (command.log) at one corner."""
+    folder = Path(folder)
+    try:
+        params = {name: float(value) for name, value in
+                  (line.split() for line in (folder / "model_params.txt").read_text().splitlines() if line.strip())}
+        printed = {words[0]: float(words[2]) for words in
+                   (line.split() for line in (folder / "command.log").read_text().splitlines())
+                   if len(words) == 3 and words[1] == "="}
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"{folder}: {error}")
+    return params, printed
+
+
+def model_tables(runs):
+    found = {corner: read_model(Path(runs) / corner) for corner in CORNERS}
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Parameter"] + [f"     - {corner}" for corner in CORNERS]
+    for name, label, scale, digits in PARAMETERS:
+        lines.append(f"   * - {label}")
+        for corner in CORNERS:
+            if name not in found[corner][0]:
+                raise SystemExit(f"no parameter {name} at {corner}")
+            lines.append(f"     - {found[corner][0][name] * scale:.{digits}f}")
+    lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - transistors (dB)",
+              "     - model (dB)", "     - model less transistors (dB)"]
+    for corner in CORNERS:
+        printed = found[corner][1]
+        try:
+            row = [printed["chain_gain_db"], printed["model_gain_db"], printed["gain_error_db"]]
+        except KeyError as error:
+            raise SystemExit(f"no {error.args[0]} at {corner}")
+        lines += [f"   * - {corner}"] + [f"     - {value:.2f}" for value in row]
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description="The datasheet's row table from a signoff run's values.")
     parser.add_argument("values", nargs="?", default=ROOT / "build" / "signoff" / "nemix" / "spec" / "values.csv")
     parser.add_argument("--summary", action="store_true", help="the README's table: tt and the worst corner")
+    parser.add_argument("--model", metavar="RUNS", help="the model bench's run folders: its parameter and agreement tables")
     args = parser.parse_args()
+    if args.model:
+        print(model_tables(args.model))
+        return 0
     values = read_values(args.values)
     print(summary(values) if args.summary else table(values))
     return 0

@@ -24,10 +24,10 @@ real finger count.
 
 ## Results
 
-From the CI run (`bash .ci/run`) on a clean clone of commit 0c13510 with an empty HOME,
-2026-12-24. Its `signoff run signoff/nemix.toml` ends in `SIGNOFF PASS` (spec check 34
-minutes on 8 cores). Every chain bench simulates the extracted netlist of nemix_core (the RF
-balun, the mixer and their coupling MIMs), while the LNA, the LO balun and the bias bank stay
+From the CI run (`bash .ci/run`) on a clean clone of commit 36760a6 with an empty HOME,
+2026-12-25. Its `signoff run signoff/nemix.toml` ends in `SIGNOFF PASS` (spec check 48
+minutes on 8 cores). Every chain bench simulates the extracted netlists of nemix_core (the RF
+balun, the mixer and their coupling MIMs) and lo_balun, while the LNA and the bias bank stay
 schematics with estimated wire loads; signoff labels such a run "schematic" in its table, since
 part of the chain is not drawn. The LNA rows judge the schematic LNA loaded by the extracted
 core. The model rows come from the Verilog-A model, whose parameters the model bench reads from
@@ -37,50 +37,53 @@ block runs of the same netlists at the same corner. Corners as in the specificat
 the datasheet (`doc/datasheet.rst`) gives every row at every corner. Both tables were typed out by
 `tools/tables.py` from that run's `spec/values.csv`.
 
-The LO balun was drawn after that run, and every chain bench now simulates its extracted netlist
-as well. Only the chain and the model bench have been run on it since, at tt (see Layout); the
-table still gives the CI run of commit 0c13510.
-
 | row | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
-| conv_gain (dB) | at least 15 | 21.96 | 18.83 | ss_hot | extracted |
-| s11 (dB) | at most -8 | -21.6 | -21.2 | ss_cold | schematic LNA, extracted load |
-| lna_nf (dB) | at most 4 | 1.94 | 2.34 | ss_hot | schematic LNA, extracted load |
-| balun_gain_imbalance (dB) | at most 1 | 0.76 | 0.90 | ss_hot | extracted |
-| balun_phase_error (deg) | at most 6 | 1.00 | 2.10 | ff_hot | extracted |
-| if_offset, sigma of 20 samples (mV) | at most 10 | 2.44 | 2.54 | ff_cold | extracted, mismatch run |
-| ip1db (dBm) | at least -30 | -24.1 | -25.4 | ss_cold | extracted |
-| supply_power (mW) | at most 25 | 15.6 | 15.6 | tt | extracted, tt only |
+| conv_gain (dB) | at least 15 | 21.78 | 18.61 | ss_hot | extracted |
+| s11 (dB) | at most -8 | -21.7 | -21.3 | ss_cold | schematic LNA, extracted load |
+| lna_nf (dB) | at most 4 | 1.93 | 2.33 | ss_hot | schematic LNA, extracted load |
+| balun_gain_imbalance (dB) | at most 1 | 0.75 | 0.90 | ss_hot | extracted |
+| balun_phase_error (deg) | at most 6 | 1.02 | 2.12 | ff_hot | extracted |
+| if_offset, sigma of 20 samples (mV) | at most 10 | 2.79 | 2.84 | ff_cold | extracted, mismatch run |
+| ip1db (dBm) | at least -30 | -24.2 | -25.4 | ss_cold | extracted |
+| supply_power (mW) | at most 25 | 15.7 | 15.7 | tt | extracted, tt only |
 | lna_stability, least mu | at least 1 | 1.41 | 1.40 | ff_cold | schematic LNA, extracted load |
-| lna_bias_loop (deg) | at least 45 | 97.4 | 96.3 | ff_cold | schematic LNA, extracted load |
-| lna_startup (mA) | 3.6 to 4.4 | 3.97 | 3.89 | ss_hot | schematic LNA, extracted load |
-| model_gain, model less transistors (dB) | at most 1 | 0.25 | 0.32 | ss_cold | model against extracted |
-| dsb_nf at 100 kHz, stretch (dB) | at most 12 | 10.6 | 14.0 | ss_hot | model, an estimate |
-| iip2, stretch, 20 samples (dBm) | at least 30 | 22.0 to 46.6 | 22.0 | tt | model per mismatch sample |
-| conv_gain_margin, project row (dB) | at least 18 | 21.96 | 18.83 | ss_hot | extracted |
-| carrier_gain, project row (dB) | at least 15 | 21.32 | 18.35 | ss_hot | extracted |
-| carrier_desense, project row (dB) | at most 1 | 0.64 | 0.79 | ss_cold | extracted |
+| lna_bias_loop (deg) | at least 45 | 97.6 | 96.7 | ff_cold | schematic LNA, extracted load |
+| lna_startup (mA) | 3.6 to 4.4 | 4.00 | 4.09 | ff_hot | schematic LNA, extracted load |
+| model_gain, model less transistors (dB) | at most 1 | 0.25 | 0.30 | ss_cold | model against extracted |
+| dsb_nf at 100 kHz, stretch (dB) | at most 12 | 11.0 | 14.6 | ss_hot | model, an estimate |
+| iip2, stretch, 20 samples (dBm) | at least 30 | 21.9 to 65.3 | 21.9 | tt | model per mismatch sample |
+| conv_gain_margin, project row (dB) | at least 18 | 21.78 | 18.61 | ss_hot | extracted |
+| carrier_gain, project row (dB) | at least 15 | 21.09 | 18.08 | ss_hot | extracted |
+| carrier_desense, project row (dB) | at most 1 | 0.69 | 0.85 | ss_cold | extracted |
 | mixer_tail_loop, project row (deg) | at least 45 | 100.3 | 97.8 | ff_hot | extracted |
-| stack_headroom, project row (mV) | at least 50 | 62.7 | 52.4 | ss_cold | extracted |
-| bleed_ratio, 20 samples, project row | 0.49 to 0.61 | 0.529 to 0.565 | 0.584 | ss_cold | extracted, mismatch run |
-| lna_current, project row (mA) | 3.6 to 4.4 | 3.97 | 3.89 | ss_hot | schematic LNA, extracted load |
-| bias_output_resistance, least copy (kohm) | at least 100 | 210 to 7570 | 168 | ss_hot | schematic bias |
-| bias_reference_step, larger loop (%) | at most 20 | 4.5 to 8.3 | 12.1 | ff_cold | schematic bias |
+| stack_headroom, project row (mV) | at least 50 | 63.2 | 51.1 | ss_hot | extracted |
+| bleed_ratio, 20 samples, project row | 0.49 to 0.61 | 0.521 to 0.558 | 0.513 | ff_hot | extracted, mismatch run |
+| lna_current, project row (mA) | 3.6 to 4.4 | 4.00 | 4.09 | ff_hot | schematic LNA, extracted load |
+| bias_output_resistance, least copy (kohm) | at least 100 | 221 to 7492 | 179 | ss_hot | schematic bias |
+| bias_reference_step, larger loop (%) | at most 20 | 4.4 to 8.1 | 8.8 | ff_cold | schematic bias |
+| off_current, en low, project row (uA) | at most 10 | 0.107 | 6.827 | ff_hot | extracted |
+| off_current_typ, project row (uA) | at most 1 | 0.107 | 0.107 | tt | extracted, tt only |
+| off_gates, worst gate from its off rail, project row (mV) | at most 50 | 0.120 | 10.881 | ff_hot | extracted |
+| wake_up, project row (us) | at most 5 | 1.01 | 1.75 | ss_cold | extracted |
+| reference_headroom, iref under vdd, project row (mV) | at least 100 | 477 | 155 | ss_cold | extracted |
 
 The first fourteen rows are the specification's, the rest the project's own in
-`signoff/nemix.toml`. The least headroom is the bias bank's bleed sinks at ss_cold; the mixer's
-own devices keep 62 mV or more (its RF pair at ss_hot). The carrier rows take a -30 dBm carrier at
-f_LO in series with the RF source, in phase and in quadrature with the LO source.
+`signoff/nemix.toml`. The least headroom is the bias bank's PMOS cascode of the RF balun's feed at
+ss_hot; the mixer's own devices keep 58.5 mV or more (its RF pair at ss_hot). The carrier rows
+take a -30 dBm carrier at f_LO in series with the RF source, in phase and in quadrature with the
+LO source. The power-down rows come from the power_down bench (design note Power-down).
 
-`signoff run signoff/core.toml` signs the drawn core off alone and ends in `SIGNOFF PASS` (see
-Layout). The stretch rows are printed and gate nothing. What is still open is on
+`signoff run signoff/core.toml` and `signoff run signoff/lo_balun.toml` sign the two drawn blocks
+off alone, each with its LEF, and end in `SIGNOFF PASS` in the same run (see Layout). The stretch rows are printed and gate nothing. What is still open is on
 `signoff/pending`, which CI prints. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Planted faults, each a patch in `tests/faults/` that signoff applies to a copy: the LO gates of
 one switch pair crossed, and the width and length of both mixer loads swapped (which takes the
-model's printed gain down with the transistors'), both caught by the row function_typ; in the
-core's configuration, a missing gate contact on one switch, and in the LO balun's, a missing gate
-contact on the pair device xm2, both caught by LVS.
+model's printed gain down with the transistors'), both caught by the row function_typ; the pull
+on the mixer's tail line left out of the bias bank's power-down section, caught by the row
+off_gates; in the core's configuration, a missing gate contact on one switch, and in the LO
+balun's, a missing gate contact on the pair device xm2, both caught by LVS.
 
 ## Getting started
 
@@ -134,18 +137,34 @@ on the LO crest, and smallest at ss and 1.08 V, where the RF pair binds on the L
 headroom bench reads every device of the chain over the LO window with the LO running.
 
 **Commutation.** The switches are 64 um wide in 16 fingers and sit at gm/ID 16 to 20 at the LO
-crossing, so the pair steers its current over about +-100 to +-125 mV of LO against 227 to
-287 mV peak differential at the gates. Their low VGS leaves room over the RF pair, which the
+crossing, so the pair steers its current over about +-100 to +-125 mV of LO against 213 to
+265 mV peak differential at the gates. Their low VGS leaves room over the RF pair, which the
 divider hands to the switches where the span is large. The RF pair has twelve fingers and the
-loads are 500 ohm. The mixer gives 5.1 to 9.2 dB from its gates to the IF (it gave 3.4 to 7.9 dB
-with switches half as wide), and the chain keeps 0.8 dB over the 18 dB project row at ss_hot.
+loads are 500 ohm. The mixer gives 4.8 to 9.1 dB from its gates to the IF (it gave 3.4 to 7.9 dB
+with switches half as wide), and the chain keeps 0.6 dB over the 18 dB project row at ss_hot.
 The record "Commutation plan" has the plan, its review and the design as built.
 
 **The reader's carrier.** A reader receives while it transmits, and its own carrier reaches
 rf_in at f_LO. The chain_carrier bench adds a -30 dBm carrier in series with the RF source, in
 phase and in quadrature with the LO source, and reads the gain after 200 ns: the carrier shifts
-the LNA's bias, which settles over about 400 ns. The carrier converts to up to about 150 mV of
+the LNA's bias, which settles over about 400 ns. The carrier converts to up to about 130 mV of
 differential IF DC, which the next stage must absorb.
+
+**Power-down.** en low turns every block off from the bias cell. A PMOS switch opens vdd_sw,
+which tops every resistive level feed (the LO balun's gate level, the mixer's LO gate divider,
+the RF balun's gate feeds and the bank's start resistor), and a second opens vdd_if, the mixer
+loads' rail: with only the feeds switched, the IF outputs sat at vdd and fed the next stage's
+10 kohm, 229 uA at tt. Every mirror gate of the bank and every output line that carries a block's
+mirror diode is pulled to its off rail, since an off mirror leaks into a diode and lifts it a few
+hundred mV. The bank's l = 0.5 um NMOS copies leak about 7 uA/mm at ff_hot as an off stack, so
+three series switches open the copy paths whose drains would sit at vdd. With en high the rail
+switches drop 0.6 to 1.0 mV (vdd_sw) and 2.4 to 4.9 mV (vdd_if, common mode), and the series
+switches 9 to 24 mV of cascodes with 145 mV or more. The headroom bench leaves these switches out,
+since they run in triode, and the power-down bench prints their drops. The reference follower is
+10 um wide, so iref sits 155 mV or more under vdd and a PMOS reference source on the chain's
+supply can feed it; the power-down bench feeds it from such a mirror. The record "Power-down
+plan" and the design review, section "Review of the power-down plan", give the plan and its
+review.
 
 **LO balun.** The LO reaches the driven gate through a MIM divider that passes about 0.7 of it,
 and a 60-finger pair steers the whole 3 mA tail with that. The gate level is a narrow NMOS
@@ -169,7 +188,7 @@ margins, which the low threshold at ff_hot does not give. The NMOS reference the
 mirror gates through a source follower, and the PMOS reference sets its mirror gates one 0.2 V
 resistor drop above its cascode's drain, with a separate 20 uA through the resistor. Both cascode
 levels come from narrow diodes at the reference current, which follow VDSAT over the corners.
-Each of the two loops has a MIM at its reference node and settles with at most 12 % overshoot
+Each of the two loops has a MIM at its reference node and settles with at most 9 % overshoot
 after a 10 % step (row bias_reference_step). The mixer's gate-level feed and the LNA's feed have
 no cascode: their nodes leave room for one VSDSAT and its margin only.
 
@@ -194,13 +213,17 @@ runs on the model.
 
 | figure | limit | worst | cause |
 |---|---|---|---|
-| conversion gain (project row conv_gain_margin) | at least 18 dB | 18.83 dB at ss_hot | the quad commutates over +-100 to +-125 mV against 227 to 287 mV of LO at the gates; more LO costs the switches' crest margin at 1.08 V |
+| conversion gain (project row conv_gain_margin) | at least 18 dB | 18.61 dB at ss_hot | the quad commutates over +-100 to +-125 mV against 213 to 265 mV of LO at the gates; more LO costs the switches' crest margin at 1.08 V; the drawn LO balun's output wiring took 0.2 to 0.3 dB |
+| LO balun output wiring (no row) | 10 fF estimated | 67 and 66 fF on outp and outn | both output tracks span the pair's row to the port edge; the LO at the switch gates is about 7 % lower than with the schematic block |
+| LO balun gain imbalance at the switch gates (no row) | none | 1.6 to 2.1 dB | the single-ended drive of the active balun; the quad's hard switching makes the swing's imbalance matter little, and the phase row holds at 2.1 degrees or less |
 | RF pair drain node (budget) | at most 60 fF | pole at 7.37 GHz at ff_hot, 57.7 fF of wiring | the devices alone hold more than the budget (pending, record "RF pair drain node") |
-| DSB noise figure at 100 kHz (stretch) | at most 12 dB | 14.0 dB at ss_hot | the switches' flicker noise, 98 % of the still-LO IF noise, passed at r = 0.45 to 0.58 of its balanced transfer (pending) |
-| IIP2 (stretch), every sample | at least +30 dBm | 22.0 dBm at tt, 9 of 20 samples reach it | LO still coupled into the RF path of the drawn core (mix_lo_p to mix_rf_n, 1.8 fF) and mismatch (pending) |
-| carrier desense | at most 1 dB | 0.79 dB at ss_cold | about 0.1 dB more at the worst carrier phase, which lies between the bench's two (review case P6) |
-| stack margin with the -30 dBm carrier (no row) | 50 mV | 25 mV, RF pair at ss_cold, part of each LO period | the carrier's RF swing and IF DC; the stack row holds without it (review cases P2 to P4) |
-| least VDS - VDSAT (project row stack_headroom) | at least 50 mV | 52.4 mV at ss_cold | bias bank mirrors near 60 mV at several corners leave little for a wider spread |
+| DSB noise figure at 100 kHz (stretch) | at most 12 dB | 14.6 dB at ss_hot | the switches' flicker noise passed at r = 0.47 to 0.61 of its balanced transfer (pending) |
+| IIP2 (stretch), every sample | at least +30 dBm | 21.9 dBm at tt, 8 of 20 samples reach it | LO still coupled into the RF path of the drawn core (mix_lo_p to mix_rf_n, 1.8 fF) and mismatch (pending) |
+| carrier desense | at most 1 dB | 0.85 dB at ss_cold | about 0.1 dB more at the worst carrier phase, which lies between the bench's two (review case P6) |
+| stack margin with the -30 dBm carrier (no row) | 50 mV | 25 mV, RF pair at ss_cold, part of each LO period, before power-down (not run again) | the carrier's RF swing and IF DC; the stack row holds without it (review cases P2 to P4) |
+| least VDS - VDSAT (project row stack_headroom) | at least 50 mV | 51.1 mV at ss_hot | bias bank cascodes and mirrors near 60 mV at several corners leave little for a wider spread; the lower iref and the series switches took 2 to 3 mV (review case D1) |
+| supply power against the design before power-down (no row) | not to grow | 15.70 against 15.59 mW at tt | the lower iref level moves every mirror copy about 0.7 % up, to its design current; the power-down devices draw nothing with en high |
+| off current at ff_hot | at most 10 uA | 6.83 uA | leakage, mostly the 640 um vdd_if switch, the LNA's M1 under M2 whose gate is at vdd, and the LO balun's tail |
 | RF balun gain imbalance | at most 1 dB | 0.90 dB at ss_hot | the 250 ohm loads with 53 and 46 fF of wiring on the two outputs |
 | LNA stability, least mu | at least 1 | 1.40 at ff_cold | the 8 nH drain coil at the 100 MHz end of the sweep |
 
@@ -243,10 +266,10 @@ the same GDS, with no violation.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| RF balun gain imbalance, core alone, extracted | at most 1 dB | 0.76 dB | 0.93 dB | 0.88 dB | 0.77 dB | 0.66 dB |
+| RF balun gain imbalance, core alone, extracted | at most 1 dB | 0.76 dB | 0.92 dB | 0.87 dB | 0.76 dB | 0.66 dB |
 
 The core measures 201.5 um by 156.1 um (31,451 um2 in signoff's figure). Its extracted wiring
-capacitance is 806 fF in all, of which 57.7 fF and 55.6 fF are on the mixer's RF pair drain nodes,
+capacitance is 815 fF in all, of which 57.7 fF and 55.6 fF are on the mixer's RF pair drain nodes,
 against 5 fF that the schematic estimated. The drain nets take the lowest tracks of the channel
 with clear space above them (record "RF pair drain node"). The LO nets take lanes of their own at
 the top of the channel, 2 um clear of the rest, since LO coupled into the RF path read as a
@@ -278,15 +301,27 @@ ends in `SIGNOFF PASS`, and `make rules` finds no violation in the cell.
 |---|---|---|---|---|---|---|
 | LO balun phase error at the switch gates, extracted | at most 6 deg | 0.55 | 1.39 | 1.09 | 2.12 | 0.47 |
 | LO balun gain imbalance at the switch gates (no row) | | 1.86 dB | 1.92 dB | 2.13 dB | 1.90 dB | 1.64 dB |
+| LO at the switch gates, peak differential (no row) | | 267 mV | 238 mV | 287 mV | 297 mV | 251 mV |
 
 The LO balun measures 122.4 um by 147.0 um (17,990 um2 in signoff's figure), with 370 fF of
 extracted wiring capacitance: 143 fF on the tail, 67 fF on outp and 66 fF on outn (10 fF each was
 estimated), and 6 fF between the two outputs. In the chain at tt the differential LO at the switch
-gates falls from 256 to 237 mV with the extracted balun, and the conversion gain from 21.9 to
-21.6 dB; at ss_hot the chain gives 18.4 dB against the 18 dB project row (18.8 dB in the CI run
-above). The model bench at tt gives a model error of 0.24 dB and a DSB noise figure of 11.1 dB
-(0.25 and 10.6 dB with the schematic balun). The other chain benches and corners have not been
-run on the drawn balun.
+gates is 239 mV with the extracted balun, against 256 mV with the schematic block in a
+development run, and the conversion gain 21.8 dB against 21.9 dB; at ss_hot the chain gives
+18.6 dB against the 18 dB project row. The lo_drive bench loads the balun with the switches
+alone, so its LO figures lie above the chain's.
+
+Both drawn blocks have a LEF abstract (`make lef`): Magic reads the GDS and writes the outline,
+every port as a pin on its metal with its direction and use, and an obstruction over each metal
+layer used inside. Each block's configuration names its LEF, and signoff's lef check passed on
+both in the CI run above.
+
+| block | size | LEF pins |
+|---|---|---|
+| nemix_core | 201.6 by 156.1 um | vdd, vdd_sw, vdd_if (power), vss (ground), rf, lo_p, lo_n, ib_rfb, ib_mix, ib_bleed, ib_gate (inputs), if_p, if_n (outputs) |
+| lo_balun | 122.4 by 147.0 um | vdd, vdd_sw (power), vss (ground), in, ibias (inputs), outp, outn (outputs) |
+
+Every pin is on Metal4 but vss, which is on the substrate tie's Metal1.
 
 ![lo_balun](doc/plots/lo_balun_layout.png)
 
@@ -294,26 +329,28 @@ run on the drawn balun.
 
 One ngspice thread a run. The CPU seconds a run come from the run folders of the CI run above
 (first file to last), on 8 cores shared by all runs, so they include some waiting. The chain costs
-about 0.8 CPU-s per simulated ns.
+about 1.0 CPU-s per simulated ns with both drawn blocks extracted.
 
 | bench | simulated | CPU-s a run at tt | runs in CI | CPU-min in CI |
 |---|---|---|---|---|
-| chain | 120 ns | 101 | 5, and 1 for each of the two planted faults | 8 |
-| chain_carrier | 120 ns without the carrier, 300 ns each in phase and in quadrature | 499 | 5 | 39 |
-| compression | 1210 ns | 761 | 5 | 65 |
-| offset | 20 ns | 16 | 100 | 30 |
-| bleed | operating point | 9 | 100 | 7 |
-| headroom | 120 ns, every finger saved | 93 | 5 | 7.4 |
-| model | AC, 90 ns mixer block, AC and .noise, 61 ns switch step, 120 ns chain and model | 181 | 5 | 15 |
-| model_iip2 | AC, 90 ns mixer block, AC and .noise, 230 ns beat, 1 us of the model | 195 (first sample) | 20 | 72 |
-| lna, lna_stability, lna_loop, mixer_tail_loop, balun, startup, bias | AC, 3 us, 2 us | 1 to 16 | 35 | 4 |
+| chain | 120 ns | 125 | 5, and 1 for each of two planted faults | 10 |
+| chain_carrier | 120 ns without the carrier, 300 ns each in phase and in quadrature | 733 | 5 | 60 |
+| compression | 1210 ns | 1088 | 5 | 90 |
+| offset | 20 ns | 25 | 100 | 40 |
+| bleed | operating point | 11 | 100 | 9.5 |
+| headroom | 120 ns, every finger saved | 121 | 5 | 10 |
+| model | AC, 90 ns mixer block, AC and .noise, 61 ns switch step, 120 ns chain and model | 278 | 5 | 22 |
+| model_iip2 | AC, 90 ns mixer block, AC and .noise, 230 ns beat, 1 us of the model | 291 (first sample) | 20 | 99 |
+| power_down | 12 us, LO and RF at rest | 45 | 5, and 5 for its planted fault | 4.4 and about 4 |
+| lo_drive (LO balun alone) | 40 ns | 18 | 5 | 1.5 |
+| lna, lna_stability, lna_loop, mixer_tail_loop, balun, startup, bias | AC, 3 us, 2 us | 1 to 16 | 35 | 5 |
 
-The CI run took 37 minutes on 8 cores (250 CPU-minutes), the spec check of `signoff/nemix.toml`
-34 of them, which misses CI's 30-minute aim by 7 minutes. The IIP2 runs' beat (130 ns of settling
-for each of 20 samples) and the carrier bench's 200 ns of settling take about 60 CPU-minutes that
-the runs before this change did not. `make records` takes about 15 minutes on one core and
-`make crossings` about 10 minutes on 8 cores. `make records-iip2` (200 samples) would take about
-11 CPU-hours with the beat and was not run on this design.
+The CI run took 52 minutes on 8 cores (361 CPU-minutes), the spec check of `signoff/nemix.toml`
+48 of them, which misses CI's 30-minute aim by 22 minutes. The extracted LO balun adds 173
+finger-level devices to every chain deck, and the chain benches run 25 to 45 % longer than with
+the schematic block (the CI run of commit 0c13510 took 37 minutes and 250 CPU-minutes). `make
+records` takes about 15 minutes on one core and `make crossings` about 10 minutes on 8 cores.
+`make records-iip2` (200 samples) would take about 16 CPU-hours and was not run on this design.
 
 ## References
 
