@@ -298,6 +298,22 @@ Power-down
   1.08 V supply (case D3). A 10 um follower puts it 155 mV under.
 - **A wrong net name for a port.** The power-down bench first read ``v(xdut.iref)``; iref is a
   port, so its net in the bench is ``iref``. ngspice stopped with no such vector.
+- **A fault patch left behind by a port change.** Moving the mixer's loads to vdd_if changed the
+  lines that the planted fault swapped_mixer_loads edits, and the patch no longer applied. It
+  was found by applying every patch to a copy before the CI run, and now edits the new lines.
+
+LO balun drawn
+--------------
+
+- **Phase error over the row once drawn.** The schematic LO balun gave 3.4 to 6.0 degrees of
+  phase error at the switch gates (6.0 at ff_cold), and the first drawn cell 4.8 to 7.1 degrees,
+  against the 6 degree row. The driven device's Cgd feeds its gate forward into its drain, a lag
+  on that side. A 0.12 pF MIM on the tail gives the driven side an equal lead; a sweep of its
+  side from 6 to 12 um on the extracted cell put 9 um in the middle of the spread (0.5 to 2.1
+  degrees).
+- **Output wiring over its estimate.** The drawn outputs carry 67 and 66 fF against the 10 fF
+  estimated, and the LO at the switch gates fell about 7 % (a development run at tt). The chain
+  keeps 0.6 dB over the 18 dB project row at ss_hot; shorter output tracks were not tried.
 
 Dev benches
 -----------
