@@ -786,10 +786,10 @@ writes the document "Model IIP2 over mismatch samples".
 
 - The model's gain is flat from 100 kHz to 20 MHz within 0.01 dB: its one IF pole, rout beside
   the next stage's 10 kohm with cout and 0.5 pF, lies near 800 MHz.
-- Its 1 dB compression point lies 0.2 to 0.4 dB above the transistors' (row ip1db): -23.8 against
-  -24.1 dBm at tt, -22.6 against -23.0 at ss_hot, -25.2 against -25.4 at ss_cold, -24.5 against
-  -24.7 at ff_cold and -22.3 against -22.7 at ff_hot. The model's compression is a3 alone.
-- Its IIP3 from two tones at -40 dBm is -14.0 dBm at tt and -15.4 to -12.4 dBm over the corners,
+- Its 1 dB compression point lies 0.2 to 0.5 dB above the transistors' (row ip1db): -23.8 against
+  -24.2 dBm at tt, -22.6 against -23.1 at ss_hot, -25.3 against -25.4 at ss_cold, -24.6 against
+  -24.8 at ff_cold and -22.3 against -22.8 at ff_hot. The model's compression is a3 alone.
+- Its IIP3 from two tones at -40 dBm is -14.1 dBm at tt and -15.4 to -12.4 dBm over the corners,
   about 10 dB above its 1 dB point, as a pure third-order term gives. The front end's own
   third-order term is not in the model.
 

@@ -16,40 +16,40 @@ model's.
      - 10 MHz
      - 20 MHz
    * - tt
-     - 22.21
-     - 22.21
-     - 22.21
-     - 22.21
-     - 22.21
-     - 22.20
+     - 22.02
+     - 22.02
+     - 22.02
+     - 22.02
+     - 22.02
+     - 22.02
    * - ss_hot
-     - 19.05
-     - 19.05
-     - 19.05
-     - 19.05
-     - 19.05
-     - 19.05
+     - 18.81
+     - 18.81
+     - 18.81
+     - 18.81
+     - 18.81
+     - 18.81
    * - ss_cold
-     - 24.76
-     - 24.76
-     - 24.76
-     - 24.76
-     - 24.76
-     - 24.76
+     - 24.61
+     - 24.61
+     - 24.61
+     - 24.61
+     - 24.61
+     - 24.61
    * - ff_cold
-     - 24.44
-     - 24.44
-     - 24.44
-     - 24.44
-     - 24.44
-     - 24.44
+     - 24.31
+     - 24.31
+     - 24.31
+     - 24.31
+     - 24.31
+     - 24.30
    * - ff_hot
-     - 19.52
-     - 19.52
-     - 19.52
-     - 19.52
-     - 19.52
-     - 19.52
+     - 19.32
+     - 19.32
+     - 19.32
+     - 19.32
+     - 19.32
+     - 19.32
 
 .. list-table:: Compression and intercept (dBm of available RF power)
    :header-rows: 1
@@ -61,8 +61,8 @@ model's.
      - IIP3 from two tones at -30 dBm
    * - tt
      - -23.8
-     - -14.0
      - -14.1
+     - -14.2
      - -14.4
    * - ss_hot
      - -22.6
@@ -70,19 +70,19 @@ model's.
      - -12.7
      - -12.9
    * - ss_cold
-     - -25.2
+     - -25.3
      - -15.4
      - -15.5
      - -15.8
    * - ff_cold
-     - -24.5
-     - -14.7
+     - -24.6
      - -14.8
-     - -15.1
+     - -14.9
+     - -15.2
    * - ff_hot
      - -22.3
      - -12.4
-     - -12.4
+     - -12.5
      - -12.6
 
 IIP2 over 200 mismatch samples: not run. Each sample needs its own transistor run of
