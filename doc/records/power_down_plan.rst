@@ -33,8 +33,8 @@ Two PMOS switches in the bias cell, in triode when on, feed the rails that must 
      - both mixer loads with the 10 kohm IF loads, about 0.55 mA each
      - 2.4 to 4.9 mV, common mode only
 
-The first cut had vdd_sw alone. Its outputs then sat at vdd with en low and fed the bench's IF
-loads, 229 uA at tt, so the mixer's loads got a rail of their own.
+With vdd_sw alone, as in the first cut, the mixer's outputs sat at vdd with en low and fed the
+bench's IF loads, 229 uA at tt, so the mixer's loads got a rail of their own.
 
 Off state
 ---------

@@ -346,7 +346,8 @@ about 1.0 CPU-s per simulated ns with both drawn blocks extracted.
 | lna, lna_stability, lna_loop, mixer_tail_loop, balun, startup, bias | AC, 3 us, 2 us | 1 to 16 | 35 | 5 |
 
 The CI run took 52 minutes on 8 cores (361 CPU-minutes), the spec check of `signoff/nemix.toml`
-48 of them, which misses CI's 30-minute aim by 22 minutes. The extracted LO balun adds 173
+48 of them, which misses CI's 30-minute aim by 22 minutes. A second run on the same design,
+with only documents changed (commit 661077b), took 60 minutes and 421 CPU-minutes. The extracted LO balun adds 173
 finger-level devices to every chain deck, and the chain benches run 25 to 45 % longer than with
 the schematic block (the CI run of commit 0c13510 took 37 minutes and 250 CPU-minutes). `make
 records` takes about 15 minutes on one core and `make crossings` about 10 minutes on 8 cores.
