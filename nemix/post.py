@@ -149,6 +149,68 @@ def lo_drive(folder, args):
     return {"phase_error_deg": phase, "gain_imbalance_db": imbalance, "lo_amplitude_mv": abs(positive - negative) * 1e3}
 
 
+DIVIDER_STEPS = [(0, 4.9e9), (-6, 4.8e9), (0, 4.8e9), (6, 4.8e9), (-6, 5.0e9), (0, 5.0e9), (6, 5.0e9)]
+
+
+def rising_frequency(time, line):
+    """Frequency of a line from its rising zero crossings: their count less one over the time from
+    the first to the last; 0 with fewer than two."""
+    below = line[:-1] < 0
+    rising = np.flatnonzero(below & (line[1:] >= 0))
+    if len(rising) < 2:
+        return 0.0
+    fraction = -line[rising] / (line[rising + 1] - line[rising])
+    crossings = time[rising] + fraction * (time[rising + 1] - time[rising])
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def divider_step(path, clock_hz, args):
+    """(I amplitude, Q amplitude, quadrature error in degrees, divides) of one divider step.
+
+    The I and Q lines are the differential voltages at the two quads' switch gates, fitted at half
+    the clock over the last args.periods periods of it. The error is the phase by which Q trails I
+    less 90 degrees. A step divides when each line's rising zero crossings come at half the clock
+    within 0.2 % over the window and both lines carry at least args.min_swing."""
+    data = measure.read_wrdata(path)
+    time = column(data, "time")
+    lo_hz = clock_hz / 2
+    stop = time[-1]
+    start = stop - args.periods / lo_hz
+    if start < args.settle * (1 - 1e-6):
+        raise MeasureError(f"{path.name} ends at {stop:.4g} s, too early for a {args.settle:.3g} s settle and {args.periods} periods")
+    lines = {}
+    for name in ("i", "q"):
+        lines[name] = column(data, f"v(xquad_{name}.gate_p)") - column(data, f"v(xquad_{name}.gate_n)")
+    phasors = {name: measure.tone(time, line, lo_hz, start, stop) for name, line in lines.items()}
+    if min(abs(phasor) for phasor in phasors.values()) <= 0:
+        raise MeasureError(f"{path.name}: no tone at half the clock")
+    error = math.degrees(np.angle(phasors["i"] / phasors["q"])) - 90
+    error = (error + 180) % 360 - 180
+    inside = (time >= start) & (time <= stop)
+    frequencies = [rising_frequency(time[inside], line[inside]) for line in lines.values()]
+    divides = (all(abs(f / lo_hz - 1) < 2e-3 for f in frequencies)
+               and min(abs(p) for p in phasors.values()) >= args.min_swing)
+    return abs(phasors["i"]), abs(phasors["q"]), error, divides
+
+
+def divider(folder, args):
+    """The I/Q LO path over its steps. quadrature_error_deg is the nominal step's (0 dBm, 4.9 GHz),
+    signed; quadrature_error_worst_deg the largest magnitude over every step; least_swing_mv the
+    least I or Q amplitude at the quads' gates over every step."""
+    swings, errors, divides, nominal = [], [], [], None
+    for dbm, clock_hz in DIVIDER_STEPS:
+        name = f"divider_{dbm}dbm_{clock_hz / 1e9:.1f}ghz.txt"
+        i_amplitude, q_amplitude, error, good = divider_step(folder / name, clock_hz, args)
+        swings += [i_amplitude, q_amplitude]
+        errors.append(error)
+        divides.append(good)
+        if nominal is None:
+            nominal = (error, i_amplitude, q_amplitude)
+    return {"divides": float(all(divides)), "least_swing_mv": min(swings) * 1e3,
+            "quadrature_error_deg": nominal[0], "quadrature_error_worst_deg": max(abs(e) for e in errors),
+            "gain_imbalance_db": abs(20 * math.log10(nominal[1] / nominal[2]))}
+
+
 def compression_curve(folder, args):
     """(available RF levels in dBm, conversion gains in dB) of a stepped compression run."""
     data = measure.read_wrdata(folder / "compression.txt")
@@ -216,7 +278,8 @@ def power_down(folder, args):
 
 
 BENCHES = {"chain": chain, "carrier": carrier, "lna": lna, "stability": stability, "balun": balun, "loop": loop,
-           "offset": offset, "lo_drive": lo_drive, "compression": compression, "power_down": power_down}
+           "offset": offset, "lo_drive": lo_drive, "compression": compression, "power_down": power_down,
+           "divider": divider}
 
 
 def main(argv=None):
@@ -237,6 +300,7 @@ def main(argv=None):
     parser.add_argument("--nodes", nargs=2, default=["bias", "middle"], metavar=("FIRST", "SECOND"),
                         help="the loop bench's two injected nodes, each run in loop_NODE.txt (default: bias middle)")
     parser.add_argument("--edge", type=float, default=2e-6, help="time of the power-down bench's en edge, s")
+    parser.add_argument("--min-swing", type=float, default=0.2, help="least LO amplitude at a quad's gates that a divider step must give, V")
     parser.add_argument("--off-window", type=float, default=0.5e-6, help="window before the en edge, s")
     parser.add_argument("--final-window", type=float, default=1e-6, help="window at the end of the run, s")
     args = parser.parse_args(argv)
