@@ -4,12 +4,13 @@
 * and a buffer on each latch's outputs. The master's outputs are I, the slave's Q; both latches
 * change on the same clock, one on each half, so Q trails I by a quarter of the f_LO period.
 *
-* Stack at ss_cold (1.08 V), the tightest corner: a latch's data gates sit at vdd less half its
-* swing, 0.95 V, and its data pair's VGS with body effect, about 0.62 V, puts the shared source
-* 0.33 V up. A tailed clock pair would need its own VDSAT there and a tail's under it, about
-* 0.13 V each in the gm/ID tables, and leave the clock some 80 mV of swing. The clock pairs
-* therefore stand on vss with no tail: their gate level, copied from a diode at the bank's
-* current, sets the latch current, and the clock swings 0.15 to 0.25 V around it.
+* Stack at ss_cold (1.08 V), the tightest corner: a latch's data gates sit at 0.87 V and its data
+* pair's VGS with body effect puts the shared source 0.25 V up. A tailed clock pair would need its
+* own VDSAT there and a tail's under it, about 0.13 V each in the gm/ID tables, and leave the clock
+* some 80 mV of swing. The clock pairs therefore stand on vss with no tail: their gate level,
+* copied from a diode at the bank's current, sets the latch current, and the clock swings 0.15 to
+* 0.25 V around it. At rest they keep 80 mV over VDSAT at ss_cold, and on the crest they go into
+* triode, which a switch may.
 *
 * Without a tail a clock device answers its own gate alone, so the LO balun's outputs, which
 * differ by 1.3 to 1.7 times in amplitude at 2 f_LO, would move the two latches' edges apart
@@ -18,20 +19,21 @@
 * outputs, 0.9 V or more up, which leaves its tail ample room.
 
 * TAIL MIRROR
-xmtd ib_tail ib_tail vss vss sg13_lv_nmos w=8u l=0.5u ng=1 $ one tail finger at 100 uA, as in the LO balun
+xmtd ib_tail ib_tail vss vss sg13_lv_nmos w=12u l=0.5u ng=1 $ one tail finger at 100 uA
 xctd ib_tail vss cap_cmim w=30u l=30u $ 1.35 pF holds the tail gates against the tails' Cgd
 
 * CLOCK AMPLIFIER
+* The pair goes into triode on the crest at +6 dBm (ff_hot), where it limits.
 xka1 ka_n clk_p ka_tail vss sg13_lv_nmos w=72u l=0.13u ng=12 $ gm/ID 12 at 0.9 mA, gain 4 with the loads at low frequency
 xka2 ka_p clk_n ka_tail vss sg13_lv_nmos w=72u l=0.13u ng=12 $ matches xka1
-xkat ka_tail ib_tail vss vss sg13_lv_nmos w=144u l=0.5u ng=18 $ 1.8 mA
+xkat ka_tail ib_tail vss vss sg13_lv_nmos w=216u l=0.5u ng=18 $ 1.8 mA, 12 um fingers for a low VDSAT
 xrka1 vdd ka_p vss rppd w=4u l=5.7u $ 390 ohm, 0.35 V a side when switched; with 100 fF a pole near 4 GHz
 xrka2 vdd ka_n vss rppd w=4u l=5.7u $ matches xrka1
 
 * CLOCK GATES
-* The diode has the clock devices' finger and 3/16 of one latch's clock width, so each clock
-* device carries 5.3 times ib_lev with the clock still, and more on the crest.
-xmlevel clock_level clock_level vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ at 100 uA, 533 uA a clock device at rest
+* The diode has a clock device's length and 5/32 of its width, so each clock device carries 6.4
+* times ib_lev with the clock still (0.56 to 0.74 mA over the corners), and more on the crest.
+xmlevel clock_level clock_level vss vss sg13_lv_nmos w=5u l=0.13u ng=2 $ 100 uA
 xclevel clock_level vss cap_cmim w=20u l=20u $ 0.6 pF, holds the level against the gate feeds
 xrlevel ib_lev clock_level vss rppd w=0.5u l=1u $ isolates the bank's line from the level's MIM
 xccp ka_p clock_p cap_cmim w=14u l=14u $ 0.3 pF, about five times a clock line's gates
@@ -46,7 +48,7 @@ xmt1 mi_p sq_p m_track vss sg13_lv_nmos w=32u l=0.13u ng=8 $ gm/ID 12 near the c
 xmt2 mi_n sq_n m_track vss sg13_lv_nmos w=32u l=0.13u ng=8 $ matches xmt1
 xmh1 mi_n mi_p m_hold vss sg13_lv_nmos w=32u l=0.13u ng=8 $ hold pair, loop gain above 2 at the crossing
 xmh2 mi_p mi_n m_hold vss sg13_lv_nmos w=32u l=0.13u ng=8 $ matches xmh1
-xrm1 vdd mi_p vss rppd w=4u l=5u $ 345 ohm, 0.37 V swing at 1.1 mA
+xrm1 vdd mi_p vss rppd w=4u l=5u $ 345 ohm, about 0.4 V a side when the latch holds
 xrm2 vdd mi_n vss rppd w=4u l=5u $ matches xrm1
 
 * SLAVE LATCH (Q), tracking while clock_n is high; Q = I
@@ -62,16 +64,19 @@ xrs2 vdd sq_n vss rppd w=4u l=5u
 * OUTPUT BUFFERS
 * Each drives one quad's two gate lines behind their coupling MIMs, about 130 fF a line with the
 * wire. I = 2 pi f C dV for 0.15 V a side at 2.45 GHz gives 0.3 mA of peak line current; the
-* 1.5 mA tail switched fully into the loads sets the swing, and their pole sits near 5 GHz.
-xbi1 i_n mi_p buf_i_tail vss sg13_lv_nmos w=48u l=0.13u ng=8 $ switched fully by the latch's 0.37 V
-xbi2 i_p mi_n buf_i_tail vss sg13_lv_nmos w=48u l=0.13u ng=8 $ matches xbi1
-xbit buf_i_tail ib_tail vss vss sg13_lv_nmos w=120u l=0.5u ng=15 $ 1.5 mA
-xrbi1 vdd i_p vss rppd w=5u l=4u $ 230 ohm
-xrbi2 vdd i_n vss rppd w=5u l=4u $ matches xrbi1
-xbq1 q_n sq_p buf_q_tail vss sg13_lv_nmos w=48u l=0.13u ng=8 $ as the I buffer
-xbq2 q_p sq_n buf_q_tail vss sg13_lv_nmos w=48u l=0.13u ng=8
-xbqt buf_q_tail ib_tail vss vss sg13_lv_nmos w=120u l=0.5u ng=15
-xrbq1 vdd q_p vss rppd w=5u l=4u
-xrbq2 vdd q_n vss rppd w=5u l=4u
+* 1.2 mA tail switched fully into the loads sets the swing, and their pole sits near 4.5 GHz.
+* Their tails hang from the latches' outputs by the pair's VGS. At ss_cold and +6 dBm, where the
+* latch outputs swing lowest, 48 um pairs and 8 um tail fingers took the tail 6 mV into triode
+* on the swing; the wider pair and tail fingers keep 46 mV there.
+xbi1 i_n mi_p buf_i_tail vss sg13_lv_nmos w=64u l=0.13u ng=8 $ wide for a low VGS
+xbi2 i_p mi_n buf_i_tail vss sg13_lv_nmos w=64u l=0.13u ng=8 $ matches xbi1
+xbit buf_i_tail ib_tail vss vss sg13_lv_nmos w=144u l=0.5u ng=12 $ 1.2 mA
+xrbi1 vdd i_p vss rppd w=5u l=5u $ 280 ohm
+xrbi2 vdd i_n vss rppd w=5u l=5u $ matches xrbi1
+xbq1 q_n sq_p buf_q_tail vss sg13_lv_nmos w=64u l=0.13u ng=8 $ as the I buffer
+xbq2 q_p sq_n buf_q_tail vss sg13_lv_nmos w=64u l=0.13u ng=8
+xbqt buf_q_tail ib_tail vss vss sg13_lv_nmos w=144u l=0.5u ng=12
+xrbq1 vdd q_p vss rppd w=5u l=5u
+xrbq2 vdd q_n vss rppd w=5u l=5u
 
 .ends divider

@@ -315,6 +315,33 @@ LO balun drawn
   estimated, and the LO at the switch gates fell about 7 % (a development run at tt). The chain
   keeps 0.6 dB over the 18 dB project row at ss_hot; shorter output tracks were not tried.
 
+I/Q divider
+-----------
+
+- **A latch loop that did not hold.** The first cut biased each tailless clock device at 0.2 to
+  0.4 mA at rest. A kick of 0.1 V on the master died within 1 ns at 1 GHz and at 4.9 GHz, since
+  the hold pairs' gm times the 250 ohm loads stayed near 1. The clock level's diode was made
+  narrower, so a latch now carries about 1.2 mA, and the loop divides at every corner.
+- **A noiseless start.** A symmetric latch loop under a symmetric clock kept its balanced state in
+  a transient that started from the operating point. The divider benches start the master 0.1 V
+  apart. The start-up runs show the loop dividing by itself when the bank's lines or the supply
+  rise.
+- **Quadrature error from the LO balun's imbalance.** Clocked straight from the LO balun, whose
+  outputs differ by 1.3 to 1.7 times at 2 f_LO, the tailless clock devices moved the two latches'
+  edges apart, 2.3 to 4.7 degrees over -6 to +6 dBm (development runs, schematic LO balun). A
+  resistor under each clock pair's joined sources brought 3.2 to 1.4 degrees at 0 dBm and no more.
+  A tailed clock amplifier now passes the difference alone.
+- **Too little swing at -6 dBm.** With the latches at 0.9 mA at rest and 1.5 mA buffers, the lines
+  at the quads' gates fell to 106 mV at ss_hot and -6 dBm. At that drive the clock amplifier does
+  not limit, and a tailless latch's current follows the clock. A wider clock amplifier pair added
+  its own load and gave less. A narrower clock level diode (latches at about 1.2 mA) gave 218 to
+  323 mV at the worst step of each corner on the drawn LO balun, and 1.2 mA buffers with 280 ohm
+  loads hold the power where it was.
+- **A frequency test that drifted.** The first divider post counted zero crossings in the window,
+  and the second fitted the rate from the rising ones. The gate lines' DC level still settles
+  through the 23 kohm feeds, which moved the crossings by 0.3 to 0.6 % and failed every step. The
+  test now asks for 95 % of each line's AC power in harmonics of f_LO.
+
 Dev benches
 -----------
 

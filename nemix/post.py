@@ -164,13 +164,25 @@ def rising_frequency(time, line):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
+def harmonic_share(time, line, frequency, start, stop, harmonics=6):
+    """Share of a line's AC power over [start, stop] that lies in the first harmonics of frequency.
+    The window holds whole periods, so the harmonics are orthogonal there; a line at any other
+    rate leaves most of its power outside them."""
+    mean = measure.mean_over(time, line, start, stop)
+    power = measure.mean_over(time, (line - mean) ** 2, start, stop)
+    if not power > 0:
+        return 0.0
+    held = sum(abs(measure.tone(time, line, k * frequency, start, stop)) ** 2 / 2 for k in range(1, harmonics + 1))
+    return held / power
+
+
 def divider_step(path, clock_hz, args):
     """(I amplitude, Q amplitude, quadrature error in degrees, divides) of one divider step.
 
     The I and Q lines are the differential voltages at the two quads' switch gates, fitted at half
     the clock over the last args.periods periods of it. The error is the phase by which Q trails I
-    less 90 degrees. A step divides when each line's rising zero crossings come at half the clock
-    within 0.2 % over the window and both lines carry at least args.min_swing."""
+    less 90 degrees. A step divides when 95 % or more of each line's AC power over the window lies in
+    the first six harmonics of half the clock and both lines carry at least args.min_swing."""
     data = measure.read_wrdata(path)
     time = column(data, "time")
     lo_hz = clock_hz / 2
@@ -186,19 +198,18 @@ def divider_step(path, clock_hz, args):
         raise MeasureError(f"{path.name}: no tone at half the clock")
     error = math.degrees(np.angle(phasors["i"] / phasors["q"])) - 90
     error = (error + 180) % 360 - 180
-    inside = (time >= start) & (time <= stop)
-    frequencies = [rising_frequency(time[inside], line[inside]) for line in lines.values()]
-    divides = (all(abs(f / lo_hz - 1) < 2e-3 for f in frequencies)
-               and min(abs(p) for p in phasors.values()) >= args.min_swing)
+    shares = [harmonic_share(time, line, lo_hz, start, stop) for line in lines.values()]
+    divides = min(shares) >= 0.95 and min(abs(p) for p in phasors.values()) >= args.min_swing
     return abs(phasors["i"]), abs(phasors["q"]), error, divides
 
 
 def divider(folder, args):
     """The I/Q LO path over its steps. quadrature_error_deg is the nominal step's (0 dBm, 4.9 GHz),
     signed; quadrature_error_worst_deg the largest magnitude over every step; least_swing_mv the
-    least I or Q amplitude at the quads' gates over every step."""
+    least I or Q amplitude at the quads' gates over every step. With args.nominal_only the run holds
+    the nominal step alone."""
     swings, errors, divides, nominal = [], [], [], None
-    for dbm, clock_hz in DIVIDER_STEPS:
+    for dbm, clock_hz in DIVIDER_STEPS[:1] if args.nominal_only else DIVIDER_STEPS:
         name = f"divider_{dbm}dbm_{clock_hz / 1e9:.1f}ghz.txt"
         i_amplitude, q_amplitude, error, good = divider_step(folder / name, clock_hz, args)
         swings += [i_amplitude, q_amplitude]
@@ -209,6 +220,45 @@ def divider(folder, args):
     return {"divides": float(all(divides)), "least_swing_mv": min(swings) * 1e3,
             "quadrature_error_deg": nominal[0], "quadrature_error_worst_deg": max(abs(e) for e in errors),
             "gain_imbalance_db": abs(20 * math.log10(nominal[1] / nominal[2]))}
+
+
+def divided_from(time, line, lo_hz, least):
+    """First time from which every window of four f_LO periods, stepped by one, holds at least
+    least of tone at f_LO up to the end of the run; None if the last window does not."""
+    span = 4 / lo_hz
+    starts = np.arange(time[0], time[-1] - span, 1 / lo_hz)
+    held = [abs(measure.tone(time, line, lo_hz, start, start + span)) >= least for start in starts]
+    if not held or not held[-1]:
+        return None
+    first = len(held)
+    while first > 0 and held[first - 1]:
+        first -= 1
+    return starts[first]
+
+
+def divider_start(folder, args):
+    """When the divider's I and Q lines hold 200 mV or more at f_LO for good in the runs with the
+    bank's lines rising and with the supply rising, and the free-running loop's rate and swing."""
+    figures = {}
+    lo_hz = 4.9e9 / 2
+    for run in ("lines", "supply"):
+        data = measure.read_wrdata(folder / f"divider_start_{run}.txt")
+        time = column(data, "time")
+        times = []
+        for name in ("i", "q"):
+            line = column(data, f"v(xquad_{name}.gate_p)") - column(data, f"v(xquad_{name}.gate_n)")
+            start = divided_from(time, line, lo_hz, args.min_swing)
+            if start is None:
+                raise MeasureError(f"the {run} run's {name.upper()} line never holds {args.min_swing * 1e3:.0f} mV at f_LO")
+            times.append(start)
+        figures[f"{run}_divided_ns"] = max(times) * 1e9
+    data = measure.read_wrdata(folder / "divider_start_free.txt")
+    time = column(data, "time")
+    line = column(data, "v(xquad_i.gate_p)") - column(data, "v(xquad_i.gate_n)")
+    late = time >= time[-1] - 20e-9
+    figures["free_running_ghz"] = rising_frequency(time[late], line[late]) / 1e9
+    figures["free_running_mv"] = (line[late].max() - line[late].min()) / 2 * 1e3
+    return figures
 
 
 def compression_curve(folder, args):
@@ -279,7 +329,7 @@ def power_down(folder, args):
 
 BENCHES = {"chain": chain, "carrier": carrier, "lna": lna, "stability": stability, "balun": balun, "loop": loop,
            "offset": offset, "lo_drive": lo_drive, "compression": compression, "power_down": power_down,
-           "divider": divider}
+           "divider": divider, "divider_start": divider_start}
 
 
 def main(argv=None):
@@ -301,6 +351,7 @@ def main(argv=None):
                         help="the loop bench's two injected nodes, each run in loop_NODE.txt (default: bias middle)")
     parser.add_argument("--edge", type=float, default=2e-6, help="time of the power-down bench's en edge, s")
     parser.add_argument("--min-swing", type=float, default=0.2, help="least LO amplitude at a quad's gates that a divider step must give, V")
+    parser.add_argument("--nominal-only", action="store_true", help="the divider run holds its nominal step alone")
     parser.add_argument("--off-window", type=float, default=0.5e-6, help="window before the en edge, s")
     parser.add_argument("--final-window", type=float, default=1e-6, help="window at the end of the run, s")
     args = parser.parse_args(argv)
