@@ -15,25 +15,31 @@ vlob ib_lob 0 dc 0.6 ac 1
 vmix ib_mix 0 dc 0.45 ac 1
 vbleed ib_bleed 0 dc {vdd-0.65} ac 1
 vgate ib_gate 0 dc 0.8 ac 1
+vmix_q ib_mix_q 0 dc 0.45 ac 1
+vbleed_q ib_bleed_q 0 dc {vdd-0.65} ac 1
+vgate_q ib_gate_q 0 dc 0.8 ac 1
+vdiv_lev ib_div_lev 0 dc 0.6 ac 1
+vdiv_tail ib_div_tail 0 dc 0.6 ac 1
 
-xbias vdd 0 iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate vdd vdd_sw vdd_if bias
+xbias vdd 0 iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate vdd vdd_sw vdd_if
++ ib_mix_q ib_bleed_q ib_gate_q ib_div_lev ib_div_tail bias
 
 .control
 set num_threads=1
 op
-foreach output vlna vrfb vlob vmix vbleed vgate
+foreach output vlna vrfb vlob vmix vbleed vgate vmix_q vbleed_q vgate_q vdiv_lev vdiv_tail
   let current = abs(i({$output}))*1e6
   echo "output current of $output: $&current uA"
 end
 ac lin 1 1e3 1e3
-foreach output vrfb vlob
+foreach output vrfb vlob vdiv_lev vdiv_tail
   let resistance = 1/abs(i({$output}))/1e3
   echo "rout_kohm = $&resistance"
 end
 
 * The mixer's tail and bleed outputs are four copies in parallel. Each copy has four times the
 * resistance seen at the port.
-foreach output vmix vbleed
+foreach output vmix vbleed vmix_q vbleed_q
   let resistance = 4/abs(i({$output}))/1e3
   echo "rout_kohm = $&resistance"
 end
@@ -42,6 +48,8 @@ end
 * It drives a diode of about 1 kohm, so it is printed apart from the row.
 let resistance = 1/abs(i(vgate))/1e3
 echo "gate_feed_rout_kohm = $&resistance"
+let resistance = 1/abs(i(vgate_q))/1e3
+echo "gate_q_feed_rout_kohm = $&resistance"
 
 * The LNA feed has no cascode either: the top of the LNA's replica stack leaves it one VSDSAT and
 * its margin at ss_hot. The replica loop holds that node at a few hundred ohms, so it is printed

@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate en vdd_sw vdd_if
+.subckt bias vdd vss iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate en vdd_sw vdd_if ib_mix_q ib_bleed_q ib_gate_q ib_div_lev ib_div_tail
 
 * NMOS REFERENCE
 * A source follower from the reference node drives the mirror gates, so the reference cascode
@@ -32,6 +32,15 @@ xmbleed_cascode3 bleed_top ncascode_gate bleed_mid3 vss sg13_lv_nmos w=100u l=0.
 xmbleed_mirror3 bleed_mid3 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
 xmbleed_cascode4 bleed_top ncascode_gate bleed_mid4 vss sg13_lv_nmos w=100u l=0.5u ng=10
 xmbleed_mirror4 bleed_mid4 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
+* The same for the Q mixer
+xmbleed_q_cascode1 bleed_q_top ncascode_gate bleed_q_mid1 vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_q_mirror1 bleed_q_mid1 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_q_cascode2 bleed_q_top ncascode_gate bleed_q_mid2 vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_q_mirror2 bleed_q_mid2 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_q_cascode3 bleed_q_top ncascode_gate bleed_q_mid3 vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_q_mirror3 bleed_q_mid3 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_q_cascode4 bleed_q_top ncascode_gate bleed_q_mid4 vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmbleed_q_mirror4 bleed_q_mid4 nmirror_gate vss vss sg13_lv_nmos w=100u l=0.5u ng=10
 xmfeed_cascode feed_top ncascode_gate feed_mid vss sg13_lv_nmos w=120u l=0.5u ng=12 $ 120 uA feeding the PMOS side
 xmfeed_mirror feed_mid nmirror_gate vss vss sg13_lv_nmos w=120u l=0.5u ng=12 $ 1.2 copies of the reference
 
@@ -70,8 +79,24 @@ xmmix_cascode3 ib_mix pcascode_gate mix_mid3 vdd sg13_lv_pmos w=640u l=0.5u ng=6
 xmmix_mirror3 mix_mid3 pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
 xmmix_cascode4 ib_mix pcascode_gate mix_mid4 vdd sg13_lv_pmos w=640u l=0.5u ng=64
 xmmix_mirror4 mix_mid4 pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
+* The same for the Q mixer
+xmmix_q_cascode1 ib_mix_q pcascode_gate mix_q_mid1 vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmmix_q_mirror1 mix_q_mid1 pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmmix_q_cascode2 ib_mix_q pcascode_gate mix_q_mid2 vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmmix_q_mirror2 mix_q_mid2 pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmmix_q_cascode3 ib_mix_q pcascode_gate mix_q_mid3 vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmmix_q_mirror3 mix_q_mid3 pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmmix_q_cascode4 ib_mix_q pcascode_gate mix_q_mid4 vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmmix_q_mirror4 mix_q_mid4 pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
 
 xmgate_source ib_gate pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ no cascode, the mixer gate level sits 0.86 V up at ss_cold
+xmgate_q_source ib_gate_q pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ as xmgate_source
+
+* Divider lines
+xmdiv_lev_cascode ib_div_lev pcascode_gate div_lev_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ clock gate level diode
+xmdiv_lev_mirror div_lev_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xmdiv_tail_cascode ib_div_tail pcascode_gate div_tail_mid vdd sg13_lv_pmos w=640u l=0.5u ng=64 $ tail mirror diode
+xmdiv_tail_mirror div_tail_mid pmirror_gate vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
 
 * POWER-DOWN
 * en high runs the chain. With en low every block's current stops and no gate floats.
@@ -101,12 +126,18 @@ xpull_lob ib_lob en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_mix ib_mix en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_gate ib_gate en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpull_bleed ib_bleed en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpull_mix_q ib_mix_q en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpull_gate_q ib_gate_q en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpull_bleed_q ib_bleed_q en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpull_div_lev ib_div_lev en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpull_div_tail ib_div_tail en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Series switches
 * The l = 0.5 um NMOS copies leak about 7 uA/mm as an off stack at ff_hot. Where an off copy's
 * drain would sit at vdd, a switch opens its path. Their sources sit 0.36 to 0.39 V up at ss, so
 * they are wide for their current.
 xsw_bleed ib_bleed en bleed_top vss sg13_lv_nmos w=160u l=0.13u ng=16 $ 9 to 12 mV at 400 uA, of 145 mV over the cascodes
+xsw_bleed_q ib_bleed_q en bleed_q_top vss sg13_lv_nmos w=160u l=0.13u ng=16 $ as xsw_bleed
 xsw_pref pref_top en feed_top vss sg13_lv_nmos w=60u l=0.13u ng=6 $ 24 mV at 120 uA at ss_hot, of 160 mV
 xsw_pcascode pcascode_gate en pcascode_top vss sg13_lv_nmos w=60u l=0.13u ng=6 $ 11 mV at 100 uA at ss_hot, of 205 mV
 

@@ -1,7 +1,9 @@
 .subckt nemix vdd vss iref rf_in lo_in if_p if_n en
 
 * BIAS
-xbias vdd vss iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate en vdd_sw vdd_if bias
+* The I/Q mode's lines are left open here.
+xbias vdd vss iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate en vdd_sw vdd_if
++ unused_mix_q unused_bleed_q unused_gate_q unused_div_lev unused_div_tail bias
 
 * RF PATH
 xlna vdd vss rf_in rf_lna ib_lna lna

@@ -48,6 +48,41 @@ def chain(folder, args):
             "lo_amplitude_mv": lo_amplitude * 1e3, "mixer_gain_db": 20 * math.log10(output / gate_rf)}
 
 
+def iq_chain(folder, args):
+    """Both channels of the I/Q chain from one run, each measured as the chain bench's.
+
+    The Q quad's LO trails the I quad's by a quarter period. Each IF keeps the RF phase less the
+    LO phase, so with the RF above the LO the Q IF leads the I IF by 90 degrees.
+    quadrature_error_deg is that lead less 90 degrees, signed and wrapped to +-180; swapped
+    quads read near 180. The LO amplitudes are differential at each quad's switch gates.
+    """
+    data = measure.read_wrdata(folder / "iq_chain.txt")
+    time = column(data, "time")
+    start, stop = if_window(time, args)
+    emf = abs(measure.tone(time, column(data, "v(rf_emf)"), args.rf_hz, start, stop))
+    if emf <= 0:
+        raise MeasureError("no RF tone at the source")
+    outputs, lo, gates = {}, {}, {}
+    for channel in ("i", "q"):
+        differential = column(data, f"v(if_{channel}_p)") - column(data, f"v(if_{channel}_n)")
+        outputs[channel] = measure.tone(time, differential, args.if_hz, start, stop)
+        switch_gates = column(data, f"v(xdut.xcore.mix_{channel}_lo_p)") - column(data, f"v(xdut.xcore.mix_{channel}_lo_n)")
+        lo[channel] = abs(measure.tone(time, switch_gates, args.lo_hz, start, stop))
+        rf_gates = column(data, f"v(xdut.xcore.mix_{channel}_rf_p)") - column(data, f"v(xdut.xcore.mix_{channel}_rf_n)")
+        gates[channel] = abs(measure.tone(time, rf_gates, args.rf_hz, start, stop))
+    if min(abs(value) for value in outputs.values()) <= 0 or min(gates.values()) <= 0:
+        raise MeasureError("a channel has no tone at its IF output or its mixer's RF gates")
+    gain = {channel: measure.conversion_gain_db(abs(output), emf) for channel, output in outputs.items()}
+    error = math.degrees(np.angle(outputs["q"] / outputs["i"])) - 90
+    power = -measure.mean_over(time, column(data, "i(vvdd)") * column(data, "v(vdd)"), start, stop)
+    return {"gain_i_db": gain["i"], "gain_q_db": gain["q"], "gain_imbalance_db": abs(gain["i"] - gain["q"]),
+            "quadrature_error_deg": (error + 180) % 360 - 180, "supply_mw": power * 1e3,
+            "lo_i_amplitude_mv": lo["i"] * 1e3, "lo_q_amplitude_mv": lo["q"] * 1e3,
+            "rf_gate_i_mv": gates["i"] * 1e3, "rf_gate_q_mv": gates["q"] * 1e3,
+            "mixer_gain_i_db": 20 * math.log10(abs(outputs["i"]) / gates["i"]),
+            "mixer_gain_q_db": 20 * math.log10(abs(outputs["q"]) / gates["q"])}
+
+
 CARRIER_RUNS = {"no_carrier": "carrier_none.txt", "in_phase": "carrier_in_phase.txt", "quadrature": "carrier_quadrature.txt"}
 
 
@@ -279,7 +314,7 @@ def power_down(folder, args):
 
 BENCHES = {"chain": chain, "carrier": carrier, "lna": lna, "stability": stability, "balun": balun, "loop": loop,
            "offset": offset, "lo_drive": lo_drive, "compression": compression, "power_down": power_down,
-           "divider": divider}
+           "divider": divider, "iq_chain": iq_chain}
 
 
 def main(argv=None):

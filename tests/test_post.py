@@ -335,3 +335,50 @@ def test_power_down_unsettled_at_the_end_fails(tmp_path):
 def test_power_down_without_gates_fails(tmp_path):
     power_down_run(tmp_path, gates=())
     assert post.main(["power_down", "--dir", str(tmp_path)]) == 1
+
+
+def iq_chain_run(folder, lead_deg, gain_i_db=20.0, gain_q_db=20.0, q_first=False):
+    """An I/Q chain run whose Q IF leads the I IF by lead_deg, at 20 mA from 1.2 V."""
+    time = np.linspace(0, 130e-9, 130001)
+    emf = 2e-3 * np.sin(2 * math.pi * 2.46e9 * time)
+    columns = {"time": time, "v(rf_emf)": emf, "i(vvdd)": -20e-3 * np.ones_like(time), "v(vdd)": 1.2 * np.ones_like(time)}
+    channels = {"q": (gain_q_db, math.radians(lead_deg), 0.20, -math.pi / 2), "i": (gain_i_db, 0.0, 0.15, 0.0)}
+    for channel in (("q", "i") if q_first else ("i", "q")):
+        gain_db, phase, lo, lo_phase = channels[channel]
+        half = 1e-3 * 10 ** (gain_db / 20) / 2 * np.sin(2 * math.pi * 10e6 * time + phase)
+        columns[f"v(if_{channel}_p)"] = 0.7 + half
+        columns[f"v(if_{channel}_n)"] = 0.7 - half
+        swing = lo / 2 * np.sin(2 * math.pi * 2.45e9 * time + lo_phase)
+        columns[f"v(xdut.xcore.mix_{channel}_lo_p)"] = 1.0 + swing
+        columns[f"v(xdut.xcore.mix_{channel}_lo_n)"] = 1.0 - swing
+        columns[f"v(xdut.xcore.mix_{channel}_rf_p)"] = 0.8 + 2.5e-3 * np.sin(2 * math.pi * 2.46e9 * time)
+        columns[f"v(xdut.xcore.mix_{channel}_rf_n)"] = 0.8 - 2.5e-3 * np.sin(2 * math.pi * 2.46e9 * time)
+    write(folder / "iq_chain.txt", list(columns), np.column_stack(list(columns.values())))
+
+
+def test_iq_chain_in_quadrature(tmp_path, capsys):
+    iq_chain_run(tmp_path, 90.0, gain_i_db=20.0, gain_q_db=19.6)
+    assert post.main(["iq_chain", "--dir", str(tmp_path), "--settle", "20e-9"]) == 0
+    found = figures(capsys)
+    assert found["gain_i_db"] == pytest.approx(20.0, abs=0.01)
+    assert found["gain_q_db"] == pytest.approx(19.6, abs=0.01)
+    assert found["gain_imbalance_db"] == pytest.approx(0.4, abs=0.01)
+    assert found["quadrature_error_deg"] == pytest.approx(0.0, abs=0.05)
+    assert found["supply_mw"] == pytest.approx(24.0, rel=1e-6)
+    assert found["lo_i_amplitude_mv"] == pytest.approx(150.0, rel=1e-3)
+    assert found["lo_q_amplitude_mv"] == pytest.approx(200.0, rel=1e-3)
+    assert found["mixer_gain_i_db"] == pytest.approx(20.0 - 20 * math.log10(5), abs=0.01)
+
+
+@pytest.mark.parametrize("q_first", [False, True])
+@pytest.mark.parametrize(("lead_deg", "error_deg"), [(95.0, 5.0), (85.0, -5.0), (-85.0, -175.0)])
+def test_iq_chain_quadrature_error_is_signed(tmp_path, capsys, q_first, lead_deg, error_deg):
+    iq_chain_run(tmp_path, lead_deg, gain_i_db=19.6, gain_q_db=20.0, q_first=q_first)
+    assert post.main(["iq_chain", "--dir", str(tmp_path), "--settle", "20e-9"]) == 0
+    found = figures(capsys)
+    assert found["quadrature_error_deg"] == pytest.approx(error_deg, abs=0.05)
+    assert found["gain_imbalance_db"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_iq_chain_missing_run_fails(tmp_path):
+    assert post.main(["iq_chain", "--dir", str(tmp_path), "--settle", "20e-9"]) == 1
