@@ -18,14 +18,16 @@ iib_lev vdd ib_lev dc 100u
 iib_tail vdd ib_tail dc 100u
 
 * START
-* A symmetric latch loop under a symmetric clock has a balanced state that a noiseless transient
-* never leaves. Each run starts from the master's outputs 0.1 V apart; the start-up record shows
-* the loop leaving that state by itself in mismatch samples.
-.ic v(xdiv.mi_p)=1.1 v(xdiv.mi_n)=1.0
+* A symmetric latch loop under a symmetric clock keeps its balanced operating point in a noiseless
+* transient, so a 100 ps pulse of 50 uA into the master's outputs starts it. An initial condition
+* on those outputs would charge the quads' coupling MIMs through the buffers, and the quadrature
+* error would still move by a degree at the window. The start-up runs show the loop starting by
+* itself as its bank lines or the supply rise.
+ikick xdiv.mi_p xdiv.mi_n pulse(0 50u 0.1n 20p 20p 100p)
 
-* Each step runs 14 ns; the last 4 ns are read. The divider locks within 2 ns, and the gate
-* feeds hold their level from the operating point.
-.tran 5p 14n 0 5p
+* Each step runs 20 ns and the last 10 f_LO periods are read. From 7 ns on, the error moved by
+* 0.1 degrees or less up to 40 ns at ss_cold, ss_hot and ff_cold (development runs).
+.tran 5p 20n 0 5p
 .save v(xquad_i.gate_p) v(xquad_i.gate_n) v(xquad_q.gate_p) v(xquad_q.gate_n)
 
 .control

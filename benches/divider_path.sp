@@ -6,7 +6,7 @@ xpad_lo lo2_in 0 cparasitic c=80f $ estimated pad and ESD load, as in the I/Q to
 xlob vdd 0 lo2_in clk_p clk_n ib_lob vdd lo_balun
 xwire_clkp clk_p 0 cparasitic c=20f $ estimated wire, LO balun to divider
 xwire_clkn clk_n 0 cparasitic c=20f
-xdiv vdd 0 clk_p clk_n lo_i_p lo_i_n lo_q_p lo_q_n ib_lev ib_tail divider
+xdiv vdd 0 clk_p clk_n lo_i_p lo_i_n lo_q_p lo_q_n ib_lev ib_tail vdd divider
 
 * THE QUADS' GATE NETWORKS
 * Each quad as in the I/Q core: coupling MIMs, the mixer's LO gate divider from vdd to the RF gate

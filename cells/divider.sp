@@ -1,4 +1,4 @@
-.subckt divider vdd vss clk_p clk_n i_p i_n q_p q_n ib_lev ib_tail
+.subckt divider vdd vss clk_p clk_n i_p i_n q_p q_n ib_lev ib_tail en
 
 * The I/Q mode's LO at f_LO from a clock at 2 f_LO: a clock amplifier, two CML D latches in a loop
 * and a buffer on each latch's outputs. The master's outputs are I, the slave's Q; both latches
@@ -26,7 +26,7 @@ xctd ib_tail vss cap_cmim w=30u l=30u $ 1.35 pF holds the tail gates against the
 * The pair goes into triode on the crest at +6 dBm (ff_hot), where it limits.
 xka1 ka_n clk_p ka_tail vss sg13_lv_nmos w=72u l=0.13u ng=12 $ gm/ID 12 at 0.9 mA, gain 4 with the loads at low frequency
 xka2 ka_p clk_n ka_tail vss sg13_lv_nmos w=72u l=0.13u ng=12 $ matches xka1
-xkat ka_tail ib_tail vss vss sg13_lv_nmos w=216u l=0.5u ng=18 $ 1.8 mA, 12 um fingers for a low VDSAT
+xkat ka_tail ib_tail ka_foot vss sg13_lv_nmos w=216u l=0.5u ng=18 $ 1.8 mA, 12 um fingers for a low VDSAT
 xrka1 vdd ka_p vss rppd w=4u l=5.7u $ 390 ohm, 0.35 V a side when switched; with 100 fF a pole near 4 GHz
 xrka2 vdd ka_n vss rppd w=4u l=5.7u $ matches xrka1
 
@@ -36,10 +36,13 @@ xrka2 vdd ka_n vss rppd w=4u l=5.7u $ matches xrka1
 xmlevel clock_level clock_level vss vss sg13_lv_nmos w=5u l=0.13u ng=2 $ 100 uA
 xclevel clock_level vss cap_cmim w=20u l=20u $ 0.6 pF, holds the level against the gate feeds
 xrlevel ib_lev clock_level vss rppd w=0.5u l=1u $ isolates the bank's line from the level's MIM
+* The feeds are low so that the gates' DC level, which the clock moves through the devices'
+* nonlinear Cgs, settles within a few ns. With 10 kohm feeds the quadrature error still moved by
+* half a degree 20 ns after a change of the clock.
 xccp ka_p clock_p cap_cmim w=14u l=14u $ 0.3 pF, about five times a clock line's gates
 xccn ka_n clock_n cap_cmim w=14u l=14u $ matches xccp
-xrcp clock_level clock_p vss rppd w=0.5u l=20u $ 10 kohm gate feed, 30 times the coupling's reactance at 2 f_LO
-xrcn clock_level clock_n vss rppd w=0.5u l=20u $ matches xrcp
+xrcp clock_level clock_p vss rppd w=0.5u l=5u $ 2.6 kohm gate feed, 24 times the coupling's reactance at 2 f_LO
+xrcn clock_level clock_n vss rppd w=0.5u l=5u $ matches xrcp
 
 * MASTER LATCH (I), tracking while clock_p is high; I = not Q
 xmc1 m_track clock_p vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ up to 1.3 mA on the crest
@@ -64,19 +67,27 @@ xrs2 vdd sq_n vss rppd w=4u l=5u
 * OUTPUT BUFFERS
 * Each drives one quad's two gate lines behind their coupling MIMs, about 130 fF a line with the
 * wire. I = 2 pi f C dV for 0.15 V a side at 2.45 GHz gives 0.3 mA of peak line current; the
-* 1.2 mA tail switched fully into the loads sets the swing, and their pole sits near 4.5 GHz.
+* 1.4 mA tail switched fully into the loads sets the swing, and their pole sits near 4 GHz.
 * Their tails hang from the latches' outputs by the pair's VGS. At ss_cold and +6 dBm, where the
 * latch outputs swing lowest, 48 um pairs and 8 um tail fingers took the tail 6 mV into triode
 * on the swing; the wider pair and tail fingers keep 46 mV there.
 xbi1 i_n mi_p buf_i_tail vss sg13_lv_nmos w=64u l=0.13u ng=8 $ wide for a low VGS
 xbi2 i_p mi_n buf_i_tail vss sg13_lv_nmos w=64u l=0.13u ng=8 $ matches xbi1
-xbit buf_i_tail ib_tail vss vss sg13_lv_nmos w=144u l=0.5u ng=12 $ 1.2 mA
-xrbi1 vdd i_p vss rppd w=5u l=5u $ 280 ohm
-xrbi2 vdd i_n vss rppd w=5u l=5u $ matches xrbi1
+xbit buf_i_tail ib_tail buf_i_foot vss sg13_lv_nmos w=168u l=0.5u ng=14 $ 1.4 mA
+xrbi1 vdd i_p vss rppd w=5u l=5.6u $ 315 ohm
+xrbi2 vdd i_n vss rppd w=5u l=5.6u $ matches xrbi1
 xbq1 q_n sq_p buf_q_tail vss sg13_lv_nmos w=64u l=0.13u ng=8 $ as the I buffer
 xbq2 q_p sq_n buf_q_tail vss sg13_lv_nmos w=64u l=0.13u ng=8
-xbqt buf_q_tail ib_tail vss vss sg13_lv_nmos w=144u l=0.5u ng=12
-xrbq1 vdd q_p vss rppd w=5u l=5u
-xrbq2 vdd q_n vss rppd w=5u l=5u
+xbqt buf_q_tail ib_tail buf_q_foot vss sg13_lv_nmos w=168u l=0.5u ng=14
+xrbq1 vdd q_p vss rppd w=5u l=5.6u
+xrbq2 vdd q_n vss rppd w=5u l=5.6u
+
+* FOOTERS
+* With en low the tails' gates sit at vss, but the l = 0.5 um tails still leak with their pairs'
+* gates at vdd, 2 to 3 uA each at ff_hot. A switch under each tail stacks the leakage away, and the
+* divider draws 0.6 uA at ff_hot with en low.
+xfoot_ka ka_foot en vss vss sg13_lv_nmos w=120u l=0.13u ng=12 $ 8 to 11 mV at 1.8 mA at ss
+xfoot_bi buf_i_foot en vss vss sg13_lv_nmos w=80u l=0.13u ng=8 $ about 10 mV at 1.4 mA at ss
+xfoot_bq buf_q_foot en vss vss sg13_lv_nmos w=80u l=0.13u ng=8
 
 .ends divider

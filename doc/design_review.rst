@@ -451,3 +451,109 @@ The LNA's replica loop has no second stable state: with the bias node forced fro
 loop pushes at least 7.98 uA into it at ss_cold (7.06 uA with the three start-up devices 3 sigma
 weak), at all twelve corners. Wake-up took 0.89 to 1.74 us at the five corners. With en high the
 PMOS rail switches stay in triode and the supply current is lower than before at every corner.
+
+Review of the I/Q plan
+----------------------
+
+The plan for the I/Q mode was reviewed twice. Its outline (the architecture's section "I/Q
+mode") went to one reader, who worked by hand from the kit's model files and the project's
+figures and gave cases I1 to I5; I4 is in the section above. The plan with a first cut of the
+divider (record "I/Q mode plan") then went to a second reader, who ran the divider at the five
+corners and four more (ff at 1.08 V and 85 C, ss_cold with low-R resistors, ss_hot with low-C
+MIMs, ff_cold with high-C MIMs) and gave cases R1 to R6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - A 1 mA CML latch cannot drive a quad, whose line holds about 300 fF with its wire. A latch
+       that holds gives about 186 mV at the gates, 1.1 to 1.3 dB under nemix's LO. A tailed clock
+       pair under the latches leaves the clock about 80 mV at ss_cold.
+     - breaks iq_gain
+     - A tailed buffer at 1.4 mA on each latch's outputs drives its quad. The latches drive only
+       the buffers' gates, and their clock pairs stand on vss without a tail, biased from a diode.
+       The divider's stack at ss_cold is written in its cell.
+     - bench divider: least swing at the quads' gates at every step and corner (row
+       divider_range, 200 mV); row iq_gain
+   * - I2
+     - The RF balun drives two RF pairs. The second pair behind its MIM costs 1.2 to 1.8 dB at
+       2.46 GHz, 14.4 to 15.0 dB a channel at ss_hot with the LO of the time.
+     - breaks iq_gain at ss_hot
+     - The RF balun is kept, since it is nemix's drawn cell. The I/Q core's cell writes each
+       channel's budget at ss_hot: the second pair and its wire cost 1.8 dB there, and the
+       divider's LO costs about 0.5 dB against nemix's.
+     - row iq_gain at every corner
+   * - I3
+     - Power adds to 26.5 to 28.9 mW at tt against the 19 mW that an earlier plan gave.
+     - breaks the plan's power figure
+     - A budget from the measured 15.7 mW. The LO balun keeps its 3 mA, since the clock
+       amplifier needs its swing at -6 dBm; 25 mW is not reached.
+     - row iq_supply_power (30 mW, tt)
+   * - I5
+     - The I/Q chain costs about 2 CPU-s per simulated ns. A quadrature mismatch run on it, or a
+       wake-up run with the LO running, would each take longer than CI's 30-minute aim alone.
+     - breaks the CI budget
+     - Measured first: 1.17 CPU-s per ns at tt. The I/Q chain runs at the five corners only. The
+       mismatch row reads a short LO-path deck with one step, and the start-up runs are a record
+       outside CI.
+     - the CI run's time; the README's CPU table
+   * - R1
+     - The divider bench started the master from an initial condition and read 10 to 14 ns. The
+       start charged the quads' coupling MIMs through the buffers, and the gates still carried
+       -123 and -213 mV of differential DC at ss_cold. Its error read 1.61 degrees against -0.04
+       settled (ss_cold, +6 dBm, 5.0 GHz). Once the start was a pulse, the error still moved
+       1.1 degrees between 10 and 26 ns at +6 dBm, since the clock gates' 10 kohm feeds settle
+       their DC slowly.
+     - a measurement error of up to 1.65 degrees against a 3 degree row
+     - A 100 ps pulse of 50 uA into the master's outputs starts every divider bench and the I/Q
+       chain. The clock gate feeds are 2.6 kohm, and the error now moves 0.1 degrees or less
+       after 7 ns. The divider post fails a step whose error moves more than 0.2 degrees
+       between its last two windows.
+     - benches divider, divider_nominal and iq_chain; the post's test of a drifting step
+   * - R2
+     - The same initial condition in the I/Q chain would have put 0.27 dB of false imbalance
+       into its window, and read its IF phases during the transient.
+     - corrupts iq_gain_imbalance and iq_quadrature
+     - The I/Q chain starts from the same pulse.
+     - rows iq_gain_imbalance and iq_quadrature at every corner
+   * - R3
+     - With en low the divider leaked 7.2 uA at ff_hot through its three l = 0.5 um tails, whose
+       pairs' gates sit at vdd when off. With nemix's 6.8 uA and a second mixer the I/Q top
+       would draw 14 uA or more, and no row held it.
+     - breaks a 10 uA off current on the I/Q top
+     - A switch under each tail, driven by en (a new divider port). The divider draws 0.6 uA at
+       ff_hot with en low. The tails lose 8 to 11 mV of their margin at ss.
+     - bench iq_off; project rows iq_off_current (every corner) and iq_off_current_typ (tt)
+   * - R4
+     - The divider draws 7.9 mA at tt with its references, not 6.7 mA: a tailless latch carries
+       about 1.76 mA, since its clock devices run 6.4 times the level diode and more on the crest.
+       The mode comes to about 28.7 mW.
+     - the plan's figure was wrong; 1.3 mW left under the row
+     - The budget was corrected. A lower diode ratio was tried and cost the swing at -6 dBm.
+     - row iq_supply_power
+   * - R5
+     - The mismatch deck sets vdd=1.2 after signoff's header.
+     - none
+     - signoff writes its parameters after the deck's own, which are defaults for running a deck
+       by hand, so the corner's supply stands. No change.
+     - the corners' figures of the divider bench differ as their supplies do
+   * - R6
+     - With lo2_in absent the loop sat static at tt in a mismatch sample; it does not run free.
+     - none
+     - The start-up record states what was run.
+     - record "Divider start"
+
+Checked and found sound by the second reader: the divider divides at every step and corner run,
+with 99.7 % or more of each line's power in harmonics of f_LO and Q trailing I; the least swing
+was 225.5 mV (ss_hot with low-C MIMs, -6 dBm, 5.0 GHz) on the first cut; the latches hold and
+keep their headroom at ss_cold, the low-R crossing included; with mismatch at ss_cold, +6 dBm and
+5.0 GHz the error stayed at 2.9 degrees or less on the schematic LO balun; after a 50 ns supply
+ramp the loop divides by 60 ns. A DC offset at the clock amplifier's input from the LO balun (89 mV
+at ss_cold, +6 dBm) is removed by the AC coupling to the clock gates. The 200 mV criterion costs
+0.2 to 0.3 dB of gain against 260 mV in a clipped-sine model of the quad.

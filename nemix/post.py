@@ -48,6 +48,43 @@ def chain(folder, args):
             "lo_amplitude_mv": lo_amplitude * 1e3, "mixer_gain_db": 20 * math.log10(output / gate_rf)}
 
 
+def iq_chain(folder, args):
+    """Both channels of the I/Q chain from one run, each measured as the chain bench's.
+
+    The Q quad's LO trails the I quad's by a quarter period. Each IF keeps the RF phase less the
+    LO phase, so with the RF above the LO the Q IF leads the I IF by 90 degrees.
+    quadrature_error_deg is that lead less 90 degrees, signed and wrapped to +-180; swapped
+    quads read near 180. The LO amplitudes are differential at each quad's switch gates.
+    """
+    data = measure.read_wrdata(folder / "iq_chain.txt")
+    time = column(data, "time")
+    start, stop = if_window(time, args)
+    emf = abs(measure.tone(time, column(data, "v(rf_emf)"), args.rf_hz, start, stop))
+    if emf <= 0:
+        raise MeasureError("no RF tone at the source")
+    outputs, lo, gates = {}, {}, {}
+    for channel in ("i", "q"):
+        differential = column(data, f"v(if_{channel}_p)") - column(data, f"v(if_{channel}_n)")
+        outputs[channel] = measure.tone(time, differential, args.if_hz, start, stop)
+        switch_gates = column(data, f"v(xdut.xcore.mix_{channel}_lo_p)") - column(data, f"v(xdut.xcore.mix_{channel}_lo_n)")
+        lo[channel] = abs(measure.tone(time, switch_gates, args.lo_hz, start, stop))
+        rf_gates = column(data, f"v(xdut.xcore.mix_{channel}_rf_p)") - column(data, f"v(xdut.xcore.mix_{channel}_rf_n)")
+        gates[channel] = abs(measure.tone(time, rf_gates, args.rf_hz, start, stop))
+    if min(abs(value) for value in outputs.values()) <= 0 or min(gates.values()) <= 0:
+        raise MeasureError("a channel has no tone at its IF output or its mixer's RF gates")
+    gain = {channel: measure.conversion_gain_db(abs(output), emf) for channel, output in outputs.items()}
+    error = math.degrees(np.angle(outputs["q"] / outputs["i"])) - 90
+    power = -measure.mean_over(time, column(data, "i(vvdd)") * column(data, "v(vdd)"), start, stop)
+    return {"gain_i_db": gain["i"], "gain_q_db": gain["q"], "gain_imbalance_db": abs(gain["i"] - gain["q"]),
+            "gain_lower_db": min(gain.values()),
+            "quadrature_error_deg": (error + 180) % 360 - 180,
+            "quadrature_error_magnitude_deg": abs((error + 180) % 360 - 180), "supply_mw": power * 1e3,
+            "lo_i_amplitude_mv": lo["i"] * 1e3, "lo_q_amplitude_mv": lo["q"] * 1e3,
+            "rf_gate_i_mv": gates["i"] * 1e3, "rf_gate_q_mv": gates["q"] * 1e3,
+            "mixer_gain_i_db": 20 * math.log10(abs(outputs["i"]) / gates["i"]),
+            "mixer_gain_q_db": 20 * math.log10(abs(outputs["q"]) / gates["q"])}
+
+
 CARRIER_RUNS = {"no_carrier": "carrier_none.txt", "in_phase": "carrier_in_phase.txt", "quadrature": "carrier_quadrature.txt"}
 
 
@@ -176,13 +213,21 @@ def harmonic_share(time, line, frequency, start, stop, harmonics=6):
     return held / power
 
 
+def quadrature_error(phasors):
+    """Phase by which the Q phasor trails the I phasor, less 90 degrees, wrapped to +-180."""
+    error = math.degrees(np.angle(phasors["i"] / phasors["q"])) - 90
+    return (error + 180) % 360 - 180
+
+
 def divider_step(path, clock_hz, args):
     """(I amplitude, Q amplitude, quadrature error in degrees, divides) of one divider step.
 
     The I and Q lines are the differential voltages at the two quads' switch gates, fitted at half
     the clock over the last args.periods periods of it. The error is the phase by which Q trails I
-    less 90 degrees. A step divides when 95 % or more of each line's AC power over the window lies in
-    the first six harmonics of half the clock and both lines carry at least args.min_swing."""
+    less 90 degrees; in a step that divides it must agree within args.settled_deg with its value
+    over the window before, where the run holds one. A step divides when 95 % or more of each
+    line's AC power over the window lies in the first six harmonics of half the clock and both
+    lines carry at least args.min_swing."""
     data = measure.read_wrdata(path)
     time = column(data, "time")
     lo_hz = clock_hz / 2
@@ -196,10 +241,15 @@ def divider_step(path, clock_hz, args):
     phasors = {name: measure.tone(time, line, lo_hz, start, stop) for name, line in lines.items()}
     if min(abs(phasor) for phasor in phasors.values()) <= 0:
         raise MeasureError(f"{path.name}: no tone at half the clock")
-    error = math.degrees(np.angle(phasors["i"] / phasors["q"])) - 90
-    error = (error + 180) % 360 - 180
+    error = quadrature_error(phasors)
     shares = [harmonic_share(time, line, lo_hz, start, stop) for line in lines.values()]
     divides = min(shares) >= 0.95 and min(abs(p) for p in phasors.values()) >= args.min_swing
+    earlier = start - args.periods / lo_hz
+    if divides and earlier >= time[0]:
+        before = quadrature_error({name: measure.tone(time, line, lo_hz, earlier, start) for name, line in lines.items()})
+        if abs(error - before) > args.settled_deg:
+            raise MeasureError(f"{path.name}: the quadrature error moved from {before:.3f} to {error:.3f} degrees "
+                               f"over the last two windows, more than {args.settled_deg} degrees")
     return abs(phasors["i"]), abs(phasors["q"]), error, divides
 
 
@@ -329,7 +379,7 @@ def power_down(folder, args):
 
 BENCHES = {"chain": chain, "carrier": carrier, "lna": lna, "stability": stability, "balun": balun, "loop": loop,
            "offset": offset, "lo_drive": lo_drive, "compression": compression, "power_down": power_down,
-           "divider": divider, "divider_start": divider_start}
+           "divider": divider, "divider_start": divider_start, "iq_chain": iq_chain}
 
 
 def main(argv=None):
@@ -351,6 +401,7 @@ def main(argv=None):
                         help="the loop bench's two injected nodes, each run in loop_NODE.txt (default: bias middle)")
     parser.add_argument("--edge", type=float, default=2e-6, help="time of the power-down bench's en edge, s")
     parser.add_argument("--min-swing", type=float, default=0.2, help="least LO amplitude at a quad's gates that a divider step must give, V")
+    parser.add_argument("--settled-deg", type=float, default=0.2, help="largest change of a divider step's quadrature error between its last two windows, degrees")
     parser.add_argument("--nominal-only", action="store_true", help="the divider run holds its nominal step alone")
     parser.add_argument("--off-window", type=float, default=0.5e-6, help="window before the en edge, s")
     parser.add_argument("--final-window", type=float, default=1e-6, help="window at the end of the run, s")

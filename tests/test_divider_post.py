@@ -112,3 +112,14 @@ def test_divider_start_that_never_divides_fails(tmp_path):
     start_file(tmp_path / "divider_start_supply.txt", 80e-9, 150e-9)
     start_file(tmp_path / "divider_start_free.txt", 0, 40e-9)
     assert post.main(["divider_start", "--dir", str(tmp_path)]) == 1
+
+
+def test_divider_step_still_settling_fails(tmp_path):
+    divider_run(tmp_path)
+    path = tmp_path / "divider_0dbm_4.9ghz.txt"
+    time = np.linspace(0, 14e-9, 7001)
+    drift = np.radians(1.0) * time / 14e-9 * 3
+    i_line = 0.3 * np.cos(2 * math.pi * 2.45e9 * time)
+    q_line = 0.3 * np.cos(2 * math.pi * 2.45e9 * time - math.pi / 2 - drift)
+    write(path, NAMES, np.column_stack([time, 0.8 + i_line / 2, 0.8 - i_line / 2, 0.8 + q_line / 2, 0.8 - q_line / 2]))
+    assert run(tmp_path) == 1
