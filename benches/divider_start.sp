@@ -45,7 +45,7 @@ alterparam supply_rise=1n
 alterparam line_rise=1n
 alterparam lo_level=0
 reset
-tran 5p 40n 0 5p
+tran 5p 80n 0 5p
 wrdata divider_start_free.txt v(xquad_i.gate_p) v(xquad_i.gate_n) v(xquad_q.gate_p) v(xquad_q.gate_n)
 .endc
 .end

@@ -1,29 +1,15 @@
 .subckt divider vdd vss clk_p clk_n i_p i_n q_p q_n ib_lev ib_tail en
 
-* The I/Q mode's LO at f_LO from a clock at 2 f_LO: a clock amplifier, two CML D latches in a loop
-* and a buffer on each latch's outputs. The master's outputs are I, the slave's Q; both latches
-* change on the same clock, one on each half, so Q trails I by a quarter of the f_LO period.
-*
-* Stack at ss_cold (1.08 V), the tightest corner: a latch's data gates sit at 0.87 V and its data
-* pair's VGS with body effect puts the shared source 0.25 V up. A tailed clock pair would need its
-* own VDSAT there and a tail's under it, about 0.13 V each in the gm/ID tables, and leave the clock
-* some 80 mV of swing. The clock pairs therefore stand on vss with no tail: their gate level,
-* copied from a diode at the bank's current, sets the latch current, and the clock swings 0.15 to
-* 0.25 V around it. At rest they keep 80 mV over VDSAT at ss_cold, and on the crest they go into
-* triode, which a switch may.
-*
-* Without a tail a clock device answers its own gate alone, so the LO balun's outputs, which
-* differ by 1.3 to 1.7 times in amplitude at 2 f_LO, would move the two latches' edges apart
-* (3 to 5 degrees of quadrature error in a development run). A tailed clock amplifier between
-* the LO balun and the latches passes only the difference: its gates sit at the LO balun's
-* outputs, 0.9 V or more up, which leaves its tail ample room.
-
 * TAIL MIRROR
 xmtd ib_tail ib_tail vss vss sg13_lv_nmos w=12u l=0.5u ng=1 $ one tail finger at 100 uA
 xctd ib_tail vss cap_cmim w=30u l=30u $ 1.35 pF holds the tail gates against the tails' Cgd
 
 * CLOCK AMPLIFIER
-* The pair goes into triode on the crest at +6 dBm (ff_hot), where it limits.
+* The latches' clock devices have no tail (see below), so each answers its own gate alone, and the
+* LO balun's outputs differ by 1.3 to 1.7 times at 2 f_LO. Clocked straight from them the divider
+* read 2.3 to 4.7 degrees of quadrature error. This tailed pair passes only the difference. Its
+* gates sit at the LO balun's outputs, 0.9 V or more up, and on the crest at +6 dBm it goes into
+* triode, where it limits.
 xka1 ka_n clk_p ka_tail vss sg13_lv_nmos w=72u l=0.13u ng=12 $ gm/ID 12 at 0.9 mA, gain 4 with the loads at low frequency
 xka2 ka_p clk_n ka_tail vss sg13_lv_nmos w=72u l=0.13u ng=12 $ matches xka1
 xkat ka_tail ib_tail ka_foot vss sg13_lv_nmos w=216u l=0.5u ng=18 $ 1.8 mA, 12 um fingers for a low VDSAT
@@ -31,6 +17,11 @@ xrka1 vdd ka_p vss rppd w=4u l=5.7u $ 390 ohm, 0.35 V a side when switched; with
 xrka2 vdd ka_n vss rppd w=4u l=5.7u $ matches xrka1
 
 * CLOCK GATES
+* At ss_cold a latch's data gates sit at 0.87 V and its shared source 0.25 V up. A tailed clock
+* pair would need its own VDSAT there and a tail's under it, about 0.13 V each, and leave the
+* clock some 80 mV. The clock devices therefore stand on vss, and their gate level, copied from a
+* diode, sets the latch current. At rest they keep 80 mV over VDSAT at ss_cold, and on the crest
+* they go into triode.
 * The diode has a clock device's length and 5/32 of its width, so each clock device carries 6.4
 * times ib_lev with the clock still (0.56 to 0.74 mA over the corners), and more on the crest.
 xmlevel clock_level clock_level vss vss sg13_lv_nmos w=5u l=0.13u ng=2 $ 100 uA
@@ -38,18 +29,19 @@ xclevel clock_level vss cap_cmim w=20u l=20u $ 0.6 pF, holds the level against t
 xrlevel ib_lev clock_level vss rppd w=0.5u l=1u $ isolates the bank's line from the level's MIM
 * The feeds are low so that the gates' DC level, which the clock moves through the devices'
 * nonlinear Cgs, settles within a few ns. With 10 kohm feeds the quadrature error still moved by
-* half a degree 20 ns after a change of the clock.
+* 0.36 degrees between 18 and 26 ns after the clock started (ss_cold, +6 dBm).
 xccp ka_p clock_p cap_cmim w=14u l=14u $ 0.3 pF, about five times a clock line's gates
 xccn ka_n clock_n cap_cmim w=14u l=14u $ matches xccp
 xrcp clock_level clock_p vss rppd w=0.5u l=5u $ 2.6 kohm gate feed, 24 times the coupling's reactance at 2 f_LO
 xrcn clock_level clock_n vss rppd w=0.5u l=5u $ matches xrcp
 
 * MASTER LATCH (I), tracking while clock_p is high; I = not Q
-xmc1 m_track clock_p vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ up to 1.3 mA on the crest
+* The slave changes on the other half of the clock, so Q trails I by a quarter of the f_LO period.
+xmc1 m_track clock_p vss vss sg13_lv_nmos w=32u l=0.13u ng=8
 xmc2 m_hold clock_n vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ matches xmc1
-xmt1 mi_p sq_p m_track vss sg13_lv_nmos w=32u l=0.13u ng=8 $ gm/ID 12 near the crossing, gain 2.5 into the loads
+xmt1 mi_p sq_p m_track vss sg13_lv_nmos w=32u l=0.13u ng=8 $ gm R near 3 at the crossing, from the gm/ID tables
 xmt2 mi_n sq_n m_track vss sg13_lv_nmos w=32u l=0.13u ng=8 $ matches xmt1
-xmh1 mi_n mi_p m_hold vss sg13_lv_nmos w=32u l=0.13u ng=8 $ hold pair, loop gain above 2 at the crossing
+xmh1 mi_n mi_p m_hold vss sg13_lv_nmos w=32u l=0.13u ng=8 $ the same, so the held state regenerates
 xmh2 mi_p mi_n m_hold vss sg13_lv_nmos w=32u l=0.13u ng=8 $ matches xmh1
 xrm1 vdd mi_p vss rppd w=4u l=5u $ 345 ohm, about 0.4 V a side when the latch holds
 xrm2 vdd mi_n vss rppd w=4u l=5u $ matches xrm1
@@ -70,7 +62,7 @@ xrs2 vdd sq_n vss rppd w=4u l=5u
 * 1.4 mA tail switched fully into the loads sets the swing, and their pole sits near 4 GHz.
 * Their tails hang from the latches' outputs by the pair's VGS. At ss_cold and +6 dBm, where the
 * latch outputs swing lowest, 48 um pairs and 8 um tail fingers took the tail 6 mV into triode
-* on the swing; the wider pair and tail fingers keep 46 mV there.
+* on the swing. The wider pair and tail fingers keep 49 mV there (schematic LO balun).
 xbi1 i_n mi_p buf_i_tail vss sg13_lv_nmos w=64u l=0.13u ng=8 $ wide for a low VGS
 xbi2 i_p mi_n buf_i_tail vss sg13_lv_nmos w=64u l=0.13u ng=8 $ matches xbi1
 xbit buf_i_tail ib_tail buf_i_foot vss sg13_lv_nmos w=168u l=0.5u ng=14 $ 1.4 mA

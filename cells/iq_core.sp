@@ -2,13 +2,13 @@
 
 * GAIN BUDGET AT SS_HOT
 * Each channel against the single chain, both on schematics (signoff sim of chain and iq_chain
-* at ss_hot with the LO balun extracted in iq_chain only):
+* at ss_hot, the LO balun extracted in iq_chain only):
 *   single chain                                21.6 dB, 6.0 mV at the RF gates, LO 252 mV
 *   second RF pair and 60 fF of wire a side     -1.8 dB, 4.8 mV at the RF gates
-*   divider LO at the quads (225 to 227 mV)     -0.5 dB in the mixer
-*   I/Q chain                                   19.2 dB (I), 19.1 dB (Q)
-* The drawn single core reads 18.6 dB at ss_hot (README, Results), 3.0 dB under its schematic.
-* A drawn I/Q core that lost as much would read about 16.2 dB. No drawn I/Q core has been run.
+*   divider LO at the quads (253 to 256 mV)     about 0 dB
+*   I/Q chain                                   19.7 dB (I), 19.6 dB (Q)
+* The drawn single core reads 18.6 dB at ss_hot, 3.0 dB under its schematic. A drawn I/Q core
+* that lost as much would read about 16.6 dB. No drawn I/Q core has been run.
 
 xbalun vdd vss rf balun_p balun_n ib_rfb vdd_sw rf_balun
 

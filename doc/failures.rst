@@ -337,6 +337,22 @@ I/Q divider
   its own load and gave less. A narrower clock level diode (latches at about 1.2 mA) gave 218 to
   323 mV at the worst step of each corner on the drawn LO balun, and 1.2 mA buffers with 280 ohm
   loads hold the power where it was.
+- **A start that skewed the reading.** The divider bench first started the master from an initial
+  condition, 0.1 V apart. That charged the quads' coupling MIMs through the buffers, and 14 ns
+  later their gates still carried up to -213 mV of differential DC (ss_cold). The quadrature
+  error read up to 1.65 degrees off its settled value (design review, case R1). The benches now
+  start the loop with a 100 ps pulse of 50 uA into the master's outputs.
+- **Clock gates that settled slowly.** With the pulse start the error still moved by 1.1 degrees
+  between 10 and 26 ns at +6 dBm (ss_cold and ff_cold, drawn LO balun), because the clock moves the
+  clock gates' DC level through the devices' nonlinear Cgs and the 10 kohm feeds settled it over
+  several ns. 2.6 kohm feeds settle it within about 7 ns, and the divider post now fails a step
+  whose error still moves.
+- **Leakage with en low.** The divider's l = 0.5 um tails leaked 7.2 uA at ff_hot with en low,
+  since their pairs' gates sit at vdd (case R3). A switch under each tail, driven by en, cuts it
+  to 0.6 uA.
+- **Swing lost to the tail switches.** With the switches in and the pulse start, the least swing
+  at the quads' gates read 192 mV at ss_hot, -6 dBm and 5.0 GHz, under the 200 mV of the row
+  divider_range. The buffers went from 1.2 mA and 280 ohm to 1.4 mA and 315 ohm (214 mV there).
 - **A frequency test that drifted.** The first divider post counted zero crossings in the window,
   and the second fitted the rate from the rising ones. The gate lines' DC level still settles
   through the 23 kohm feeds, which moved the crossings by 0.3 to 0.6 % and failed every step. The

@@ -288,7 +288,8 @@ def divided_from(time, line, lo_hz, least):
 
 def divider_start(folder, args):
     """When the divider's I and Q lines hold 200 mV or more at f_LO for good in the runs with the
-    bank's lines rising and with the supply rising, and the free-running loop's rate and swing."""
+    bank's lines rising and with the supply rising, and the I line's swing and rate over the last
+    5 ns of the run with lo2_in absent; the rate is 0 where the swing is under 20 mV."""
     figures = {}
     lo_hz = 4.9e9 / 2
     for run in ("lines", "supply"):
@@ -305,9 +306,10 @@ def divider_start(folder, args):
     data = measure.read_wrdata(folder / "divider_start_free.txt")
     time = column(data, "time")
     line = column(data, "v(xquad_i.gate_p)") - column(data, "v(xquad_i.gate_n)")
-    late = time >= time[-1] - 20e-9
-    figures["free_running_ghz"] = rising_frequency(time[late], line[late]) / 1e9
-    figures["free_running_mv"] = (line[late].max() - line[late].min()) / 2 * 1e3
+    late = time >= time[-1] - 5e-9
+    amplitude = (line[late].max() - line[late].min()) / 2
+    figures["free_running_mv"] = amplitude * 1e3
+    figures["free_running_ghz"] = rising_frequency(time[late], line[late]) / 1e9 if amplitude >= 0.02 else 0.0
     return figures
 
 

@@ -82,7 +82,7 @@ def instance_path(path):
 
 # DECK
 
-def deck(header, netlist, window, settle, stop):
+def deck(header, netlist, window, settle, stop, nodesets=()):
     subcircuits = read_subcircuits([Path(netlist).read_text()] +
                                    [(ROOT / "cells" / name).read_text() for name in SCHEMATIC_CELLS])
     devices = mos_devices(subcircuits)
@@ -93,10 +93,11 @@ def deck(header, netlist, window, settle, stop):
     lines += [f".include {ROOT / 'cells' / name}" for name in SCHEMATIC_CELLS]
     lines += [".param rf_dbm=-50 lo_dbm=0",
               f".include {ROOT / 'benches' / 'chain_sources.sp'}"]
+    lines += [f".nodeset v({node})={value:.9g}" for node, value in nodesets]
     if window:
         lines += [f".tran 10p {stop} 0 10p", ".save v(if_p) v(if_n)"]
         lines += [f".save {probe(path, kind, 'vds')} {probe(path, kind, 'vdss')}" for path, kind, *_ in devices]
-    lines += [".control", "set num_threads=1", "op"]
+    lines += [".control", "set num_threads=1", "op", "set filetype=ascii", "write stack_op.raw"]
     for index, (path, kind, *_) in enumerate(devices):
         lines.append(f"let vds{index} = {probe(path, kind, 'vds')}")
         lines.append(f"let vdss{index} = {probe(path, kind, 'vdss')}")
@@ -109,6 +110,26 @@ def deck(header, netlist, window, settle, stop):
             lines.append(f"meas tran least{index} min margin from={settle} to={stop}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", devices
+
+
+def node_voltages(path):
+    """[(node, volts)] of every node voltage in an ASCII raw file of one operating point."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        start = lines.index("Variables:")
+        end = lines.index("Values:")
+    except ValueError:
+        raise MeasureError(f"{path} is not an ASCII raw file") from None
+    names = [line.split() for line in lines[start + 1:end]]
+    values = " ".join(lines[end + 1:]).split()[1:]
+    if len(values) != len(names):
+        raise MeasureError(f"{path} holds {len(values)} values for {len(names)} vectors")
+    found = []
+    for words, value in zip(names, values):
+        match = re.fullmatch(r"v\(([^)#]+)\)", words[1]) if len(words) == 3 and words[2] == "voltage" else None
+        if match:
+            found.append((match.group(1), float(value)))
+    return found
 
 
 def parse_log(text, devices, window):
@@ -131,6 +152,19 @@ def parse_log(text, devices, window):
         if missing:
             raise MeasureError(f"no window margin for {', '.join(missing[:5])}")
     return at_op, least
+
+
+def simulate(folder, text, name):
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"^Error", done.stdout + done.stderr, re.MULTILINE):
+        raise MeasureError(f"ngspice failed; see {name}.log")
+    return done
+
+
+def fallback(done):
+    return "Transient op started" in done.stdout + done.stderr
 
 
 # FIGURES
@@ -184,13 +218,19 @@ def main(argv=None):
     window = not args.op_only
     try:
         text, devices = deck(header, netlist, window, args.settle, args.stop)
-        (folder / "stack.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "stack.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-        (folder / "stack.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or re.search(r"^Error", done.stdout + done.stderr, re.MULTILINE):
-            raise MeasureError("ngspice failed; see stack.log")
-        if "Transient op started" in done.stdout + done.stderr:
-            raise MeasureError("the operating point converged only by ngspice's transient fallback; see stack.log")
+        done = simulate(folder, text, "stack")
+        if fallback(done):
+            # A transient operating point may leave a node wherever the ramp left it. Its
+            # solution is only taken as the start of a second, plain Newton solution, which
+            # must then converge by itself.
+            nodes = node_voltages(folder / "stack_op.raw")
+            print(f"the operating point took the transient fallback; solved again from it with "
+                  f"{len(nodes)} nodesets (stack_retry.log)", file=sys.stderr)
+            text, devices = deck(header, netlist, window, args.settle, args.stop, nodes)
+            done = simulate(folder, text, "stack_retry")
+            if fallback(done):
+                raise MeasureError("the operating point converged only by ngspice's transient fallback, "
+                                   "also from the fallback's own solution; see stack.log and stack_retry.log")
         at_op, least = parse_log(done.stdout, devices, window)
         tail, bleed = currents(devices, at_op)
         print(f"mixer_tail_ma = {tail * 1e3:.6g}")

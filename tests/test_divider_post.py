@@ -98,7 +98,7 @@ def start_file(path, onset, stop, frequency=2.45e9):
 def test_divider_start_times_and_free_running_rate(tmp_path, capsys):
     start_file(tmp_path / "divider_start_lines.txt", 30e-9, 150e-9)
     start_file(tmp_path / "divider_start_supply.txt", 80e-9, 150e-9)
-    start_file(tmp_path / "divider_start_free.txt", 0, 40e-9, frequency=3.1e9)
+    start_file(tmp_path / "divider_start_free.txt", 0, 80e-9, frequency=3.1e9)
     assert post.main(["divider_start", "--dir", str(tmp_path)]) == 0
     found = figures(capsys)
     assert found["lines_divided_ns"] == pytest.approx(30, abs=0.5)
@@ -123,3 +123,13 @@ def test_divider_step_still_settling_fails(tmp_path):
     q_line = 0.3 * np.cos(2 * math.pi * 2.45e9 * time - math.pi / 2 - drift)
     write(path, NAMES, np.column_stack([time, 0.8 + i_line / 2, 0.8 - i_line / 2, 0.8 + q_line / 2, 0.8 - q_line / 2]))
     assert run(tmp_path) == 1
+
+
+def test_divider_start_static_without_a_clock_gives_no_rate(tmp_path, capsys):
+    start_file(tmp_path / "divider_start_lines.txt", 30e-9, 150e-9)
+    start_file(tmp_path / "divider_start_supply.txt", 80e-9, 150e-9)
+    start_file(tmp_path / "divider_start_free.txt", 100e-9, 80e-9)
+    assert post.main(["divider_start", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["free_running_ghz"] == 0
+    assert found["free_running_mv"] == pytest.approx(10, rel=1e-2)

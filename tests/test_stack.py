@@ -145,3 +145,19 @@ def test_extracted_lo_balun_fingers_group_by_nets():
     ranked = stack.margins(found, at_op, {0: 0.2, 1: 0.1, 2: 0.3})
     assert [(worst, count) for worst, _, count in ranked] == [(0.1, 2), (0.3, 1)]
     assert ranked[0][1] == "lo_balun nmos d/s lo_n xlob.tail, g xlob.gatep"
+
+
+def test_node_voltages_from_an_ascii_raw_file(tmp_path):
+    raw = tmp_path / "op.raw"
+    raw.write_text("Title: t\nPlotname: Operating Point\nNo. Variables: 4\nNo. Points: 1\nVariables:\n"
+                   "\t0\tv(vdd)\tvoltage\n\t1\tv(xdut.xbias.iref_mid)\tvoltage\n"
+                   "\t2\tv(n.xdut.xm1.nsg13_lv_nmos#gp)\tvoltage\n\t3\ti(vvdd)\tcurrent\n"
+                   "Values:\n 0\t1.2\n\t0.35\n\t0.3\n\t-0.013\n")
+    assert stack.node_voltages(raw) == [("vdd", 1.2), ("xdut.xbias.iref_mid", 0.35)]
+
+
+def test_node_voltages_of_a_short_file_fail(tmp_path):
+    raw = tmp_path / "op.raw"
+    raw.write_text("Variables:\n\t0\tv(vdd)\tvoltage\n\t1\tv(a)\tvoltage\nValues:\n 0\t1.2\n")
+    with pytest.raises(stack.MeasureError):
+        stack.node_voltages(raw)

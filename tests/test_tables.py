@@ -62,3 +62,13 @@ def test_model_tables_scale_each_parameter(tmp_path):
 def test_model_tables_with_a_missing_parameter_fail(tmp_path):
     with pytest.raises(SystemExit):
         tables.model_tables(model_runs(tmp_path, drop="vlo_k"))
+
+
+def test_iq_rows_missing_from_a_run_fail():
+    with pytest.raises(SystemExit):
+        tables.summary(tables.read_values(CASES / "values_small.csv"), tables.IQ_ROWS)
+
+
+def test_a_row_equal_at_every_corner_names_no_corner():
+    values = {"divides": {"tt": [1.0], "ss_hot": [1.0]}}
+    assert "| every corner |" in tables.summary(values, [("divides", "divides", "at least 1", 0, "schematic", None)])

@@ -111,6 +111,18 @@ def wake_up_plot(runs, out):
     save(figure, supply, out / "wake_up.png")
 
 
+def iq_plot(runs, out):
+    """Both IFs of the I/Q chain at tt over its window; the Q IF leads by a quarter period."""
+    data = measure.read_wrdata(run_folder(runs, "iq_chain", "tt") / "iq_chain.txt")
+    window = data["time"] >= data["time"][-1] - 100e-9
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for channel in ("i", "q"):
+        differential = data[f"v(if_{channel}_p)"] - data[f"v(if_{channel}_n)"]
+        axes.plot(data["time"][window] * 1e9, differential[window] * 1e3, label=f"if_{channel}_p - if_{channel}_n")
+    axes.set(xlabel="time (ns)", ylabel="IF (mV)")
+    save(figure, axes, out / "iq_if_tt.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from the run folders of a signoff run.")
     parser.add_argument("--runs", type=Path, default=Path("build/signoff/nemix/spec"))
@@ -123,6 +135,7 @@ def main(argv=None):
     temperature_plot(args.runs, args.out)
     offset_plot(args.runs, args.out)
     wake_up_plot(args.runs, args.out)
+    iq_plot(args.runs, args.out)
     return 0
 
 

@@ -38,6 +38,22 @@ ROWS = [
     ("reference_headroom", "reference_headroom, iref under vdd, project row (mV)", "at least 100", 0, "extracted", None),
 ]
 
+# The I/Q mode's rows, all the project's own, on the schematic I/Q core and divider
+IQ_ROWS = [
+    ("iq_function_typ", "iq_function_typ, lower gain (dB)", "at least 15", 2, "schematic I/Q core, tt only", None),
+    ("iq_gain", "iq_gain, lower gain (dB)", "at least 15", 2, "schematic I/Q core", None),
+    ("iq_gain_imbalance", "iq_gain_imbalance (dB)", "at most 0.5", 3, "schematic I/Q core", None),
+    ("iq_quadrature", "iq_quadrature, error magnitude (deg)", "at most 3", 2, "schematic I/Q core", None),
+    ("iq_supply_power", "iq_supply_power (mW)", "at most 30", 1, "schematic I/Q core, tt only", None),
+    ("divider_range", "divider_range, divides", "at least 1", 0, "schematic divider", None),
+    ("divider_quadrature", "divider_quadrature, worst step (deg)", "at most 3", 2, "schematic divider", None),
+    ("iq_quadrature_mismatch", "iq_quadrature_mismatch, 20 samples (deg)", "at most 5", 2, "schematic divider, mismatch run", "most"),
+    ("iq_s11", "iq_s11 (dB)", "at most -8", 1, "schematic LNA and I/Q core", None),
+    ("iq_lna_nf", "iq_lna_nf (dB)", "at most 4", 2, "schematic LNA and I/Q core", None),
+    ("iq_off_current", "iq_off_current, en low (uA)", "at most 10", 3, "schematic I/Q core", None),
+    ("iq_off_current_typ", "iq_off_current_typ (uA)", "at most 1", 3, "schematic I/Q core, tt only", None),
+]
+
 
 def read_values(path):
     """{row: {corner: [values]}} of a signoff spec/values.csv; its 'where' names the corner first."""
@@ -61,11 +77,11 @@ def cell(found, digits, pick):
     return f"{min(found):.{digits}f}"
 
 
-def table(values):
+def table(values, rows=ROWS):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     header = ["Row", "Limit"] + CORNERS + ["Source"]
     body = []
-    for row, label, limit, digits, source, pick in ROWS:
+    for row, label, limit, digits, source, pick in rows:
         if row not in values:
             raise SystemExit(f"the run has no row {row}")
         body.append([label, limit] + [cell(values[row].get(corner, []), digits, pick) for corner in CORNERS] + [source])
@@ -87,10 +103,14 @@ def worst(values, row, limit):
     return max(flat, key=lambda pair: max(low - pair[0], pair[0] - high))
 
 
-def summary(values):
+def summary(values, rows=ROWS):
     lines = ["| row | limit | tt | worst | at | source |", "|---|---|---|---|---|---|"]
-    for row, label, limit, digits, source, pick in ROWS:
+    for row, label, limit, digits, source, pick in rows:
+        if row not in values:
+            raise SystemExit(f"the run has no row {row}")
         value, corner = worst(values, row, limit)
+        if len({value for listed in values[row].values() for value in listed}) == 1 and len(values[row]) > 1:
+            corner = "every corner"
         listed = values[row].get("tt", [])
         tt = cell(listed, digits, "range" if len(listed) > 1 else pick)
         lines.append(f"| {label} | {limit} | {tt} | {value:.{digits}f} | {corner} | {source} |")
@@ -146,13 +166,15 @@ def main():
     parser = argparse.ArgumentParser(description="The datasheet's row table from a signoff run's values.")
     parser.add_argument("values", nargs="?", default=ROOT / "build" / "signoff" / "nemix" / "spec" / "values.csv")
     parser.add_argument("--summary", action="store_true", help="the README's table: tt and the worst corner")
+    parser.add_argument("--iq", action="store_true", help="the I/Q mode's rows in place of nemix's")
     parser.add_argument("--model", metavar="RUNS", help="the model bench's run folders: its parameter and agreement tables")
     args = parser.parse_args()
     if args.model:
         print(model_tables(args.model))
         return 0
     values = read_values(args.values)
-    print(summary(values) if args.summary else table(values))
+    rows = IQ_ROWS if args.iq else ROWS
+    print(summary(values, rows) if args.summary else table(values, rows))
     return 0
 
 

@@ -1,9 +1,9 @@
 I/Q mode plan
 =============
 
-This is the plan for the I/Q mode as it went to review. Its figures come from development runs of
-a first cut of the divider on the schematic LO balun, and from the signoff bench divider with the
-drawn LO balun where that is named.
+This is the plan for the I/Q mode as it went to review, with the reader's corrections (cases R1
+to R6 of the design review) folded in. Its figures come from development runs of the divider on
+the schematic LO balun, unless they name a signoff bench, which runs the drawn LO balun.
 
 Top
 ---
@@ -11,7 +11,9 @@ Top
 nemix_iq has nemix's ports with lo2_in in place of lo_in and two IFs (if_i_p, if_i_n, if_q_p,
 if_q_n). lo2_in at 2 f_LO drives the LO balun, unchanged and at its 3 mA. The LO balun clocks the
 divider, whose two buffers drive one quad each. The RF balun is nemix's cell and drives both
-mixers, each with its own coupling MIMs and bias lines.
+mixers, each with its own coupling MIMs and bias lines. The bias bank gains five lines (the Q
+mixer's tail, bleed and gate level, the divider's clock level and tails), which nemix leaves
+open.
 
 Divider
 -------
@@ -25,44 +27,97 @@ Divider
      - Stack at ss_cold (1.08 V)
    * - clock amplifier, tailed pair, gates DC-coupled to the LO balun's outputs
      - 1.8 mA
-     - 0.1 to 0.25 V a side at 2 f_LO (pole near 3 GHz with 390 ohm)
-     - gates 0.90 V, tail node 0.30 V against the tail's VDSAT of about 0.13 V
-   * - two latches, clock pairs on vss without a tail, gate level from a diode at 100 uA
-     - about 1.2 mA each, rising with the clock swing
+     - 0.1 to 0.25 V a side at 2 f_LO (390 ohm loads)
+     - gates 0.90 V, tail 100 mV over VDSAT at rest
+   * - two latches, clock devices on vss without a tail, gate level from a diode at 100 uA
+     - about 1.8 mA each with the clock running, 1.3 mA at rest
      - 0.4 V a side at the latch outputs (345 ohm)
-     - data gates 0.90 V, shared source 0.28 V, clock devices in triode on the crest
+     - data gates 0.87 V, shared source 0.25 V, clock devices 80 mV over VDSAT at rest and in
+       triode on the crest
    * - two output buffers, tailed pairs
-     - 1.2 mA each
-     - 0.24 to 0.33 V differential peak at the quads' gates
-     - gates 0.90 V, tail node 0.29 V
+     - 1.4 mA each
+     - 0.21 to 0.36 V differential peak at the quads' gates
+     - tails 46 mV or more over VDSAT over the clock period at +6 dBm
+   * - three tail switches driven by en
+     - none
+     - none
+     - 8 to 11 mV at ss
 
-- The clock pairs stand on vss because a tail under them would leave the clock about 80 mV at
+- The clock devices stand on vss because a tail under them would leave the clock about 80 mV at
   ss_cold. Without a tail a clock device answers its own gate alone, and the LO balun's outputs
-  differ by 1.3 to 1.7 times at 2 f_LO. Driven straight from the LO balun the divider's
+  differ by 1.3 to 1.7 times at 2 f_LO. Driven straight from the LO balun, the divider's
   quadrature error was 2.3 to 4.7 degrees over -6 to +6 dBm. The clock amplifier passes only the
-  difference (0.2 to 1.5 degrees at tt, schematic LO balun).
+  difference.
+- The clock gates' feeds are 2.6 kohm, so their DC level settles within a few ns of a change of
+  the clock (case R1).
 - The LO balun's differential output carries a second harmonic of 2 f_LO (16 % of the
-  fundamental at +6 dBm, ss_cold), which moves the clock's edges unequally and becomes quadrature
-  error. With the drawn LO balun the divider bench reads 1.0 to 2.1 degrees at 0 dBm and up to
-  3.6 degrees at +6 dBm (ss_cold).
-- Least swing at the quads' gates over -6 to +6 dBm and 4.8 to 5.0 GHz: 236 mV at ss_hot, -6 dBm,
-  5.0 GHz. nemix's LO balun gives the quad 238 to 297 mV at 0 dBm (signoff bench lo_drive). The
-  quads' switches have a window of 100 to 125 mV, so the divider bench asks for 200 mV.
+  fundamental at +6 dBm, ss_cold), which moves the clock's edges unequally. The largest error
+  over the divider bench's steps is 1.65 degrees (ff_cold, +6 dBm, signoff bench divider).
+- nemix's LO balun gives its quad 238 to 297 mV at 0 dBm (signoff bench lo_drive), and the
+  switches steer over a window of 100 to 125 mV, so the divider bench asks for 200 mV at every
+  step.
 
-Rows
-----
+Operating points
+----------------
 
-- divider bench: seven steps in one deck, the nominal one (0 dBm, 4.9 GHz) first. divides is 1
-  when every step's I and Q lines hold 95 % of their AC power in harmonics of half the clock and
-  carry 200 mV or more. divider_quadrature holds the nominal step's error to 3 degrees at every
-  corner, and the worst step is printed.
-- iq_quadrature_mismatch reads a short copy of the bench with the nominal step alone, 20
-  samples at tt.
+The divider's operating point with the clock at rest (LO balun schematic, lo2_in terminated,
+ideal 100 uA lines), read from development runs at the five corners after the review. Margin is
+VDS - VDSAT from the model's printout. The tail switches run in triode by design and are left
+out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - clock amplifier tail (mA), design 1.8
+     - 1.66
+     - 1.53
+     - 1.42
+     - 1.76
+     - 1.83
+   * - buffer tail (mA), design 1.4
+     - 1.26
+     - 1.17
+     - 1.08
+     - 1.33
+     - 1.39
+   * - latch at rest (mA)
+     - 1.28
+     - 1.17
+     - 1.12
+     - 1.37
+     - 1.47
+   * - least margin (mV) and device
+     - 226, tail diode
+     - 131, clock devices
+     - 80, clock devices
+     - 231, tail diode
+     - 133, tail diode
+
+The tails run 8 to 23 % under their design current at tt and ss, since they sit at a lower VDS
+than their 12 um diode. The buffers' swing follows their current, and the row divider_range
+reads it at every corner.
+
+Benches and rows
+----------------
+
+- divider: seven steps of 20 ns in one deck, the nominal one (0 dBm, 4.9 GHz) first. divides is
+  1 when every step's I and Q lines hold 95 % of their AC power in harmonics of half the clock and
+  carry 200 mV or more. divider_quadrature holds the worst step's error to 3 degrees at every
+  corner. A step whose error moves more than 0.2 degrees between its last two windows fails.
+- divider_nominal: the nominal step alone, for iq_quadrature_mismatch, 20 samples at tt.
 - iq_chain at the five corners only: both gains, their imbalance, the quadrature error and the
   supply power.
+- iq_off: the I/Q top's off current with en low (case R3).
+- lna_iq: S11 and NF with the I/Q core as the LNA's load.
 - A noiseless transient does not leave the latches' balanced state, so the benches start the
-  master 0.1 V apart. A record shows the loop starting from en and from a supply ramp in mismatch
-  samples, and free-running with lo2_in absent.
+  master with a 100 ps pulse of 50 uA (case R1). The record "Divider start" shows the loop
+  starting from rising bank lines and from a supply ramp.
 
 Power at tt
 -----------
@@ -76,16 +131,17 @@ Power at tt
      - 13.1 mA
    * - second mixer with its three references
      - 2.9 mA
-   * - clock amplifier, latches, buffers and the divider's two references
-     - about 6.7 mA
+   * - divider with its two references
+     - about 8 mA
    * - I/Q mode
-     - about 22.7 mA, 27 mW
+     - about 24 mA, 28.5 to 29 mW
 
 The row is 30 mW at tt, and 25 mW is not reached. The LO balun keeps its 3 mA, since the clock
-amplifier needs its swing at -6 dBm.
+amplifier needs its swing at -6 dBm. A lower clock level ratio cut the latches' current and cost
+the swing at -6 dBm (case R4).
 
 CPU
 ---
 
-The divider bench costs about 75 CPU-s at tt (98 ns of transient). The mismatch row's short copy
-is about 11 CPU-s a sample. The I/Q chain is measured before its window is set.
+The I/Q chain costs 1.17 CPU-s per simulated ns at tt, about 140 CPU-s a run. The divider bench
+holds 140 ns of transient, about 110 CPU-s at tt, and its nominal copy about 20 CPU-s a sample.
