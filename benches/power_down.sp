@@ -44,7 +44,7 @@ xmt_copy mt_drain mt_gate 0 0 sg13_lv_nmos w=600u l=0.25u ng=60
 .save v(xdut.xlob.gatep) v(xdut.xlob.gaten) v(xdut.xcore.xmixer_tail_gate) v(xdut.xcore.xmixer_lo_bias)
 .save v(xdut.xcore.mix_lo_p) v(xdut.xcore.mix_lo_n) v(xdut.xcore.mix_rf_p) v(xdut.xcore.mix_rf_n)
 .save v(xdut.xcore.xbalun_gate_in) v(xdut.xcore.xbalun_gate_ref)
-.save v(xdut.idle_bleed_q)
+.save v(xdut.unused_mix_q) v(xdut.unused_bleed_q) v(xdut.unused_gate_q) v(xdut.unused_div_lev) v(xdut.unused_div_tail)
 
 .control
 set num_threads=1
@@ -91,11 +91,15 @@ let gate_mixer_rf_n = v(xdut.xcore.mix_rf_n)
 let gate_rf_balun_in = v(xdut.xcore.xbalun_gate_in)
 let gate_rf_balun_reference = v(xdut.xcore.xbalun_gate_ref)
 
-* The I/Q mode's bleed line, open in this top; its sourced lines are on vdd_sw
-let gate_ib_bleed_q = v(vdd) - v(xdut.idle_bleed_q)
+* I/Q mode lines, open in this top
+let gate_ib_mix_q = v(xdut.unused_mix_q)
+let gate_ib_bleed_q = v(vdd) - v(xdut.unused_bleed_q)
+let gate_ib_gate_q = v(xdut.unused_gate_q)
+let gate_ib_div_lev = v(xdut.unused_div_lev)
+let gate_ib_div_tail = v(xdut.unused_div_tail)
 
 set wr_singlescale
 set wr_vecnames
-wrdata power_down.txt i(vvdd) i(vreference_meter) v(if_p) v(if_n) block_lna block_reference_nmos block_reference_pmos block_mixer_tail block_rf_balun_loads block_lo_balun_loads rail_vdd_sw rail_vdd_if reference_headroom gate_iref gate_nmirror gate_ncascode gate_pmirror gate_pcascode gate_ib_lna gate_ib_rfb gate_ib_lob gate_ib_mix gate_ib_gate gate_ib_bleed gate_vdd_sw gate_vdd_if gate_lna_bias gate_lna_m1 gate_lo_level gate_lo_driven gate_lo_reference gate_mixer_tail gate_mixer_lo_bias gate_switch_p gate_switch_n gate_mixer_rf_p gate_mixer_rf_n gate_rf_balun_in gate_rf_balun_reference gate_ib_bleed_q
+wrdata power_down.txt i(vvdd) i(vreference_meter) v(if_p) v(if_n) block_lna block_reference_nmos block_reference_pmos block_mixer_tail block_rf_balun_loads block_lo_balun_loads rail_vdd_sw rail_vdd_if reference_headroom gate_iref gate_nmirror gate_ncascode gate_pmirror gate_pcascode gate_ib_lna gate_ib_rfb gate_ib_lob gate_ib_mix gate_ib_gate gate_ib_bleed gate_vdd_sw gate_vdd_if gate_lna_bias gate_lna_m1 gate_lo_level gate_lo_driven gate_lo_reference gate_mixer_tail gate_mixer_lo_bias gate_switch_p gate_switch_n gate_mixer_rf_p gate_mixer_rf_n gate_rf_balun_in gate_rf_balun_reference gate_ib_mix_q gate_ib_bleed_q gate_ib_gate_q gate_ib_div_lev gate_ib_div_tail
 .endc
 .end

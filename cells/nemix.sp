@@ -1,11 +1,10 @@
 .subckt nemix vdd vss iref rf_in lo_in if_p if_n en
 
 * BIAS
-* The I/Q mode's sourced lines end on vdd_sw, where their copies carry no current, and follow it
-* to vss with en low. Left open they floated, and the operating point of 2 of 20 mismatch samples
-* at ss_cold needed ngspice's transient fallback. The sunk bleed line stays open.
+* The I/Q mode's lines are left open here. Their copies then carry no current, and the
+* operating point's search sometimes needs ngspice's transient fallback at ss_cold.
 xbias vdd vss iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate en vdd_sw vdd_if
-+ vdd_sw idle_bleed_q vdd_sw vdd_sw vdd_sw bias
++ unused_mix_q unused_bleed_q unused_gate_q unused_div_lev unused_div_tail bias
 
 * RF PATH
 xlna vdd vss rf_in rf_lna ib_lna lna

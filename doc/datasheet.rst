@@ -28,17 +28,24 @@ nemix_core (the RF balun, the mixer and their four coupling MIMs) and lo_balun a
 LNA and the bias bank are schematics with estimated wire loads. Coils are lumped models with a Q
 of 12, outside the core.
 
+A second top, nemix_iq, has an I and a Q channel: the same LO balun clocks a CML divide-by-two
+from a LO at twice the frequency, and one RF balun drives two mixers (section I/Q mode).
+
 Where the figures come from
 ---------------------------
 
 Unless a line says otherwise, the figures come from the CI run (``bash .ci/run``) on a clean
-clone of commit 36760a6 with an empty HOME on 2026-12-25, whose ``signoff run signoff/nemix.toml``
-simulates the extracted netlists of nemix_core and lo_balun with the LNA and the bias bank as
-schematics. Figures marked "model" come from the Verilog-A model in the same run. The drawn
-blocks' own figures come from ``signoff run signoff/core.toml`` and ``signoff/lo_balun.toml`` in
-the same run, and the records on the model from ``make records`` with that run's parameters. The
-crossings were run on the design before power-down and the drawn LO balun and were not run
-again.
+clone of commit 988de14 with an empty HOME on 2026-12-25, whose ``signoff run
+signoff/nemix.toml`` simulates the extracted netlists of nemix_core and lo_balun with the LNA and
+the bias bank as schematics. That run's row bleed_ratio had no value, because the stack script
+refused 2 of its 100 operating points (ss_cold), which ngspice had found only by its transient
+fallback. The script now solves such a point again by Newton from the fallback's own node
+voltages; a development run of the bleed bench at ss_cold with it gave the other 18 values
+exactly and 0.557 and 0.565 for the two, and the tables include them. Figures marked "model" come
+from the Verilog-A model in the same run. The drawn blocks' own figures come from ``signoff run
+signoff/core.toml`` and ``signoff/lo_balun.toml`` in the same run, and the records on the model
+from ``make records`` with that run's parameters. The crossings were run on the design before
+power-down and the drawn LO balun and were not run again.
 
 Ports
 -----
@@ -174,11 +181,11 @@ within 20 ns of each other.
      - ff_hot
    * - off current (uA), rows off_current and off_current_typ
      - at most 10, and 1 at tt
-     - 0.107
-     - 0.256
-     - 0.001
-     - 0.047
-     - 6.83
+     - 0.129
+     - 0.339
+     - 0.002
+     - 0.061
+     - 7.96
    * - largest gate distance from its off rail (mV), row off_gates
      - at most 50
      - 0.12
@@ -188,11 +195,11 @@ within 20 ns of each other.
      - 10.9
    * - wake-up (us), row wake_up
      - at most 5
-     - 1.01
-     - 1.12
-     - 1.75
-     - 1.25
-     - 0.83
+     - 1.42
+     - 1.26
+     - 2.02
+     - 1.47
+     - 1.16
    * - iref under vdd with en high (mV), row reference_headroom
      - at least 100
      - 477
@@ -216,7 +223,7 @@ within 20 ns of each other.
      - 1.01
 
 At ff_hot the off current is leakage, mostly the vdd_if switch (about 2 uA), the LNA's M1 under
-its M2, whose gate is at vdd (1.0 uA), and the LO balun's tail (0.9 uA). The largest gate
+its M2, whose gate is at vdd (1.0 uA), and the LO balun's tail (0.9 uA); the bank's copies for the I/Q mode add about 1.1 uA. The largest gate
 distance there is vdd_if itself, which the leakage lifts through the IF load. The wake-up's
 supply current overshoots to about 21 mA at ff_cold for a few hundred ns before it settles at
 13.6 mA.
@@ -226,11 +233,181 @@ supply current overshoots to about 21 mA at ff_cold for a few hundred ns before 
    vdd current and IF common mode from en rising, LO and RF at rest, five corners (bench
    power_down).
 
+I/Q mode
+--------
+
+nemix_iq is a second top with an I and a Q channel, since a reader can't choose the phase of the
+tag's backscatter against its LO. lo2_in takes the LO at 2 f_LO into the same LO balun, which
+clocks the divider. One RF balun drives both mixers, each with its own coupling MIMs, and the
+bias bank feeds the second mixer and the divider from five more outputs, which nemix leaves
+open. The I/Q core (the RF balun, both mixers and their MIMs) and the divider are schematics with
+estimated wire loads, and the LO balun is extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - lo2_in
+     - input
+     - LO at 2 f_LO (4.8 to 5.0 GHz), 0 dBm available from 50 ohm, terminated on chip
+   * - if_i_p, if_i_n, if_q_p, if_q_n
+     - output
+     - two differential IFs, each output specified into 10 kohm in parallel with 0.5 pF; the Q IF
+       leads the I IF by 90 degrees for RF above the LO
+   * - vdd, vss, iref, rf_in, en
+     -
+     - as nemix's
+
+The divider has three stages.
+
+- A tailed clock amplifier (1.8 mA, 390 ohm loads) takes the LO balun's outputs at their DC
+  level and passes only their difference. The LO balun's outputs differ by 1.3 to 1.7 times at
+  2 f_LO, which moved the latches' edges apart by 2.3 to 4.7 degrees of quadrature error when
+  they were clocked straight from it.
+- Two CML D latches in a loop (master I, slave Q, 345 ohm loads). Their clock devices stand on
+  vss without a tail, since a tail leaves the clock about 80 mV at ss_cold, and a diode at the
+  bank's 100 uA sets their gate level through 2.6 kohm feeds, 6.4 times the diode's width. A
+  latch carries about 1.3 mA at rest and more with the clock running.
+- A tailed buffer (1.4 mA, 315 ohm loads) on each latch drives one quad's gates through its
+  coupling MIMs.
+
+With en low a switch under each tail opens its path, and the divider draws 0.6 uA at ff_hot.
+
+The divider bench runs the LO balun and the divider into both quads' gate networks (the coupling
+MIMs, the mixers' LO gate dividers and the switches) and steps lo2_in over -6, 0 and +6 dBm at
+4.8 and 5.0 GHz after a nominal step at 0 dBm and 4.9 GHz, each step 20 ns from a 100 ps start
+pulse on the master. Each line is read over the last 10 f_LO periods. A step divides when each
+line holds 95 % of its AC power in harmonics of f_LO and 200 mV or more of differential
+amplitude, 1.6 times the switches' window. The quadrature error is the phase by which Q trails I
+at the quads' gates, less 90 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - every step divides, row divider_range
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - least amplitude at a quad's gates over the steps (mV)
+     - at least 200
+     - 307
+     - 214
+     - 294
+     - 358
+     - 297
+   * - largest quadrature error over the steps (deg), row divider_quadrature
+     - at most 3
+     - 0.66
+     - 0.70
+     - 1.33
+     - 1.65
+     - 0.67
+   * - quadrature error at 0 dBm and 4.9 GHz (deg)
+     -
+     - 0.63
+     - 0.66
+     - 0.17
+     - 0.13
+     - 0.64
+
+The least amplitude comes at -6 dBm and 5.0 GHz, and the largest error at +6 dBm, where the LO
+balun's differential output carries a second harmonic of 2 f_LO that moves the clock's edges
+unequally. Over 20 mismatch samples of the nominal step at tt (row iq_quadrature_mismatch, at
+most 5 degrees) the error ranges from -0.43 to 1.79 degrees, with a sigma of 0.61 degrees.
+
+The iq_chain bench runs the whole I/Q top with RF at 2.46 GHz and -50 dBm available and lo2_in
+at 4.9 GHz and 0 dBm, and reads both IFs at 10 MHz from one transient over the last 100 ns of
+120 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - I conversion gain (dB)
+     - at least 15
+     - 22.84
+     - 19.66
+     - 24.44
+     - 24.73
+     - 20.63
+   * - Q conversion gain (dB)
+     - at least 15
+     - 22.82
+     - 19.62
+     - 24.42
+     - 24.72
+     - 20.61
+   * - gain imbalance (dB), row iq_gain_imbalance
+     - at most 0.5
+     - 0.016
+     - 0.039
+     - 0.018
+     - 0.007
+     - 0.015
+   * - quadrature error (deg), row iq_quadrature
+     - at most 3
+     - 0.57
+     - 0.65
+     - 0.07
+     - 0.09
+     - 0.64
+   * - supply power (mW), row iq_supply_power at tt
+     - at most 30
+     - 28.5
+     - 24.3
+     - 23.7
+     - 32.9
+     - 33.6
+   * - LO at the I quad's gates (mV)
+     -
+     - 317
+     - 256
+     - 285
+     - 360
+     - 324
+
+The second RF pair and its wire cost each channel about 1.8 dB at ss_hot against nemix's
+schematic core, and the divider gives the quads about nemix's LO. The drawn single core reads
+3.0 dB under its schematic at ss_hot, so a drawn I/Q core that lost as much would read about
+16.6 dB there. 25 mW at tt is the mode's aim and is not reached. The LO balun keeps its 3 mA,
+since the clock amplifier needs its swing at -6 dBm.
+
+With the I/Q core as its load the LNA reads S11 of -22.3 to -21.3 dB and a noise figure of 1.54
+to 2.33 dB over the corners (bench lna_iq), within nemix's figures. With en low the I/Q top draws
+0.14 uA at tt and 8.6 uA at ff_hot (bench iq_off, rows iq_off_current and iq_off_current_typ).
+
+The record "Divider start" shows the loop starting by itself from rising bank lines and from a
+supply ramp, and its behaviour with lo2_in absent.
+
+.. figure:: plots/iq_if_tt.png
+
+   Both differential IFs at 10 MHz at tt over the I/Q chain's window, RF 2.46 GHz at -50 dBm
+   available, lo2_in 4.9 GHz at 0 dBm (bench iq_chain). The fast ripple is the LO and its
+   harmonics.
+
 Results
 -------
 
 Every row at the five corners, from the run above, typed out by ``tools/tables.py`` from its
-``spec/values.csv``. "Extracted" means the extracted core and LO balun inside the chain with the
+``spec/values.csv`` with the bleed bench's values added (section Where the figures come from). "Extracted" means the extracted core and LO balun inside the chain with the
 LNA and the bias bank as schematics.
 
 .. list-table::
@@ -272,7 +449,7 @@ LNA and the bias bank as schematics.
      - at most 1
      - 0.75
      - 0.90
-     - 0.86
+     - 0.87
      - 0.75
      - 0.65
      - extracted
@@ -286,11 +463,11 @@ LNA and the bias bank as schematics.
      - extracted
    * - if_offset, sigma of 20 samples (mV)
      - at most 10
-     - 2.79
-     - 2.79
-     - 2.80
-     - 2.84
-     - 2.72
+     - 3.38
+     - 3.31
+     - 3.49
+     - 3.51
+     - 3.26
      - extracted, mismatch run
    * - ip1db (dBm)
      - at least -30
@@ -318,11 +495,11 @@ LNA and the bias bank as schematics.
      - schematic LNA, extracted load
    * - lna_bias_loop (deg)
      - at least 45
-     - 97.6
-     - 97.8
-     - 97.8
-     - 96.7
-     - 98.2
+     - 95.1
+     - 92.7
+     - 100.6
+     - 98.1
+     - 95.8
      - schematic LNA, extracted load
    * - lna_startup (mA)
      - 3.6 to 4.4
@@ -350,7 +527,7 @@ LNA and the bias bank as schematics.
      - model, an estimate
    * - iip2, stretch, 20 samples (dBm)
      - at least 30
-     - 21.9 to 65.3
+     - 22.3 to 47.8
      -
      -
      -
@@ -366,27 +543,27 @@ LNA and the bias bank as schematics.
      - extracted
    * - carrier_gain, project row (dB)
      - at least 15
-     - 21.09
-     - 18.08
-     - 23.46
-     - 23.23
-     - 18.66
+     - 21.17
+     - 18.13
+     - 23.51
+     - 23.33
+     - 18.70
      - extracted
    * - carrier_desense, project row (dB)
      - at most 1
-     - 0.69
-     - 0.52
-     - 0.85
-     - 0.79
-     - 0.44
+     - 0.61
+     - 0.47
+     - 0.80
+     - 0.68
+     - 0.40
      - extracted
    * - mixer_tail_loop, project row (deg)
      - at least 45
-     - 100.3
-     - 99.3
-     - 102.5
-     - 101.3
-     - 97.8
+     - 97.4
+     - 96.6
+     - 99.4
+     - 98.1
+     - 95.2
      - extracted
    * - stack_headroom, project row (mV)
      - at least 50
@@ -398,11 +575,11 @@ LNA and the bias bank as schematics.
      - extracted
    * - bleed_ratio, 20 samples, project row
      - 0.49 to 0.61
-     - 0.521 to 0.558
-     - 0.519 to 0.551
-     - 0.528 to 0.576
-     - 0.526 to 0.573
-     - 0.513 to 0.545
+     - 0.528 to 0.563
+     - 0.525 to 0.555
+     - 0.538 to 0.580
+     - 0.535 to 0.577
+     - 0.519 to 0.548
      - extracted, mismatch run
    * - lna_current, project row (mA)
      - 3.6 to 4.4
@@ -422,23 +599,23 @@ LNA and the bias bank as schematics.
      - schematic bias
    * - bias_reference_step, larger loop (%)
      - at most 20
-     - 8.1
-     - 7.3
-     - 8.4
      - 8.8
-     - 6.9
+     - 8.2
+     - 9.1
+     - 11.9
+     - 8.7
      - schematic bias
    * - off_current, en low, project row (uA)
      - at most 10
-     - 0.107
-     - 0.256
-     - 0.001
-     - 0.047
-     - 6.827
+     - 0.129
+     - 0.339
+     - 0.002
+     - 0.061
+     - 7.963
      - extracted
    * - off_current_typ, project row (uA)
      - at most 1
-     - 0.107
+     - 0.129
      -
      -
      -
@@ -454,11 +631,11 @@ LNA and the bias bank as schematics.
      - extracted
    * - wake_up, project row (us)
      - at most 5
-     - 1.01
-     - 1.12
-     - 1.75
-     - 1.25
-     - 0.83
+     - 1.42
+     - 1.26
+     - 2.02
+     - 1.47
+     - 1.16
      - extracted
    * - reference_headroom, iref under vdd, project row (mV)
      - at least 100
@@ -499,7 +676,7 @@ bias bank, which keeps the spread of b small. b is bounded from both sides with 
   at ff_cold at -24.7 dBm (against -23.7 dBm before), and it was not run again.
 
 The row bleed_ratio holds every sample of the 20-sample mismatch run inside 0.49 to 0.61 at
-every corner; in the run above the samples span 0.513 (ff_hot) to 0.576 (ss_cold).
+every corner; in the run above the samples span 0.519 (ff_hot) to 0.580 (ss_cold).
 
 Crossings
 ---------
@@ -652,16 +829,16 @@ Parameters, from the run above:
      - -156
      - -105
    * - a2, step reading (mA/V^2)
-     - -0.040
-     - -0.033
-     - -0.023
-     - -0.054
-     - -0.038
+     - -0.039
+     - -0.032
+     - -0.022
+     - -0.052
+     - -0.037
    * - ios (uA)
      - 2.78
      - 1.99
-     - 3.17
-     - 3.62
+     - 3.16
+     - 3.61
      - 2.27
    * - vlo_k (mV)
      - 182
@@ -699,8 +876,6 @@ Parameters, from the run above:
      - 0.08
      - 0.07
      - 0.27
-
-Agreement with the transistors, conversion gain at -50 dBm RF and 0 dBm LO in one deck:
 
 .. list-table::
    :header-rows: 1
@@ -768,8 +943,8 @@ IIP2 of the stretch row (two tones 1 MHz apart at -30 dBm each). a2 comes from t
 40 mV EMF at f_LO + 50 MHz and f_LO + 60 MHz on the core with the LO running: after 130 ns, five
 time constants of the RF gate feeds, the IF beat at 10 MHz over the gates' two tones and one IF
 side's impedance is a2. The bench prints the older reading from the IF DC step beside it. Over
-the 20 samples at tt the beat gives a mean of -0.125 mA/V^2 (sigma 0.076) and the step
--0.076 mA/V^2 (sigma 0.126). The record "Second-order term of the core" separates the causes of
+the 20 samples at tt the beat gives a mean of -0.112 mA/V^2 (sigma 0.085) and the step
+-0.043 mA/V^2 (sigma 0.132). The record "Second-order term of the core" separates the causes of
 the systematic part: most of it was LO coupled into the RF path of the drawn core, which the
 channel's own LO lanes cut from -0.33 to about -0.1 mA/V^2 at tt. The 200-sample record of the
 model's IIP2 (``make records-iip2``) predates these changes and was not run again; with the beat

@@ -487,7 +487,7 @@ MIMs, ff_cold with high-C MIMs) and gave cases R1 to R6.
      - breaks iq_gain at ss_hot
      - The RF balun is kept, since it is nemix's drawn cell. The I/Q core's cell writes each
        channel's budget at ss_hot: the second pair and its wire cost 1.8 dB there, and the
-       divider's LO costs about 0.5 dB against nemix's.
+       divider gives the quads about nemix's LO. iq_gain reads 19.62 dB at ss_hot.
      - row iq_gain at every corner
    * - I3
      - Power adds to 26.5 to 28.9 mW at tt against the 19 mW that an earlier plan gave.
@@ -499,7 +499,7 @@ MIMs, ff_cold with high-C MIMs) and gave cases R1 to R6.
      - The I/Q chain costs about 2 CPU-s per simulated ns. A quadrature mismatch run on it, or a
        wake-up run with the LO running, would each take longer than CI's 30-minute aim alone.
      - breaks the CI budget
-     - Measured first: 1.17 CPU-s per ns at tt. The I/Q chain runs at the five corners only. The
+     - Measured first: 1.17 CPU-s per ns at tt, 144 CPU-s a run in the CI run. The I/Q chain runs at the five corners only. The
        mismatch row reads a short LO-path deck with one step, and the start-up runs are a record
        outside CI.
      - the CI run's time; the README's CPU table
@@ -508,7 +508,7 @@ MIMs, ff_cold with high-C MIMs) and gave cases R1 to R6.
        start charged the quads' coupling MIMs through the buffers, and the gates still carried
        -123 and -213 mV of differential DC at ss_cold. Its error read 1.61 degrees against -0.04
        settled (ss_cold, +6 dBm, 5.0 GHz). Once the start was a pulse, the error still moved
-       1.1 degrees between 10 and 26 ns at +6 dBm, since the clock gates' 10 kohm feeds settle
+       1.1 degrees between 14 and 26 ns at +6 dBm, since the clock gates' 10 kohm feeds settle
        their DC slowly.
      - a measurement error of up to 1.65 degrees against a 3 degree row
      - A 100 ps pulse of 50 uA into the master's outputs starts every divider bench and the I/Q

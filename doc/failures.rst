@@ -342,8 +342,8 @@ I/Q divider
   later their gates still carried up to -213 mV of differential DC (ss_cold). The quadrature
   error read up to 1.65 degrees off its settled value (design review, case R1). The benches now
   start the loop with a 100 ps pulse of 50 uA into the master's outputs.
-- **Clock gates that settled slowly.** With the pulse start the error still moved by 1.1 degrees
-  between 10 and 26 ns at +6 dBm (ss_cold and ff_cold, drawn LO balun), because the clock moves the
+- **Clock gates that settled slowly.** With the pulse start the error still moved by 0.7 to 1.1 degrees
+  between 14 and 26 ns at +6 dBm (ss_cold and ff_cold, drawn LO balun), because the clock moves the
   clock gates' DC level through the devices' nonlinear Cgs and the 10 kohm feeds settled it over
   several ns. 2.6 kohm feeds settle it within about 7 ns, and the divider post now fails a step
   whose error still moves.
@@ -353,6 +353,14 @@ I/Q divider
 - **Swing lost to the tail switches.** With the switches in and the pulse start, the least swing
   at the quads' gates read 192 mV at ss_hot, -6 dBm and 5.0 GHz, under the 200 mV of the row
   divider_range. The buffers went from 1.2 mA and 280 ohm to 1.4 mA and 315 ohm (214 mV there).
+- **Open bias lines in nemix.** nemix leaves the bank's five I/Q lines open. In the first CI run
+  with them, 2 of the bleed bench's 100 operating points (ss_cold) needed ngspice's transient
+  fallback, which the stack script refuses. Ending the four sourced lines on vdd_sw fixed those
+  two but failed another sample at ss_cold in a development run, and in the next CI run its
+  copies sat in triode with a little current and took the row stack_headroom to -231 mV at
+  ss_hot. The lines are open again, and the stack script now solves a fallback operating point a
+  second time by Newton from the fallback's own node voltages, and refuses it only if that also
+  fails (all 20 samples at ss_cold, development run).
 - **A frequency test that drifted.** The first divider post counted zero crossings in the window,
   and the second fitted the rate from the rising ones. The gate lines' DC level still settles
   through the 23 kohm feeds, which moved the crossings by 0.3 to 0.6 % and failed every step. The

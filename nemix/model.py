@@ -54,7 +54,7 @@ def bank_and_core(rf_net="rf"):
     feed goes into a resistor at about its replica node's level."""
     return ["vvdd vdd 0 {vdd}", "iiref vdd iref dc 100u",
             "xbias vdd 0 iref ib_lna ib_rfb ib_lob ib_mix ib_bleed ib_gate vdd vdd_sw vdd_if"
-            " vdd_sw idle_bleed_q vdd_sw vdd_sw vdd_sw bias",
+            " unused_mix_q unused_bleed_q unused_gate_q unused_div_lev unused_div_tail bias",
             "rlna_feed ib_lna 0 2.3k",
             f"xcore vdd 0 {rf_net} lo_p lo_n if_p if_n ib_rfb ib_mix ib_bleed ib_gate vdd_sw vdd_if nemix_core",
             f"xwire_rf {rf_net} 0 cparasitic c=20f", "xwire_lop lo_p 0 cparasitic c=20f",

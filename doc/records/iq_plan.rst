@@ -99,6 +99,12 @@ out.
      - 231, tail diode
      - 133, tail diode
 
+With lo2_in at 0 dBm and 4.9 GHz, read over 6 to 12 ns of a development transient at each corner
+(schematic LO balun, the quads' gates as 130 fF a line), the three tails keep 59 mV or more over
+VDSAT (the buffers' at ss_cold). The devices that switch dip into triode on their crests: the
+clock amplifier's pair down to -71 mV (ff_cold), the clock devices to -94 mV (ss_cold) and the
+latch pairs to -99 mV (ff_cold).
+
 The tails run 8 to 23 % under their design current at tt and ss, since they sit at a lower VDS
 than their 12 um diode. The buffers' swing follows their current, and the row divider_range
 reads it at every corner.

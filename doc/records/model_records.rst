@@ -49,7 +49,7 @@ model's.
      - 19.32
      - 19.32
      - 19.32
-     - 19.32
+     - 19.31
 
 .. list-table:: Compression and intercept (dBm of available RF power)
    :header-rows: 1

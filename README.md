@@ -24,9 +24,14 @@ real finger count.
 
 ## Results
 
-From the CI run (`bash .ci/run`) on a clean clone of commit 36760a6 with an empty HOME,
-2026-12-25. Its `signoff run signoff/nemix.toml` ends in `SIGNOFF PASS` (spec check 48
-minutes on 8 cores). Every chain bench simulates the extracted netlists of nemix_core (the RF
+From the CI run (`bash .ci/run`) on a clean clone of commit 988de14 with an empty HOME,
+2026-12-25 (spec check 49 minutes on 8 cores). That run ended in `SIGNOFF FAIL` for one reason:
+the stack script refused the operating points of 2 of the bleed bench's 100 samples (ss_cold),
+which ngspice had found only by its transient fallback, so the row bleed_ratio had no value. The
+script now solves such a point a second time by Newton from the fallback's own node voltages. A
+development run of the bleed bench at ss_cold with it gave that run's other 18 values exactly and
+0.557 and 0.565 for the two, which the bleed_ratio row below includes; nothing else in the design
+changed. Every chain bench simulates the extracted netlists of nemix_core (the RF
 balun, the mixer and their coupling MIMs) and lo_balun, while the LNA and the bias bank stay
 schematics with estimated wire loads; signoff labels such a run "schematic" in its table, since
 part of the chain is not drawn. The LNA rows judge the schematic LNA loaded by the extracted
@@ -35,7 +40,7 @@ block runs of the same netlists at the same corner. Corners as in the specificat
 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot
 (1.32 V, 85 C, low-R resistors, high-C MIM). The table gives tt and the corner nearest the limit;
 the datasheet (`doc/datasheet.rst`) gives every row at every corner. Both tables were typed out by
-`tools/tables.py` from that run's `spec/values.csv`.
+`tools/tables.py` from that run's `spec/values.csv` with the bleed bench's values added.
 
 | row | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
@@ -44,28 +49,28 @@ the datasheet (`doc/datasheet.rst`) gives every row at every corner. Both tables
 | lna_nf (dB) | at most 4 | 1.93 | 2.33 | ss_hot | schematic LNA, extracted load |
 | balun_gain_imbalance (dB) | at most 1 | 0.75 | 0.90 | ss_hot | extracted |
 | balun_phase_error (deg) | at most 6 | 1.02 | 2.12 | ff_hot | extracted |
-| if_offset, sigma of 20 samples (mV) | at most 10 | 2.79 | 2.84 | ff_cold | extracted, mismatch run |
+| if_offset, sigma of 20 samples (mV) | at most 10 | 3.38 | 3.51 | ff_cold | extracted, mismatch run |
 | ip1db (dBm) | at least -30 | -24.2 | -25.4 | ss_cold | extracted |
 | supply_power (mW) | at most 25 | 15.7 | 15.7 | tt | extracted, tt only |
 | lna_stability, least mu | at least 1 | 1.41 | 1.40 | ff_cold | schematic LNA, extracted load |
-| lna_bias_loop (deg) | at least 45 | 97.6 | 96.7 | ff_cold | schematic LNA, extracted load |
+| lna_bias_loop (deg) | at least 45 | 95.1 | 92.7 | ss_hot | schematic LNA, extracted load |
 | lna_startup (mA) | 3.6 to 4.4 | 4.00 | 4.09 | ff_hot | schematic LNA, extracted load |
 | model_gain, model less transistors (dB) | at most 1 | 0.25 | 0.30 | ss_cold | model against extracted |
 | dsb_nf at 100 kHz, stretch (dB) | at most 12 | 11.0 | 14.6 | ss_hot | model, an estimate |
-| iip2, stretch, 20 samples (dBm) | at least 30 | 21.9 to 65.3 | 21.9 | tt | model per mismatch sample |
+| iip2, stretch, 20 samples (dBm) | at least 30 | 22.3 to 47.8 | 22.3 | tt | model per mismatch sample |
 | conv_gain_margin, project row (dB) | at least 18 | 21.78 | 18.61 | ss_hot | extracted |
-| carrier_gain, project row (dB) | at least 15 | 21.09 | 18.08 | ss_hot | extracted |
-| carrier_desense, project row (dB) | at most 1 | 0.69 | 0.85 | ss_cold | extracted |
-| mixer_tail_loop, project row (deg) | at least 45 | 100.3 | 97.8 | ff_hot | extracted |
+| carrier_gain, project row (dB) | at least 15 | 21.17 | 18.13 | ss_hot | extracted |
+| carrier_desense, project row (dB) | at most 1 | 0.61 | 0.80 | ss_cold | extracted |
+| mixer_tail_loop, project row (deg) | at least 45 | 97.4 | 95.2 | ff_hot | extracted |
 | stack_headroom, project row (mV) | at least 50 | 63.2 | 51.1 | ss_hot | extracted |
-| bleed_ratio, 20 samples, project row | 0.49 to 0.61 | 0.521 to 0.558 | 0.513 | ff_hot | extracted, mismatch run |
+| bleed_ratio, 20 samples, project row | 0.49 to 0.61 | 0.528 to 0.563 | 0.519 | ff_hot | extracted, mismatch run |
 | lna_current, project row (mA) | 3.6 to 4.4 | 4.00 | 4.09 | ff_hot | schematic LNA, extracted load |
-| bias_output_resistance, least copy (kohm) | at least 100 | 221 to 7492 | 179 | ss_hot | schematic bias |
-| bias_reference_step, larger loop (%) | at most 20 | 4.4 to 8.1 | 8.8 | ff_cold | schematic bias |
-| off_current, en low, project row (uA) | at most 10 | 0.107 | 6.827 | ff_hot | extracted |
-| off_current_typ, project row (uA) | at most 1 | 0.107 | 0.107 | tt | extracted, tt only |
+| bias_output_resistance, least copy (kohm) | at least 100 | 221 to 7472 | 179 | ss_hot | schematic bias |
+| bias_reference_step, larger loop (%) | at most 20 | 8.0 to 8.8 | 11.9 | ff_cold | schematic bias |
+| off_current, en low, project row (uA) | at most 10 | 0.129 | 7.963 | ff_hot | extracted |
+| off_current_typ, project row (uA) | at most 1 | 0.129 | 0.129 | tt | extracted, tt only |
 | off_gates, worst gate from its off rail, project row (mV) | at most 50 | 0.120 | 10.881 | ff_hot | extracted |
-| wake_up, project row (us) | at most 5 | 1.01 | 1.75 | ss_cold | extracted |
+| wake_up, project row (us) | at most 5 | 1.42 | 2.02 | ss_cold | extracted |
 | reference_headroom, iref under vdd, project row (mV) | at least 100 | 477 | 155 | ss_cold | extracted |
 
 The first fourteen rows are the specification's, the rest the project's own in
@@ -82,8 +87,60 @@ Planted faults, each a patch in `tests/faults/` that signoff applies to a copy: 
 one switch pair crossed, and the width and length of both mixer loads swapped (which takes the
 model's printed gain down with the transistors'), both caught by the row function_typ; the pull
 on the mixer's tail line left out of the bias bank's power-down section, caught by the row
-off_gates; in the core's configuration, a missing gate contact on one switch, and in the LO
+off_gates; the divider's slave latch clocked on the master's clock phases, caught by the row
+divider_range; in the core's configuration, a missing gate contact on one switch, and in the LO
 balun's, a missing gate contact on the pair device xm2, both caught by LVS.
+
+## I/Q mode
+
+A reader can't choose the phase of the tag's backscatter against its LO. It turns by 360 degrees
+every 6 cm of range at 2.45 GHz, so a single IF channel has nulls. nemix_iq is a second top
+beside nemix with an I and a Q channel. Its LO port takes twice the LO frequency, the same LO
+balun clocks a CML divide-by-two, and one buffer of the divider drives each quad. One RF balun
+drives both mixers. nemix itself is unchanged, except that the bias bank has five more outputs,
+which nemix leaves open.
+
+```
+rf_in  --[ lna ]----[ rf_balun ]==+==Cc==[ mixer ]==> if_i_p, if_i_n
+                                  '==Cc==[ mixer ]==> if_q_p, if_q_n
+                                            ^^ I        ^^ Q
+lo2_in --[ lo_balun (drawn) ]==[ divider ]==''==========''
+4.9 GHz                         clock amplifier, two latches, two buffers
+iref   --[ bias ]--> lna, rf_balun, lo_balun, divider, both mixers
+en     --'            (and the divider's tail switches)
+```
+
+| port | direction | description |
+|---|---|---|
+| lo2_in | input | LO at 2 f_LO (4.8 to 5.0 GHz), 0 dBm available from 50 ohm, terminated on chip |
+| if_i_p, if_i_n, if_q_p, if_q_n | output | two differential IFs, each output specified into 10 kohm in parallel with 0.5 pF |
+| vdd, vss, iref, rf_in, en | | as nemix's |
+
+The Q IF leads the I IF by 90 degrees for RF above the LO. Each I/Q row is the project's own
+(`signoff/nemix.toml`), and the I/Q core (the RF balun, both mixers and their MIMs) and the
+divider are schematics with estimated wire loads, while the LO balun is extracted.
+
+From the same CI run as the Results above, typed out by `tools/tables.py --iq --summary`:
+
+| row | limit | tt | worst | at | source |
+|---|---|---|---|---|---|
+| iq_function_typ, lower gain (dB) | at least 15 | 22.82 | 22.82 | tt | schematic I/Q core, tt only |
+| iq_gain, lower gain (dB) | at least 15 | 22.82 | 19.62 | ss_hot | schematic I/Q core |
+| iq_gain_imbalance (dB) | at most 0.5 | 0.016 | 0.039 | ss_hot | schematic I/Q core |
+| iq_quadrature, error magnitude (deg) | at most 3 | 0.57 | 0.65 | ss_hot | schematic I/Q core |
+| iq_supply_power (mW) | at most 30 | 28.5 | 28.5 | tt | schematic I/Q core, tt only |
+| divider_range, divides | at least 1 | 1 | 1 | every corner | schematic divider |
+| divider_quadrature, worst step (deg) | at most 3 | 0.66 | 1.65 | ff_cold | schematic divider |
+| iq_quadrature_mismatch, 20 samples (deg) | at most 5 | 0.03 to 1.79 | 1.79 | tt | schematic divider, mismatch run |
+| iq_s11 (dB) | at most -8 | -21.7 | -21.3 | ss_cold | schematic LNA and I/Q core |
+| iq_lna_nf (dB) | at most 4 | 1.93 | 2.33 | ss_hot | schematic LNA and I/Q core |
+| iq_off_current, en low (uA) | at most 10 | 0.140 | 8.636 | ff_hot | schematic I/Q core |
+| iq_off_current_typ (uA) | at most 1 | 0.140 | 0.140 | tt | schematic I/Q core, tt only |
+
+The divider bench steps lo2_in over -6, 0 and +6 dBm at 4.8 and 5.0 GHz after a nominal step at
+0 dBm and 4.9 GHz, and asks every step for a tone at half the clock with 200 mV or more at the
+quads' gates. The datasheet, section I/Q mode, gives every corner. 25 mW at tt is the mode's aim
+and is not reached (`signoff/pending`).
 
 ## Getting started
 
@@ -114,8 +171,8 @@ make test      # the measurement and rule-script tests
 
 | folder | contents |
 |---|---|
-| `cells/` | one block a file, and the chain top `nemix.sp` |
-| `benches/` | ngspice decks, one a bench; `netlist.sp` includes the cells |
+| `cells/` | one block a file, the chain top `nemix.sp` and the I/Q top `nemix_iq.sp` |
+| `benches/` | ngspice decks, one a bench; `netlist.sp` and `netlist_iq.sp` include the cells of each top |
 | `nemix/` | the measurements that turn each bench's vectors into figures, the headroom bench and the model bench |
 | `layout/` | the core and LO balun layouts: kit PCells, floorplan groups read against the schematics, the gdstk scripts |
 | `model/` | the Verilog-A model of the chain |
@@ -176,6 +233,18 @@ phase error at the switch gates (6.0 at ff_cold) and the drawn cell 4.8 to 7.1. 
 the tail to vss, 0.12 pF, gives the driven side an equal lead. A sweep of its side from 6 to
 12 um on the extracted cell at the five corners put 9 um in the middle of the spread.
 
+**I/Q divider.** The latches' clock devices stand on vss without a tail, because at ss_cold a
+tail under them would leave the clock about 80 mV. A diode at the bank's 100 uA sets their gate
+level through 2.6 kohm feeds, so a latch carries about 1.3 mA at rest and more with the clock
+running. A clock device without a tail answers its own gate alone, and the LO balun's two outputs
+differ by 1.3 to 1.7 times at 2 f_LO, which put 2.3 to 4.7 degrees of quadrature error into the
+first cut. A tailed clock amplifier between them passes only the difference. The buffers (1.4 mA
+each) drive the quads through their coupling MIMs, and a switch under each tail, driven by en,
+stops their leakage with en low. The benches start the latch loop with a 100 ps pulse, since a
+noiseless transient never leaves its balanced state. The record "I/Q mode plan" and the design
+review, section "Review of the I/Q plan", give the plan and its review, and the record "Divider
+start" the start-up runs.
+
 **Bleed ratio.** The mixer bleeds b = 0.55 of its 2 mA tail. Nine diode fingers and twelve
 source fingers 3 % wider set it, and the tail and bleed diodes take 400 uA each from four copies
 in the bias bank, which gives b a sigma of about 0.011. The datasheet, section Bleed ratio,
@@ -188,7 +257,7 @@ margins, which the low threshold at ff_hot does not give. The NMOS reference the
 mirror gates through a source follower, and the PMOS reference sets its mirror gates one 0.2 V
 resistor drop above its cascode's drain, with a separate 20 uA through the resistor. Both cascode
 levels come from narrow diodes at the reference current, which follow VDSAT over the corners.
-Each of the two loops has a MIM at its reference node and settles with at most 9 % overshoot
+Each of the two loops has a MIM at its reference node and settles with at most 12 % overshoot
 after a 10 % step (row bias_reference_step). The mixer's gate-level feed and the LNA's feed have
 no cascode: their nodes leave room for one VSDSAT and its margin only.
 
@@ -218,14 +287,19 @@ runs on the model.
 | LO balun gain imbalance at the switch gates (no row) | none | 1.6 to 2.1 dB | the single-ended drive of the active balun; the quad's hard switching makes the swing's imbalance matter little, and the phase row holds at 2.1 degrees or less |
 | RF pair drain node (budget) | at most 60 fF | pole at 7.37 GHz at ff_hot, 57.7 fF of wiring | the devices alone hold more than the budget (pending, record "RF pair drain node") |
 | DSB noise figure at 100 kHz (stretch) | at most 12 dB | 14.6 dB at ss_hot | the switches' flicker noise passed at r = 0.47 to 0.61 of its balanced transfer (pending) |
-| IIP2 (stretch), every sample | at least +30 dBm | 21.9 dBm at tt, 8 of 20 samples reach it | LO still coupled into the RF path of the drawn core (mix_lo_p to mix_rf_n, 1.8 fF) and mismatch (pending) |
-| carrier desense | at most 1 dB | 0.85 dB at ss_cold | about 0.1 dB more at the worst carrier phase, which lies between the bench's two (review case P6) |
+| IIP2 (stretch), every sample | at least +30 dBm | 22.3 dBm at tt, 10 of 20 samples reach it | LO still coupled into the RF path of the drawn core (mix_lo_p to mix_rf_n, 1.8 fF) and mismatch (pending) |
+| carrier desense | at most 1 dB | 0.80 dB at ss_cold | about 0.1 dB more at the worst carrier phase, which lies between the bench's two (review case P6) |
 | stack margin with the -30 dBm carrier (no row) | 50 mV | 25 mV, RF pair at ss_cold, part of each LO period, before power-down (not run again) | the carrier's RF swing and IF DC; the stack row holds without it (review cases P2 to P4) |
 | least VDS - VDSAT (project row stack_headroom) | at least 50 mV | 51.1 mV at ss_hot | bias bank cascodes and mirrors near 60 mV at several corners leave little for a wider spread; the lower iref and the series switches took 2 to 3 mV (review case D1) |
 | supply power against the design before power-down (no row) | not to grow | 15.70 against 15.59 mW at tt | the lower iref level moves every mirror copy about 0.7 % up, to its design current; the power-down devices draw nothing with en high |
-| off current at ff_hot | at most 10 uA | 6.83 uA | leakage, mostly the 640 um vdd_if switch, the LNA's M1 under M2 whose gate is at vdd, and the LO balun's tail |
+| off current at ff_hot | at most 10 uA | 7.96 uA | leakage, mostly the 640 um vdd_if switch, the LNA's M1 under M2 whose gate is at vdd, and the LO balun's tail |
 | RF balun gain imbalance | at most 1 dB | 0.90 dB at ss_hot | the 250 ohm loads with 53 and 46 fF of wiring on the two outputs |
 | LNA stability, least mu | at least 1 | 1.40 at ff_cold | the 8 nH drain coil at the 100 MHz end of the sweep |
+| I/Q supply power (row iq_supply_power) | at most 30 mW, 25 mW the aim | 28.5 mW at tt | the divider draws about 8 mA with its references: 1.8 mA in the clock amplifier, about 1.8 mA a latch with the clock running and 1.4 mA a buffer (pending) |
+| I/Q core and divider drawn (no row) | | not drawn | both are schematics with estimated wire loads; the drawn single core reads 3.0 dB under its schematic at ss_hot, and a drawn I/Q core that lost as much would read about 16.6 dB there |
+| divider tails (no row) | design currents | 8 to 23 % low at tt and ss | the tails sit at a lower VDS than their diode; the buffers' swing follows, and divider_range reads it |
+| divider with lo2_in absent (no row) | | free-running at 2.03 to 2.38 GHz at the cold corners and in one of two samples at tt | the latch loop, half on with the clock still, oscillates where its loop gain allows; static at the hot corners (record "Divider start") |
+| I/Q off current at ff_hot | at most 10 uA | 8.6 uA | nemix's leakage and the second mixer's; the divider's tails are switched |
 
 At ss_cold, and in some benches at ss_hot, ff_cold and tt, gmin stepping fails and ngspice finds
 the operating point by source stepping. One mismatch sample at ss_cold needed a 1 Tohm shunt on
@@ -327,9 +401,9 @@ Every pin is on Metal4 but vss, which is on the substrate tie's Metal1.
 
 ## CPU cost
 
-One ngspice thread a run. The CPU seconds a run come from the run folders of the CI run above
-(first file to last), on 8 cores shared by all runs, so they include some waiting. The chain costs
-about 1.0 CPU-s per simulated ns with both drawn blocks extracted.
+One ngspice thread a run. The CPU seconds a run come from the run folders of CI runs (first file
+to last), on 8 cores shared by all runs, so they include some waiting. The chain costs about 1.0
+CPU-s per simulated ns with both drawn blocks extracted, and the I/Q chain 1.2.
 
 | bench | simulated | CPU-s a run at tt | runs in CI | CPU-min in CI |
 |---|---|---|---|---|
@@ -344,10 +418,16 @@ about 1.0 CPU-s per simulated ns with both drawn blocks extracted.
 | power_down | 12 us, LO and RF at rest | 45 | 5, and 5 for its planted fault | 4.4 and about 4 |
 | lo_drive (LO balun alone) | 40 ns | 18 | 5 | 1.5 |
 | lna, lna_stability, lna_loop, mixer_tail_loop, balun, startup, bias | AC, 3 us, 2 us | 1 to 16 | 35 | 5 |
+| iq_chain | 120 ns | 144 | 5 | 12 |
+| divider | seven steps of 20 ns | 120 | 5, and 5 for its planted fault | 10 and 10 |
+| divider_nominal | 20 ns | 15 | 20 | 5 |
+| lna_iq, iq_off | AC and .noise, 1 us with en low | 2 | 10 | 0.3 |
 
-The CI run took 52 minutes on 8 cores (361 CPU-minutes), the spec check of `signoff/nemix.toml`
-48 of them, which misses CI's 30-minute aim by 22 minutes. A second run on the same design,
-with only documents changed (commit 661077b), took 60 minutes and 421 CPU-minutes. The extracted LO balun adds 173
+The rows of the I/Q benches come from the CI run of commit 988de14, the others from the CI run of
+commit 36760a6 before the I/Q mode. With the I/Q mode the CI run took 55 minutes on 8 cores (389
+CPU-minutes), the spec check of `signoff/nemix.toml` 49 of them, which misses CI's 30-minute aim
+by 25 minutes; a second run, of commit 461ed25, took 50 minutes and 337 CPU-minutes. Before the
+I/Q mode it took 52 to 60 minutes. The extracted LO balun adds 173
 finger-level devices to every chain deck, and the chain benches run 25 to 45 % longer than with
 the schematic block (the CI run of commit 0c13510 took 37 minutes and 250 CPU-minutes). `make
 records` takes about 15 minutes on one core and `make crossings` about 10 minutes on 8 cores.
