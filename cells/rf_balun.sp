@@ -13,8 +13,10 @@ xm1 outn gate_in tail vss sg13_lv_nmos w=80u l=0.13u ng=16    $ gm/ID 12 at 1 mA
 xm2 outp gate_ref tail vss sg13_lv_nmos w=80u l=0.13u ng=16   $ matches xm1
 
 * LOADS
-xrlp vdd outp vss rppd w=4u l=3.57u            $ 250 ohm, 4 to 5 dB into the mixer gates
-xrln vdd outn vss rppd w=4u l=3.57u            $ matches xrlp
+* The reference side's load is 9 % longer. Through the tail's admittance at 2.45 GHz xm2 carries
+* 5 to 8 % less signal current than xm1, which equal loads pass on as 0.4 to 0.65 dB.
+xrlp vdd outp vss rppd w=4u l=3.9u             $ 270 ohm
+xrln vdd outn vss rppd w=4u l=3.57u            $ 250 ohm, 4 to 5 dB into the mixer gates
 
 * TAIL MIRROR
 xmd ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1           $ one tail finger at 100 uA

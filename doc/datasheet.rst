@@ -11,8 +11,9 @@ make it:
 - lna: a cascode (M1 common source, M2 common gate with its gate at vdd) with inductive source
   degeneration, a gate coil and an extra gate-source MIM, sized for noise and input match at
   4 mA. Its bias comes from a four-finger replica of M1 under a copy of M2 in a loop.
-- rf_balun: an NMOS pair with 250 ohm poly loads; one gate takes the LNA, the other sits at AC
-  ground through 4 pF.
+- rf_balun: an NMOS pair with poly loads; one gate takes the LNA, the other sits at AC ground
+  through 4 pF. The driven side's load is 250 ohm and the other side's 270 ohm, because through
+  the tail's admittance at 2.45 GHz the driven device carries 5 to 8 % more signal current.
 - lo_balun: the same topology driven into limiting by a 0 dBm LO through a 50 ohm termination and
   a MIM divider; its gate level follows the pair's threshold, and a 0.12 pF MIM on its tail
   balances the driven device's feed-forward.
@@ -46,6 +47,12 @@ from the Verilog-A model in the same run. The drawn blocks' own figures come fro
 signoff/core.toml`` and ``signoff/lo_balun.toml`` in the same run, and the records on the model
 from ``make records`` with that run's parameters. The crossings were run on the design before
 power-down and the drawn LO balun and were not run again.
+
+The RF balun's loads and output tracks changed after that run. Its four rows in section Results
+come from a development run of the balun bench on the changed design at the five corners with 20
+mismatch samples each (``signoff sim signoff/nemix.toml balun``, 2026-12-25), and the other rows
+were not run again for these tables. A development run of the chain bench on the changed design
+read conv_gain 0 to 0.06 dB higher (18.66 dB at ss_hot).
 
 Ports
 -----
@@ -447,19 +454,19 @@ LNA and the bias bank as schematics.
      - schematic LNA, extracted load
    * - balun_gain_imbalance (dB)
      - at most 1
-     - 0.75
-     - 0.90
-     - 0.87
-     - 0.75
-     - 0.65
+     - 0.20
+     - 0.32
+     - 0.32
+     - 0.23
+     - 0.08
      - extracted
    * - balun_phase_error (deg)
      - at most 6
-     - 1.02
-     - 0.41
-     - 0.19
-     - 1.54
-     - 2.12
+     - 0.00
+     - 1.58
+     - 1.21
+     - 0.69
+     - 1.06
      - extracted
    * - if_offset, sigma of 20 samples (mV)
      - at most 10
@@ -541,6 +548,22 @@ LNA and the bias bank as schematics.
      - 24.02
      - 19.10
      - extracted
+   * - balun_gain_imbalance_mismatch, 20 samples, project row (dB)
+     - at most 1
+     - 0.11 to 0.26
+     - 0.24 to 0.39
+     - 0.23 to 0.39
+     - 0.14 to 0.30
+     - 0.00 to 0.14
+     - extracted, mismatch run
+   * - balun_phase_error_mismatch, 20 samples, project row (deg)
+     - at most 6
+     - 0.01 to 0.62
+     - 0.95 to 2.19
+     - 0.54 to 1.76
+     - 0.21 to 1.29
+     - 0.60 to 1.61
+     - extracted, mismatch run
    * - carrier_gain, project row (dB)
      - at least 15
      - 21.17
@@ -683,11 +706,14 @@ Crossings
 
 Each block's shortest bench at the crossings that the specification's ranges allow, beyond the
 locked corners, is in the document "Crossings" (``make crossings``, 2026-12-24). It ran on the
-design before power-down and the drawn LO balun, and was not run again. Every figure held there:
+design before power-down, the drawn LO balun and the RF balun's unequal loads, and was not run
+again. Every figure held there:
 the chain gave 18.4 dB or more (ss with bcs MIM at 85 C), the mixer's tail loop 98 degrees, and
 the least margin was 52.5 mV. At ff, 1.08 V, 85 C the switches driven by lo_n were the least
 (54.7 mV on the LO crest). On the locked corners the drawn LO balun costs the chain 0.22 dB at
-ss_hot, and the least margin at ss_hot is now 51.1 mV (design review, case D1).
+ss_hot, and the least margin at ss_hot is now 51.1 mV (design review, case D1). The balun bench
+alone at the five crossings on the changed RF balun (development run, 2026-12-25) gave 0.19 to
+0.34 dB of gain imbalance and 1.44 degrees of phase error at most.
 
 Layout
 ------
@@ -705,7 +731,7 @@ capacitance extraction and a LEF abstract that signoff's lef check judges.
      - Configuration
    * - nemix_core
      - 201.5 um by 156.1 um
-     - 815 fF
+     - 822 fF
      - ``signoff/core.toml``
    * - lo_balun
      - 122.4 um by 147.0 um
@@ -714,9 +740,10 @@ capacitance extraction and a LEF abstract that signoff's lef check judges.
 
 In nemix_core the RF pair and the switch quad are common-centroid, the loads and the bleed
 sources interleaved, and dummies stand at every edge. The LO nets run on lanes of their own at the
-top of the channel, 2 um clear of the rest. 57.7 fF and 55.6 fF of the wiring sit on the mixer's
-RF pair drain nodes. With the devices' own capacitance the node's pole lies at 7.37 to 8.04 GHz
-rather than above 4 f_LO (9.8 GHz), and costs 0.37 to 0.45 dB at f_LO (``signoff sim
+top of the channel, 2 um clear of the rest. The RF balun's outputs share one span of the channel
+and carry 54.3 fF and 54.1 fF of wiring. 57.8 fF and 55.7 fF of the wiring sit on the mixer's
+RF pair drain nodes. With the devices' own capacitance the node's pole lies at 7.75 to 8.44 GHz
+rather than above 4 f_LO (9.8 GHz), and costs 0.26 to 0.33 dB at f_LO (``signoff sim
 signoff/nemix.toml drain_node`` on this design, 2026-12-25, record "RF pair drain node"). That
 row is on the pending list as out of reach.
 

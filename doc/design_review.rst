@@ -235,6 +235,11 @@ covers a case yet, the table says so and the case is on the pending list.
        CI's 20 samples give 22.0 to 46.6 dBm, mean 30.6 dBm, 9 of them at +30 dBm or more.
      - the model_iip2 bench (row iip2, printed, gates nothing), the record "Second-order term of
        the core" and ``make records-iip2``
+   * - B1
+     - At ss_hot the RF balun read 0.90 dB nominally and 1.02 dB in mismatch sample 8.
+     - misses a row under mismatch
+     - Reference-side load 9 % longer, and output tracks of one span.
+     - rows balun_gain_imbalance_mismatch and balun_phase_error_mismatch at five corners
 
 Review of the commutation change
 --------------------------------

@@ -152,6 +152,15 @@ RF balun and mixer
   to 500 ohm, the LO balun kept 118 ohm, and 250 ohm RF balun loads made up the gain.
 - **More LO from the LO balun's loads.** 130 ohm loads raised the LO balun's output, but the
   doubled switch gates took it back; the LO at the gates stayed near 240 mV at ss_hot.
+- **Balun imbalance over 1 dB in a mismatch sample.** At ss_hot the extracted chain read 0.90 dB
+  of gain imbalance, and sample 8 of the 20-sample mismatch run 1.02 dB (sigma 0.043 dB). Through
+  the tail's admittance at 2.45 GHz the driven device carries 5 to 8 % more signal current, which
+  the schematic's equal loads passed on as 0.65 dB at ss_hot, and the channel put 53.1 fF of
+  wiring on balun_p against 45.8 fF on balun_n. Output tracks of one span alone gave 0.80 dB, and
+  0.92 dB in the worst sample, but raised the phase error by up to 1.3 degrees. A wider tail
+  (160 or 240 um, L of 1 or 2 um) raised the schematic's imbalance to 0.69 to 0.95 dB at ss_hot.
+  The balun now has a 270 ohm load on the reference side and 250 ohm on the driven side, with
+  the tracks of one span, and reads 0.32 dB at ss_hot and 0.39 dB in its worst sample.
 
 LO balun and bias bank
 ----------------------

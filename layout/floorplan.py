@@ -43,7 +43,8 @@ class Plan:
 # The LO nets keep tracks of their own at the top of the channel, clear of the rest: LO coupled
 # into the RF path meets the RF pair's third-order term and reads as a second-order term at the
 # IF. Row B starts the mixer's gate level and the balun's loads no further left than the row A
-# groups named, so that their tracks stay short.
+# groups named, so that their tracks stay short. The balun's outputs share one span of the
+# channel, so that their tracks load them equally.
 CORE = Plan(
     top="nemix_core",
     schematics=[ROOT / "cells" / name for name in ("core.sp", "rf_balun.sp", "mixer.sp")],
@@ -71,6 +72,7 @@ CORE = Plan(
     caps_align={"below": ("mixer_tail", 2.0), "above": ("mixer_pair", -6.0)},
     quiet_nets={"xmixer.drain_p", "xmixer.drain_n"},
     lo_nets={"mix_lo_p", "mix_lo_n", "lo_p", "lo_n", "xmixer.lo_bias"},
+    matched=[("balun_p", "balun_n")],
 )
 
 # LO BALUN

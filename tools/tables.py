@@ -23,6 +23,8 @@ ROWS = [
     ("dsb_nf", "dsb_nf at 100 kHz, stretch (dB)", "at most 12", 1, "model, an estimate", None),
     ("iip2", "iip2, stretch, 20 samples (dBm)", "at least 30", 1, "model per mismatch sample", "range"),
     ("conv_gain_margin", "conv_gain_margin, project row (dB)", "at least 18", 2, "extracted", None),
+    ("balun_gain_imbalance_mismatch", "balun_gain_imbalance_mismatch, 20 samples, project row (dB)", "at most 1", 2, "extracted, mismatch run", "range"),
+    ("balun_phase_error_mismatch", "balun_phase_error_mismatch, 20 samples, project row (deg)", "at most 6", 2, "extracted, mismatch run", "range"),
     ("carrier_gain", "carrier_gain, project row (dB)", "at least 15", 2, "extracted", None),
     ("carrier_desense", "carrier_desense, project row (dB)", "at most 1", 2, "extracted", None),
     ("mixer_tail_loop", "mixer_tail_loop, project row (deg)", "at least 45", 1, "extracted", None),

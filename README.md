@@ -42,13 +42,19 @@ block runs of the same netlists at the same corner. Corners as in the specificat
 the datasheet (`doc/datasheet.rst`) gives every row at every corner. Both tables were typed out by
 `tools/tables.py` from that run's `spec/values.csv` with the bleed bench's values added.
 
+The four balun rows are the exception. The RF balun's loads and output tracks changed after that
+run (design note RF balun), and these rows come from a development run of the balun bench on the
+changed design over the five corners and 20 mismatch samples (`signoff sim signoff/nemix.toml
+balun`, 2026-12-25). The other rows were not run again for these tables. A development run of
+the chain bench on the changed design read conv_gain 0 to 0.06 dB higher (18.66 dB at ss_hot).
+
 | row | limit | tt | worst | at | source |
 |---|---|---|---|---|---|
 | conv_gain (dB) | at least 15 | 21.78 | 18.61 | ss_hot | extracted |
 | s11 (dB) | at most -8 | -21.7 | -21.3 | ss_cold | schematic LNA, extracted load |
 | lna_nf (dB) | at most 4 | 1.93 | 2.33 | ss_hot | schematic LNA, extracted load |
-| balun_gain_imbalance (dB) | at most 1 | 0.75 | 0.90 | ss_hot | extracted |
-| balun_phase_error (deg) | at most 6 | 1.02 | 2.12 | ff_hot | extracted |
+| balun_gain_imbalance (dB) | at most 1 | 0.20 | 0.32 | ss_hot | extracted |
+| balun_phase_error (deg) | at most 6 | 0.00 | 1.58 | ss_hot | extracted |
 | if_offset, sigma of 20 samples (mV) | at most 10 | 3.38 | 3.51 | ff_cold | extracted, mismatch run |
 | ip1db (dBm) | at least -30 | -24.2 | -25.4 | ss_cold | extracted |
 | supply_power (mW) | at most 25 | 15.7 | 15.7 | tt | extracted, tt only |
@@ -59,6 +65,8 @@ the datasheet (`doc/datasheet.rst`) gives every row at every corner. Both tables
 | dsb_nf at 100 kHz, stretch (dB) | at most 12 | 11.0 | 14.6 | ss_hot | model, an estimate |
 | iip2, stretch, 20 samples (dBm) | at least 30 | 22.3 to 47.8 | 22.3 | tt | model per mismatch sample |
 | conv_gain_margin, project row (dB) | at least 18 | 21.78 | 18.61 | ss_hot | extracted |
+| balun_gain_imbalance_mismatch, 20 samples, project row (dB) | at most 1 | 0.11 to 0.26 | 0.39 | ss_hot | extracted, mismatch run |
+| balun_phase_error_mismatch, 20 samples, project row (deg) | at most 6 | 0.01 to 0.62 | 2.19 | ss_hot | extracted, mismatch run |
 | carrier_gain, project row (dB) | at least 15 | 21.17 | 18.13 | ss_hot | extracted |
 | carrier_desense, project row (dB) | at most 1 | 0.61 | 0.80 | ss_cold | extracted |
 | mixer_tail_loop, project row (deg) | at least 45 | 97.4 | 95.2 | ff_hot | extracted |
@@ -223,6 +231,15 @@ supply can feed it; the power-down bench feeds it from such a mirror. The record
 plan" and the design review, section "Review of the power-down plan", give the plan and its
 review.
 
+**RF balun.** The pair's tail is far from an ideal current source at 2.45 GHz. Through its
+admittance the driven device xm1 carries 5 to 8 % more signal current than the reference device
+xm2, which equal loads pass on as 0.4 to 0.65 dB of gain imbalance (schematic, ff_hot to ss_hot).
+An ideal tail source would leave 0.08 dB, with 4 to 7 degrees of phase error. The reference
+side's load is therefore 270 ohm against the driven side's 250 ohm (9 % longer poly), and in the
+drawn core both outputs' tracks share one span of the channel, so they carry equal wiring. The
+chain then gives 0.08 to 0.32 dB over the corners and at most 0.39 dB in any of the 20 mismatch
+samples, and the phase error stays under 2.2 degrees.
+
 **LO balun.** The LO reaches the driven gate through a MIM divider that passes about 0.7 of it,
 and a 60-finger pair steers the whole 3 mA tail with that. The gate level is a narrow NMOS
 diode's VGS plus a poly drop at 0.55 of its feed from vdd, so it follows about two thirds of the
@@ -285,7 +302,7 @@ runs on the model.
 | conversion gain (project row conv_gain_margin) | at least 18 dB | 18.61 dB at ss_hot | the quad commutates over +-100 to +-125 mV against 213 to 265 mV of LO at the gates; more LO costs the switches' crest margin at 1.08 V; the drawn LO balun's output wiring took 0.2 to 0.3 dB |
 | LO balun output wiring (no row) | 10 fF estimated | 67 and 66 fF on outp and outn | both output tracks span the pair's row to the port edge; the LO at the switch gates is about 7 % lower than with the schematic block |
 | LO balun gain imbalance at the switch gates (no row) | none | 1.6 to 2.1 dB | the single-ended drive of the active balun; the quad's hard switching makes the swing's imbalance matter little, and the phase row holds at 2.1 degrees or less |
-| RF pair drain node (budget) | at most 60 fF | pole at 7.37 GHz at ff_hot, 57.7 fF of wiring | the devices alone hold more than the budget (pending, record "RF pair drain node") |
+| RF pair drain node (budget) | at most 60 fF | pole at 7.75 GHz at ff_hot, 57.8 fF of wiring (development run of the drain_node bench, 2026-12-25) | the devices alone hold more than the budget (pending, record "RF pair drain node") |
 | DSB noise figure at 100 kHz (stretch) | at most 12 dB | 14.6 dB at ss_hot | the switches' flicker noise passed at r = 0.47 to 0.61 of its balanced transfer (pending) |
 | IIP2 (stretch), every sample | at least +30 dBm | 22.3 dBm at tt, 10 of 20 samples reach it | LO still coupled into the RF path of the drawn core (mix_lo_p to mix_rf_n, 1.8 fF) and mismatch (pending) |
 | carrier desense | at most 1 dB | 0.80 dB at ss_cold | about 0.1 dB more at the worst carrier phase, which lies between the bench's two (review case P6) |
@@ -293,7 +310,6 @@ runs on the model.
 | least VDS - VDSAT (project row stack_headroom) | at least 50 mV | 51.1 mV at ss_hot | bias bank cascodes and mirrors near 60 mV at several corners leave little for a wider spread; the lower iref and the series switches took 2 to 3 mV (review case D1) |
 | supply power against the design before power-down (no row) | not to grow | 15.70 against 15.59 mW at tt | the lower iref level moves every mirror copy about 0.7 % up, to its design current; the power-down devices draw nothing with en high |
 | off current at ff_hot | at most 10 uA | 7.96 uA | leakage, mostly the 640 um vdd_if switch, the LNA's M1 under M2 whose gate is at vdd, and the LO balun's tail |
-| RF balun gain imbalance | at most 1 dB | 0.90 dB at ss_hot | the 250 ohm loads with 53 and 46 fF of wiring on the two outputs |
 | LNA stability, least mu | at least 1 | 1.40 at ff_cold | the 8 nH drain coil at the 100 MHz end of the sweep |
 | I/Q supply power (row iq_supply_power) | at most 30 mW, 25 mW the aim | 28.5 mW at tt | the divider draws about 8 mA with its references: 1.8 mA in the clock amplifier, about 1.8 mA a latch with the clock running and 1.4 mA a buffer (pending) |
 | I/Q core and divider drawn (no row) | | not drawn | both are schematics with estimated wire loads; the drawn single core reads 3.0 dB under its schematic at ss_hot, and a drawn I/Q core that lost as much would read about 16.6 dB there |
@@ -340,11 +356,15 @@ the same GDS, with no violation.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| RF balun gain imbalance, core alone, extracted | at most 1 dB | 0.76 dB | 0.92 dB | 0.87 dB | 0.76 dB | 0.66 dB |
+| RF balun gain imbalance, core alone, extracted | at most 1 dB | 0.21 dB | 0.35 dB | 0.34 dB | 0.25 dB | 0.10 dB |
+
+The core-alone figures come from a development run of `signoff run signoff/core.toml` on the
+changed RF balun (2026-12-25), which ended in `SIGNOFF PASS`.
 
 The core measures 201.5 um by 156.1 um (31,451 um2 in signoff's figure). Its extracted wiring
-capacitance is 815 fF in all, of which 57.7 fF and 55.6 fF are on the mixer's RF pair drain nodes,
-against 5 fF that the schematic estimated. The drain nets take the lowest tracks of the channel
+capacitance is 822 fF in all, of which 57.8 fF and 55.7 fF are on the mixer's RF pair drain nodes,
+against 5 fF that the schematic estimated. The RF balun's two outputs share one span of the
+channel, so their tracks are equally long and carry 54.3 fF and 54.1 fF. The drain nets take the lowest tracks of the channel
 with clear space above them (record "RF pair drain node"). The LO nets take lanes of their own at
 the top of the channel, 2 um clear of the rest, since LO coupled into the RF path read as a
 second-order term at the IF (record "Second-order term of the core"). The extracted netlist is flat: devices are renumbered
@@ -418,13 +438,15 @@ CPU-s per simulated ns with both drawn blocks extracted, and the I/Q chain 1.2.
 | power_down | 12 us, LO and RF at rest | 45 | 5, and 5 for its planted fault | 4.4 and about 4 |
 | lo_drive (LO balun alone) | 40 ns | 18 | 5 | 1.5 |
 | lna, lna_stability, lna_loop, mixer_tail_loop, balun, startup, bias | AC, 3 us, 2 us | 1 to 16 | 35 | 5 |
+| balun, 20 mismatch samples at each corner | AC | 3.7 (6.2 at ss_cold) | 100 | 6.8 |
 | iq_chain | 120 ns | 144 | 5 | 12 |
 | divider | seven steps of 20 ns | 120 | 5, and 5 for its planted fault | 10 and 10 |
 | divider_nominal | 20 ns | 15 | 20 | 5 |
 | lna_iq, iq_off | AC and .noise, 1 us with en low | 2 | 10 | 0.3 |
 
-The rows of the I/Q benches come from the CI run of commit 988de14, the others from the CI run of
-commit 36760a6 before the I/Q mode. With the I/Q mode the CI run took 55 minutes on 8 cores (389
+The rows of the I/Q benches come from the CI run of commit 988de14, the balun's mismatch samples
+from a development run of the balun bench on 8 cores (2026-12-25), and the others from the CI run
+of commit 36760a6 before the I/Q mode. With the I/Q mode the CI run took 55 minutes on 8 cores (389
 CPU-minutes), the spec check of `signoff/nemix.toml` 49 of them, which misses CI's 30-minute aim
 by 25 minutes; a second run, of commit 461ed25, took 50 minutes and 337 CPU-minutes. Before the
 I/Q mode it took 52 to 60 minutes. The extracted LO balun adds 173
