@@ -332,7 +332,11 @@ at the quads' gates, less 90 degrees.
 The least amplitude comes at -6 dBm and 5.0 GHz, and the largest error at +6 dBm, where the LO
 balun's differential output carries a second harmonic of 2 f_LO that moves the clock's edges
 unequally. Over 20 mismatch samples of the nominal step at tt (row iq_quadrature_mismatch, at
-most 5 degrees) the error ranges from -0.43 to 1.79 degrees, with a sigma of 0.61 degrees.
+most 5 degrees) the error ranges from -0.43 to 1.79 degrees, with a sigma of 0.61 degrees. These
+figures come from the divider bench, whose bank lines are ideal 100 uA sources and whose quads
+have ideal current sinks in place of the RF pairs, so only the LO balun, the divider and the
+quads' gate networks carry mismatch there. The whole I/Q top, whose bias bank and I/Q core carry
+mismatch as well, spreads wider.
 
 The iq_chain bench runs the whole I/Q top with RF at 2.46 GHz and -50 dBm available and lo2_in
 at 4.9 GHz and 0 dBm, and reads both IFs at 10 MHz from one transient over the last 100 ns of

@@ -147,7 +147,10 @@ From the same CI run as the Results above, typed out by `tools/tables.py --iq --
 
 The divider bench steps lo2_in over -6, 0 and +6 dBm at 4.8 and 5.0 GHz after a nominal step at
 0 dBm and 4.9 GHz, and asks every step for a tone at half the clock with 200 mV or more at the
-quads' gates. The datasheet, section I/Q mode, gives every corner. 25 mW at tt is the mode's aim
+quads' gates. Its bank lines are ideal 100 uA sources and its quads have ideal current sinks in
+place of the RF pairs, and the row iq_quadrature_mismatch comes from its nominal step. The whole
+I/Q top, whose bias bank and I/Q core carry mismatch as well, spreads wider. The datasheet,
+section I/Q mode, gives every corner. 25 mW at tt is the mode's aim
 and is not reached (`signoff/pending`).
 
 ## Getting started
