@@ -231,6 +231,13 @@ Layout and benches on the extracted core
   bleed 100 uA each and sank 100 uA from the gate-level port, which now takes a sourced current
   into a diode. The balun row passed, but the mixer sat at the wrong point. The bench now feeds
   400, 400 and 100 uA in the bank's directions.
+- **The model bench refused its ss_cold run.** After the RF balun's load change, gmin and source
+  stepping failed on the whole top at ss_cold, in every bench with en high, and ngspice took its
+  transient fallback. The design before the change converged by stepping there. The plain decks
+  read the same figures as before, but the model script refused the front run's point, and CI
+  ended in ``SIGNOFF FAIL``. The model script now solves such a point a second time by Newton
+  from the fallback's own node voltages, as the stack script does, and refuses it only if that
+  also fails. A development run of the model bench at ss_cold then gave 0.31 dB of gain error.
 - **A transient fallback in one mismatch sample.** At ss_cold, sample 10 of the offset and bleed
   runs converged only by ngspice's transient fallback. Its operating point matched its
   neighbours', but gmin and source stepping had failed. A 1 Tohm shunt on every node (the rshunt

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import measure
 from .measure import MeasureError, column
-from .stack import read_subcircuits
+from .stack import node_voltages, read_subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC_CELLS = ["coil.sp", "lna.sp", "bias.sp", "nemix.sp"]       # the netlist holds the drawn cells
@@ -329,15 +329,56 @@ def noise_deck(header, params):
 
 # RUNS
 
-def run(folder, name, text):
+def simulate(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"^Error", log, re.MULTILINE):
         raise MeasureError(f"ngspice failed in the {name} run; see {name}.log")
-    if "Transient op started" in log:
-        raise MeasureError(f"the {name} run's operating point converged only by ngspice's transient fallback")
+    return log
+
+
+def fell_back(log):
+    return "Transient op started" in log
+
+
+def control_start(text):
+    match = re.search(r"^\.control\b", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise MeasureError("the deck has no control block")
+    return match.start()
+
+
+def operating_point_deck(text, raw):
+    """The deck with its control block replaced by an operating point written to raw. Its .save
+    lines go too, since they would keep most node voltages out of the raw file."""
+    circuit = [line for line in text[:control_start(text)].splitlines(keepends=True)
+               if not line.lower().startswith(".save")]
+    return "".join(circuit) + f".control\nset num_threads=1\nop\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n"
+
+
+def with_nodesets(text, nodes):
+    if not nodes:
+        raise MeasureError("no node voltages to start from")
+    start = control_start(text)
+    return text[:start] + "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodes) + text[start:]
+
+
+def run(folder, name, text):
+    log = simulate(folder, name, text)
+    if fell_back(log):
+        # A transient operating point may leave a node wherever the ramp left it. Its solution
+        # is only taken as the start of a second, plain Newton solution, which must then
+        # converge by itself.
+        simulate(folder, f"{name}_op", operating_point_deck(text, f"{name}_op.raw"))
+        nodes = node_voltages(folder / f"{name}_op.raw")
+        print(f"the {name} run's operating point took the transient fallback; solved again from it "
+              f"with {len(nodes)} nodesets ({name}_retry.log)", file=sys.stderr)
+        log = simulate(folder, f"{name}_retry", with_nodesets(text, nodes))
+        if fell_back(log):
+            raise MeasureError(f"the {name} run's operating point converged only by ngspice's transient "
+                               f"fallback, also from the fallback's own solution")
     return log
 
 

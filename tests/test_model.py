@@ -246,3 +246,39 @@ def test_iip2_without_a_product_fails(tmp_path):
     write_two_tone(tmp_path, 1e-2, 0.0)
     with pytest.raises(MeasureError):
         model.iip2_dbm(tmp_path)
+
+
+DECK = """nemix test deck
+vvdd vdd 0 1.2
+rtop vdd mid 1k
+rbottom mid 0 1k
+.tran 1n 10n
+.save v(mid)
+.control
+run
+.endc
+.end
+"""
+
+
+def test_operating_point_deck_writes_every_node():
+    text = model.operating_point_deck(DECK, "front_op.raw")
+    assert "rbottom mid 0 1k\n.tran 1n 10n\n.control\n" in text
+    assert ".save" not in text
+    assert text.endswith("op\nset filetype=ascii\nwrite front_op.raw\n.endc\n.end\n")
+
+
+def test_nodesets_go_before_the_control_block():
+    text = model.with_nodesets(DECK, [("mid", 0.6), ("xdut.xcore.balun_p", 0.85)])
+    assert ".save v(mid)\n.nodeset v(mid)=0.6\n.nodeset v(xdut.xcore.balun_p)=0.85\n.control\n" in text
+
+
+@pytest.mark.parametrize("deck, nodes", [(DECK.replace(".control", "* no control"), [("mid", 0.6)]), (DECK, [])])
+def test_nodesets_need_a_control_block_and_nodes(deck, nodes):
+    with pytest.raises(MeasureError):
+        model.with_nodesets(deck, nodes)
+
+
+def test_fallback_is_told_from_the_log():
+    assert model.fell_back("Note: Starting source stepping\nNote: Transient op started\n")
+    assert not model.fell_back("Note: Starting source stepping\nNote: Source stepping completed\n")

@@ -320,9 +320,14 @@ runs on the model.
 | divider with lo2_in absent (no row) | | free-running at 2.03 to 2.38 GHz at the cold corners and in one of two samples at tt | the latch loop, half on with the clock still, oscillates where its loop gain allows; static at the hot corners (record "Divider start") |
 | I/Q off current at ff_hot | at most 10 uA | 8.6 uA | nemix's leakage and the second mixer's; the divider's tails are switched |
 
-At ss_cold, and in some benches at ss_hot, ff_cold and tt, gmin stepping fails and ngspice finds
-the operating point by source stepping. One mismatch sample at ss_cold needed a 1 Tohm shunt on
-every node (the `rshunt` option) to converge without a transient fallback.
+At ss_cold ngspice finds the whole top's operating point only by its transient fallback, in every
+bench that runs the top there with en high and in samples 7, 16 and 18 of the mismatch runs (CI
+run of commit 3086d17). At ss_hot, ff_cold and tt gmin stepping fails in some benches and source
+stepping finds the point. The plain decks take the fallback's point, which signoff notes, and
+their figures at ss_cold agree with the design before the RF balun's change (s11 -21.27 against
+-21.28 dB, the chain's gain 24.31 dB both times). The model and stack scripts take it only as the
+start of a second, plain Newton solution, which must converge by itself. A 1 Tohm shunt on every
+node (the `rshunt` option) lets source stepping finish in some cases where it otherwise failed.
 
 ## Layout
 
