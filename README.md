@@ -446,14 +446,15 @@ CPU-s per simulated ns with both drawn blocks extracted, and the I/Q chain 1.2.
 | power_down | 12 us, LO and RF at rest | 45 | 5, and 5 for its planted fault | 4.4 and about 4 |
 | lo_drive (LO balun alone) | 40 ns | 18 | 5 | 1.5 |
 | lna, lna_stability, lna_loop, mixer_tail_loop, balun, startup, bias | AC, 3 us, 2 us | 1 to 16 | 35 | 5 |
-| balun, 20 mismatch samples at each corner | AC | 3.7 (6.2 at ss_cold) | 100 | 6.8 |
+| balun, 20 mismatch samples at each corner | AC | 3.7 (6.2 at ss_cold) | 100 | 6.9 |
 | iq_chain | 120 ns | 144 | 5 | 12 |
 | divider | seven steps of 20 ns | 120 | 5, and 5 for its planted fault | 10 and 10 |
 | divider_nominal | 20 ns | 15 | 20 | 5 |
 | lna_iq, iq_off | AC and .noise, 1 us with en low | 2 | 10 | 0.3 |
 
 The rows of the I/Q benches come from the CI run of commit 988de14, the balun's mismatch samples
-from a development run of the balun bench on 8 cores (2026-12-25), and the others from the CI run
+from a development run of the balun bench on 8 cores (2026-12-25; 6.9 CPU-minutes in the CI run
+of commit 9716b15, which took 53 minutes and about 379 CPU-minutes), and the others from the CI run
 of commit 36760a6 before the I/Q mode. With the I/Q mode the CI run took 55 minutes on 8 cores (389
 CPU-minutes), the spec check of `signoff/nemix.toml` 49 of them, which misses CI's 30-minute aim
 by 25 minutes; a second run, of commit 461ed25, took 50 minutes and 337 CPU-minutes. Before the
